@@ -1,0 +1,56 @@
+enstak conversion gain at 403.5 MHz, full then sniff
+
+* 1 mV available at 403.5 MHz (-50 dBm), lo running, 2 pF on each output
+* window 0.5 us to 1.1667 us, one period of the 1.5 MHz IF
+.param vdd=1.8 vstart={vdd} tramp=1n
+.param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+.csparam vdd={vdd}
+
+.include ../netlist/enstak.spice
+.include parts/supply.spice
+.include parts/rf_port.spice
+.include parts/rf_network.spice
+.include parts/lo.spice
+.include parts/mode.spice
+.include parts/if_load.spice
+
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
+
+tran 40p 1.1667u 0 40p
+wrdata conversion_full.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn)
+meas tran supply_full avg i(vsup) from=0.5u to=1.1667u
+let istack = lin1#branch+lin2#branch
+meas tran stack_full avg istack from=0.5u to=1.1667u
+meas tran replica_full avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=1.1667u
+meas tran sink_full min v(ifp) from=0.5u to=1.1667u
+let power_full_mw = -supply_full*vdd*1e3
+let stack_full_ma = stack_full*1e3
+let replica_full_ma = 36*replica_full*1e3
+let sink_vds_full_v = sink_full
+print power_full_mw stack_full_ma replica_full_ma sink_vds_full_v
+
+alterparam mode0=0
+alterparam mode1=0
+alterparam mode2=0
+reset
+save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
+tran 40p 1.1667u 0 40p
+wrdata conversion_sniff.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn)
+meas tran supply_sniff avg i(vsup) from=0.5u to=1.1667u
+let istack = lin1#branch+lin2#branch
+meas tran stack_sniff avg istack from=0.5u to=1.1667u
+meas tran replica_sniff avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=1.1667u
+meas tran sink_sniff min v(ifp) from=0.5u to=1.1667u
+let power_sniff_mw = -supply_sniff*vdd*1e3
+let stack_sniff_ma = stack_sniff*1e3
+let replica_sniff_ma = 36*replica_sniff*1e3
+let sink_vds_sniff_v = sink_sniff
+print power_sniff_mw stack_sniff_ma replica_sniff_ma sink_vds_sniff_v
+.endc

@@ -1,0 +1,26 @@
+enstak lna noise figure estimate, full
+
+* .noise at 402, 403.5 and 405 MHz, output across the lna drains
+* the lo sources sit at 0 V, so the quad gates rest at their dc midpoint
+.param vdd=1.8 vstart={vdd} tramp=1n
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+
+.include ../netlist/enstak.spice
+.include parts/supply.spice
+.include parts/rf_port_noise.spice
+.include parts/rf_network.spice
+.include parts/lo.spice
+.include parts/mode.spice
+.include parts/if_load.spice
+
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+noise v(xdut.xcore.xp, xdut.xcore.xn) vrf1 lin 1 402e6 402e6 1
+print all > noise_402.txt
+noise v(xdut.xcore.xp, xdut.xcore.xn) vrf1 lin 1 403.5e6 403.5e6 1
+print all > noise_403.txt
+noise v(xdut.xcore.xp, xdut.xcore.xn) vrf1 lin 1 405e6 405e6 1
+print all > noise_405.txt
+.endc

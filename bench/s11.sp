@@ -1,0 +1,51 @@
+enstak input match at 402, 403.5 and 405 MHz, full and sniff
+
+* three tones at -50 dBm each with the lo running; a run without rf gives the lo's own leakage
+* window 0.5 us to 1.1667 us, coherent for every tone
+.param vdd=1.8 vstart={vdd} tramp=1n
+.param va1=1m f1=402e6 va2=1m f2=403.5e6 va3=1m f3=405e6
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+
+.include ../netlist/enstak.spice
+.include parts/supply.spice
+.include parts/rf_port.spice
+.include parts/rf_network.spice
+.include parts/lo.spice
+.include parts/mode.spice
+.include parts/if_load.spice
+
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+save v(port) i(vsense)
+tran 40p 1.1667u 0 40p
+wrdata s11_full.txt v(port) i(vsense)
+
+alterparam va1=0
+alterparam va2=0
+alterparam va3=0
+reset
+save v(port) i(vsense)
+tran 40p 1.1667u 0 40p
+wrdata s11_full_lo.txt v(port) i(vsense)
+
+alterparam mode0=0
+alterparam mode1=0
+alterparam mode2=0
+reset
+save v(port) i(vsense)
+tran 40p 1.1667u 0 40p
+wrdata s11_sniff_lo.txt v(port) i(vsense)
+
+alterparam va1=1m
+alterparam va2=1m
+alterparam va3=1m
+reset
+save v(port) i(vsense)
+tran 40p 1.1667u 0 40p
+wrdata s11_sniff.txt v(port) i(vsense)
+.endc

@@ -1,0 +1,46 @@
+enstak replica-bias loop gain, each mode
+
+* the loop is opened between xr and xfb: 1 GH closes it at dc, 1 F injects at the ota's gate
+* loop gain = -v(xr)/v(xfb); the cells are wired as in the top level otherwise
+.param vdd=1.8 vstart={vdd} tramp=1n
+.param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+
+.include parts/supply.spice
+.include parts/rf_port.spice
+.include parts/rf_network.spice
+.include parts/lo.spice
+.include parts/mode.spice
+.include parts/if_load.spice
+
+xref vdd 0 mode irep ilob iota isf ixt enstak_reference
+xrep vdd 0 irep ilob iota ixt xr xfb lop lon gp gn qp qn enstak_replica_bias
+xcore vdd 0 rfp rfn gp gn qp qn yp yn enstak_core
+xbuf vdd 0 isf yp yn ifp ifn enstak_if_buffer
+
+* loop break
+lbreak xr xfb 1g
+cbreak xfb inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+save v(xr) v(xfb)
+ac dec 20 1e3 1e10
+let loop_re = real(-v(xr)/v(xfb))
+let loop_im = imag(-v(xr)/v(xfb))
+wrdata stability_full.txt loop_re loop_im
+
+alterparam mode0=0
+alterparam mode1=0
+alterparam mode2=0
+reset
+save v(xr) v(xfb)
+ac dec 20 1e3 1e10
+let loop_re = real(-v(xr)/v(xfb))
+let loop_im = imag(-v(xr)/v(xfb))
+wrdata stability_sniff.txt loop_re loop_im
+.endc

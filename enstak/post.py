@@ -1,0 +1,143 @@
+"""Figures of each bench, from the files its deck wrote in $SIGNOFF_DIR.
+
+Run as `python -m enstak.post BENCH`; prints `name = value` lines for signoff.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .measure import (available_voltage, compression_db, conversion_gain_db, phase_margin_deg, reflection,
+                      settle_time, worst, write_touchstone)
+from .noise import nf_from_tables
+from .readers import read_columns, read_values
+from .spectrum import phasor
+
+WINDOW = 2 / 3e6
+IF_FREQUENCY = 1.5e6
+LO_FREQUENCY = 402e6
+TONES = (402e6, 403.5e6, 405e6)
+SMALL_DBM = -50.0
+LARGE_DBM = -26.0
+DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.4e-3}
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(path)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def gain(path, start, power_dbm=SMALL_DBM, outputs=("v(ifp)", "v(ifn)")):
+    data = read_columns(path, ["time", *outputs])
+    return conversion_gain_db(data["time"], data[outputs[0]], data[outputs[1]], start, WINDOW, IF_FREQUENCY,
+                              available_voltage(power_dbm))
+
+
+def conversion():
+    for mode in ("full", "sniff"):
+        path = folder() / f"conversion_{mode}.txt"
+        show(f"cg_{mode}_db", gain(path, 0.5e-6))
+        ratio = gain(path, 0.5e-6) - gain(path, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
+        show(f"follower_{mode}_db", ratio)
+
+
+def s11():
+    for mode in ("full", "sniff"):
+        run = read_columns(folder() / f"s11_{mode}.txt", ["time", "v(port)", "i(vsense)"])
+        quiet = read_columns(folder() / f"s11_{mode}_lo.txt", ["time", "v(port)", "i(vsense)"])
+        values = reflection(run["time"], run["v(port)"], run["i(vsense)"], 0.5e-6, WINDOW, TONES,
+                            background=(quiet["time"], quiet["v(port)"], quiet["i(vsense)"]))
+        write_touchstone(folder() / f"s11_{mode}.s1p", TONES, values)
+        db = [(20 * np.log10(abs(value)), f"{frequency / 1e6:g} MHz") for frequency, value in zip(TONES, values)]
+        for value, label in db:
+            show(f"{mode}_{label.split()[0].replace('.', 'p')}_db", value)
+        show(f"{mode}_max_db", worst(db)[0])
+
+
+def noise():
+    directory = folder()
+    netlist = (directory / "run.sp").read_text() + "\n" + (directory / "cells.spice").read_text()
+    tables = {frequency: read_values(directory / f"noise_{tag}.txt")
+              for frequency, tag in ((402e6, "402"), (403.5e6, "403"), (405e6, "405"))}
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasurementError("SIGNOFF_TEMP is not set, so the port's temperature is unknown")
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    figure, frequency, share = nf_from_tables(tables, netlist, port_kelvin=kelvin)
+    show("nf_full_db", figure)
+    show("nf_worst_mhz", frequency / 1e6)
+    show("quad_share", share)
+
+
+def compression():
+    small = gain(folder() / "compression_small.txt", 0.5e-6, SMALL_DBM)
+    large = gain(folder() / "compression_large.txt", 0.5e-6, LARGE_DBM)
+    show("cg_small_db", small)
+    show("cg_large_db", large)
+    show("full_db", compression_db(small, large))
+
+
+def startup():
+    times = []
+    for mode in ("full", "sniff"):
+        for run, start in (("ramp", 20e-6), ("held", 0.0)):
+            data = read_columns(folder() / f"startup_{mode}_{run}.txt", ["time", "stack"])
+            settle = settle_time(data["time"], data["stack"], start, DESIGN_STACK[mode]) * 1e6
+            show(f"settle_{mode}_{run}_us", settle)
+            times.append((settle, f"{mode} {run}"))
+    show("settle_us", worst(times)[0])
+
+
+def stability():
+    margins = []
+    for mode in ("full", "sniff"):
+        data = read_columns(folder() / f"stability_{mode}.txt", ["frequency", "loop_re", "loop_im"])
+        margin = phase_margin_deg(data["frequency"], data["loop_re"] + 1j * data["loop_im"])
+        show(f"pm_{mode}_deg", margin)
+        margins.append((margin, mode))
+    show("pm_deg", worst(margins, larger_is_worse=False)[0])
+
+
+def chain():
+    path = folder() / "chain.txt"
+    show("cg_full_first_db", gain(path, 4.0e-6))
+    show("cg_sniff_db", gain(path, 5.5e-6))
+    show("cg_full_db", gain(path, 7.0e-6))
+
+
+def mismatch():
+    data = read_columns(folder() / "mismatch.txt", ["time", "v(ifp)", "v(ifn)"])
+    time, difference = data["time"], data["v(ifp)"] - data["v(ifn)"]
+    inside = (time >= 0.5e-6) & (time <= 0.5e-6 + WINDOW)
+    if inside.sum() < 100:
+        raise MeasurementError("mismatch.txt holds too little of the window")
+    show("if_offset_mv", np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+    feedthrough = abs(phasor(time, difference, 0.5e-6, WINDOW, LO_FREQUENCY))
+    show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
+
+
+BENCHES = {function.__name__: function for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch)}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python -m enstak.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]]()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
