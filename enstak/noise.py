@@ -161,9 +161,10 @@ def read_netlist(deck, *cells):
     """Parse a deck (its first line is the title) together with cell files."""
     text = Path(deck).read_text().split("\n", 1)
     body = text[1] if len(text) > 1 else ""
-    for path in cells:
-        body += "\n" + Path(path).read_text()
-    return parse_netlist(body)
+
+    # cells first, because parsing stops at the deck's .end
+    cell_text = "\n".join(Path(path).read_text() for path in cells)
+    return parse_netlist(cell_text + "\n" + body)
 
 
 def _is_sub_entry(name, names):

@@ -12,7 +12,7 @@ import numpy as np
 from . import MeasurementError
 from .measure import (available_voltage, compression_db, conversion_gain_db, phase_margin_deg, reflection,
                       settle_time, worst, write_touchstone)
-from .noise import nf_from_tables
+from .noise import nf_from_tables, read_netlist
 from .readers import read_columns, read_values
 from .spectrum import phasor
 
@@ -65,7 +65,7 @@ def s11():
 
 def noise():
     directory = folder()
-    netlist = (directory / "run.sp").read_text() + "\n" + (directory / "cells.spice").read_text()
+    netlist = read_netlist(directory / "run.sp", directory / "cells.spice")
     tables = {frequency: read_values(directory / f"noise_{tag}.txt")
               for frequency, tag in ((402e6, "402"), (403.5e6, "403"), (405e6, "405"))}
     if "SIGNOFF_TEMP" not in os.environ:
@@ -90,6 +90,9 @@ def startup():
     for mode in ("full", "sniff"):
         for run, start in (("ramp", 20e-6), ("held", 0.0)):
             data = read_columns(folder() / f"startup_{mode}_{run}.txt", ["time", "stack"])
+
+            # the record opens at the first step after t = 0
+            start = max(start, data["time"][0])
             settle = settle_time(data["time"], data["stack"], start, DESIGN_STACK[mode]) * 1e6
             show(f"settle_{mode}_{run}_us", settle)
             times.append((settle, f"{mode} {run}"))

@@ -94,9 +94,12 @@ def read_columns(path, names=None):
 
     # scale must rise
     steps = np.diff(data[:, 0])
-    if (steps <= 0).any():
-        row = int(np.argmax(steps <= 0)) + 1
-        raise MeasurementError(f"{path}:{rows[row][0]}: {header[0]} is not strictly increasing")
+    if (steps < 0).any():
+        row = int(np.argmax(steps < 0)) + 1
+        raise MeasurementError(f"{path}:{rows[row][0]}: {header[0]} runs backwards")
+
+    # ngspice repeats a time point at each breakpoint, so keep the last of each repeat
+    data = data[np.append(steps > 0, True)]
 
     layout = _column_layout(header, path)
     vectors = {}

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from enstak import MeasurementError
-from enstak.noise import nf_from_tables, noise_figure, parse_netlist
+from enstak.noise import nf_from_tables, noise_figure, parse_netlist, read_netlist
 from enstak.readers import read_values
 
 CASES = Path(__file__).parent / "cases"
@@ -133,3 +133,15 @@ def test_table_under_wrong_frequency(netlist):
     """Catches a table filed under a frequency other than the one it was run at."""
     with pytest.raises(MeasurementError, match="was run at"):
         nf_from_tables({403.5e6: table("noise_402.txt")}, netlist)
+
+
+def test_deck_and_cells_files(tmp_path, netlist_text):
+    """Catches cells lost behind the deck's .end when the bench's deck and cells file are read together."""
+    top, _, cells = netlist_text.partition(".subckt enstak_core")
+    deck = tmp_path / "run.sp"
+    deck.write_text("noise bench title\n" + top + ".end\n")
+    cells_file = tmp_path / "cells.spice"
+    cells_file.write_text(".subckt enstak_core" + cells)
+    result = noise_figure(table("noise_402.txt"), read_netlist(deck, cells_file))
+    assert result.factor == pytest.approx(EXPECTED_FACTOR, rel=1e-3)
+    assert result.quad_share == pytest.approx(QUAD_SHARE, rel=1e-3)

@@ -36,7 +36,7 @@ def test_complex_vector():
         ("bad_token.txt", "not a number"),
         ("not_finite.txt", "not finite"),
         ("ragged_row.txt", "entries where the header names 3"),
-        ("time_repeats.txt", "not strictly increasing"),
+        ("time_backwards.txt", "runs backwards"),
         ("duplicate_names.txt", "appears twice"),
         ("empty.txt", "empty"),
         ("no_such_file.txt", "missing"),
@@ -84,6 +84,13 @@ def test_broken_value_file(name, message):
     """Catches a garbled, cut, empty or missing value table, and the constants plot of a failed run."""
     with pytest.raises(MeasurementError, match=message):
         read_values(CASES / name)
+
+
+def test_repeated_time_points():
+    """Catches a breakpoint's repeated time point kept twice, or a file refused for it."""
+    columns = read_columns(CASES / "time_repeats.txt", ["time", "v(ifp)"])
+    assert list(columns["time"]) == [0.0, 2e-9]
+    assert columns["v(ifp)"][-1] == 0.750551
 
 
 def test_scale_strictly_increasing():

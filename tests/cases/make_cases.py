@@ -105,6 +105,7 @@ def make_broken_cases():
     write_text("not_finite.txt", "\n".join([header, rows[0], undefined, rows[2]]) + "\n")
     write_text("ragged_row.txt", "\n".join([header, rows[0], rows[1][:32], rows[2]]) + "\n")
     write_text("time_repeats.txt", "\n".join([header, rows[0], rows[1], rows[1]]) + "\n")
+    write_text("time_backwards.txt", "\n".join([header, rows[0], rows[2], rows[1]]) + "\n")
     twice = " time            v(ifp)          v(ifn)          v(ifp)"
     write_text("duplicate_names.txt", "\n".join([twice, *(row + "  1.00000000e+00" for row in rows)]) + "\n")
     write_text("empty.txt", "")
