@@ -1,12 +1,13 @@
 enstak whole receiver from a supply ramp, full, sniff and full again
 
 * 2 us supply ramp with rf at -50 dBm and the lo running throughout
-* windows of 666.67 ns: full from 4.0 us, sniff from 5.5 us, full from 7.0 us
-* mode falls at 4.6667 us and rises at 6.1667 us, leaving 0.8333 us to settle before each later window
+* the first window opens 1 us after the startup bench's worst settle (4.8 us, slow, sniff, held)
+* windows of 666.67 ns: full from 8.0 us, sniff from 11.0 us, full from 12.5 us
+* mode falls at 8.6667 us and rises at 11.6667 us; the quad gate bias needs up to 3.5 us after a fall
 .param vdd=1.8 vstart=0 tramp=2u
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.2 tlo=0
-.param mode0=1 mode1=0 mode2=1 tsniff=4.6667u tfull=6.1667u
+.param mode0=1 mode1=0 mode2=1 tsniff=8.6667u tfull=11.6667u
 
 .include ../netlist/enstak.spice
 .include parts/supply.spice
@@ -22,6 +23,6 @@ xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 40p 7.6667u 0 40p uic
+tran 40p 13.1667u 0 40p uic
 wrdata chain.txt v(ifp) v(ifn)
 .endc

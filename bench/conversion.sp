@@ -34,7 +34,8 @@ let power_full_mw = -supply_full*vdd*1e3
 let stack_full_ma = stack_full*1e3
 let replica_full_ma = 36*replica_full*1e3
 let sink_vds_full_v = sink_full
-print power_full_mw stack_full_ma replica_full_ma sink_vds_full_v
+let stack_error_full_pct = 100*abs(stack_full_ma/replica_full_ma - 1)
+print power_full_mw stack_full_ma replica_full_ma stack_error_full_pct sink_vds_full_v
 
 alterparam mode0=0
 alterparam mode1=0
@@ -52,5 +53,6 @@ let power_sniff_mw = -supply_sniff*vdd*1e3
 let stack_sniff_ma = stack_sniff*1e3
 let replica_sniff_ma = 36*replica_sniff*1e3
 let sink_vds_sniff_v = sink_sniff
-print power_sniff_mw stack_sniff_ma replica_sniff_ma sink_vds_sniff_v
+let stack_error_sniff_pct = 100*abs(stack_sniff_ma/replica_sniff_ma - 1)
+print power_sniff_mw stack_sniff_ma replica_sniff_ma stack_error_sniff_pct sink_vds_sniff_v
 .endc

@@ -14,10 +14,23 @@ enstak replica-bias loop gain, each mode
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xref vdd 0 mode irep ilob iota isf ixt enstak_reference
-xrep vdd 0 irep ilob iota ixt xr xfb lop lon gp gn qp qn enstak_replica_bias
+xref vdd 0 mode xr ilob iota isf ixt enstak_reference
+xrep vdd 0 ilob iota ixt xr xfb lop lon gp gn qp qn enstak_replica_bias
 xcore vdd 0 rfp rfn gp gn qp qn yp yn enstak_core
 xbuf vdd 0 isf yp yn ifp ifn enstak_if_buffer
+
+* estimated wire loads, as in the top level
+cwilob ilob 0 10f
+cwiota iota 0 10f
+cwisf isf 0 20f
+cwixt ixt 0 10f
+cwxr xr 0 15f
+cwgp gp 0 15f
+cwgn gn 0 15f
+cwqp qp 0 30f
+cwqn qn 0 30f
+cwyp yp 0 20f
+cwyn yn 0 20f
 
 * loop break
 lbreak xr xfb 1g

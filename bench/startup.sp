@@ -1,8 +1,9 @@
 enstak start-up from a supply ramp and from a held supply, each mode
 
 * lo and rf off, 2 ns step limit, no operating point
-* ramp runs: 0 to vdd in 20 us, end value from the last 5% of 40 us
-* held runs: vdd present from t = 0 with the reference at its zero-current state
+* ramp runs: 0 to vdd in 20 us, end value from the last 5% of 45 us
+* held runs: vdd present from t = 0 with the reference at its zero-current state, 25 us
+* a dead start reports its record after the ramp as its settle time, 25 us either way
 .param vdd=1.8 held=0 vstart={held*vdd} tramp=20u
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0 tlo=0
@@ -30,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 
 save lin1#branch lin2#branch
-tran 2n 40u 0 2n uic
+tran 2n 45u 0 2n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_full_ramp.txt stack
 
@@ -39,14 +40,14 @@ alterparam mode1=0
 alterparam mode2=0
 reset
 save lin1#branch lin2#branch
-tran 2n 40u 0 2n uic
+tran 2n 45u 0 2n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_sniff_ramp.txt stack
 
 alterparam held=1
 reset
 save lin1#branch lin2#branch
-tran 2n 20u 0 2n uic
+tran 2n 25u 0 2n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_sniff_held.txt stack
 
@@ -55,7 +56,7 @@ alterparam mode1=1
 alterparam mode2=1
 reset
 save lin1#branch lin2#branch
-tran 2n 20u 0 2n uic
+tran 2n 25u 0 2n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_full_held.txt stack
 .endc

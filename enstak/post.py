@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import DeadStart, MeasurementError
 from .measure import (available_voltage, compression_db, conversion_gain_db, phase_margin_deg, reflection,
                       settle_time, worst, write_touchstone)
 from .noise import nf_from_tables, read_netlist
@@ -93,9 +93,16 @@ def startup():
 
             # the record opens at the first step after t = 0
             start = max(start, data["time"][0])
-            settle = settle_time(data["time"], data["stack"], start, DESIGN_STACK[mode]) * 1e6
+            try:
+                settle = settle_time(data["time"], data["stack"], start, DESIGN_STACK[mode]) * 1e6
+            except DeadStart as error:
+                # a dead start has not settled within the record, so its length after start is a lower bound
+                print(f"dead start, {mode} {run}: {error}", file=sys.stderr)
+                show(f"dead_start_{mode}_{run}", 1)
+                settle = (data["time"][-1] - start) * 1e6
             show(f"settle_{mode}_{run}_us", settle)
             times.append((settle, f"{mode} {run}"))
+    show("settle_held_us", worst([pair for pair in times if pair[1].endswith("held")])[0])
     show("settle_us", worst(times)[0])
 
 
@@ -111,9 +118,9 @@ def stability():
 
 def chain():
     path = folder() / "chain.txt"
-    show("cg_full_first_db", gain(path, 4.0e-6))
-    show("cg_sniff_db", gain(path, 5.5e-6))
-    show("cg_full_db", gain(path, 7.0e-6))
+    show("cg_full_first_db", gain(path, 8.0e-6))
+    show("cg_sniff_db", gain(path, 11.0e-6))
+    show("cg_full_db", gain(path, 12.5e-6))
 
 
 def mismatch():

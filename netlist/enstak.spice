@@ -1,20 +1,19 @@
 .subckt enstak VDD VSS RFP RFN LOP LON MODE IFP IFN
 
 * bias
-xref VDD VSS MODE IREP ILOB IOTA ISF IXT enstak_reference
-xrep VDD VSS IREP ILOB IOTA IXT XR XR LOP LON GP GN QP QN enstak_replica_bias
+xref VDD VSS MODE XR ILOB IOTA ISF IXT enstak_reference
+xrep VDD VSS ILOB IOTA IXT XR XR LOP LON GP GN QP QN enstak_replica_bias
 
 * signal path
 xcore VDD VSS RFP RFN GP GN QP QN YP YN enstak_core
 xbuf VDD VSS ISF YP YN IFP IFN enstak_if_buffer
 
 * estimated wire loads between the cells
-cwirep IREP VSS 10f
 cwilob ILOB VSS 10f
 cwiota IOTA VSS 10f
 cwisf ISF VSS 20f
 cwixt IXT VSS 10f
-cwxr XR VSS 5f
+cwxr XR VSS 15f
 cwgp GP VSS 15f
 cwgn GN VSS 15f
 cwqp QP VSS 30f

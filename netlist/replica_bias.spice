@@ -1,11 +1,11 @@
-.subckt enstak_replica_bias VDD VSS IREP ILOB IOTA IXT XR XFB LOP LON GP GN QP QN
+.subckt enstak_replica_bias VDD VSS ILOB IOTA IXT XR XFB LOP LON GP GN QP QN
 
 * x target
 * x_target is two fifths of the vgs of XMT, taken from a ratio of like
 * resistors. near its zero-tc current that vgs barely moves with temperature,
 * so the target does not climb with the ptat current as an i*r drop would.
 XMT IXT IXT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=91 $ 86 kohm units, 3 above x_target
+XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=91 $ 91 kohm units, 3 above x_target
 XRT2 divider1 divider2 VSS sky130_fd_pr__res_high_po w=0.35 l=91
 XRT3 divider2 x_target VSS sky130_fd_pr__res_high_po w=0.35 l=91
 XRT4 x_target divider3 VSS sky130_fd_pr__res_high_po w=0.35 l=91 $ 2 below
@@ -42,14 +42,12 @@ XKS kick_source IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as
 XK vg kick kick_source VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica stack
-* IREP and XR are one net. the 100 ohm poly jumper joins the two pins, since a
-* netlist cannot short them without an element.
-XRJ IREP XR VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* the reference's IREP leg feeds XR directly
 XM1R XR vg VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M1, 1/18
 XCX XR VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, ten times the XFB gate, so a break at XFB stays faithful
 
 * gate feed
-XRGP vg GP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 20 kohm, large against the 390 ohm of the 1 pF cross-coupling
+XRGP vg GP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, large against the 390 ohm of the 1 pF cross-coupling
 XRGN vg GN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * lo bias leg
@@ -72,7 +70,7 @@ XCLP1 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25 $ 3 pF a side with its pair, b
 XCLP2 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCLN1 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCLN2 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-XRQP lo_bias QP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 20 kohm, corner near 2.6 MHz
+XRQP lo_bias QP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, corner near 2.6 MHz
 XRQN lo_bias QN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 .ends enstak_replica_bias
