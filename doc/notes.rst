@@ -1,0 +1,119 @@
+Design notes
+============
+
+Failures met while the first circuit was built, each with its cause and fix.
+The runs named here are ngspice runs of the schematic.
+
+Reference
+---------
+
+False start in the held-supply run
+   The reference came up in under 1 ns in a run meant to start from zero
+   current with VDD present. With ``uic`` and no initial condition on VDD,
+   the first time step acted as a 0 to VDD step and kicked the mirror gate
+   to 2.9 V. The startup bench now sets VDD, MODE and the reference's nodes
+   with ``.ic``.
+
+Simulation failure at the slow corner
+   A 0.42/20 NMOS gave NaN at ss and -40 C ("timestep too small" at the first
+   point). The start-up clamp uses L = 16 um instead.
+
+Reference started with its start-up device tied off
+   The 1:8 loop amplifies leakage about eight times near zero current, so
+   the core came up by itself at the fast corner, from ramp charging current
+   and, with VDD held, after about 450 us of leakage. Two long NMOS devices
+   now hold the diode gate low while the start-up sense node is high, so
+   only the start-up device can bring the core up. Their effect on the
+   running current is 0.003%.
+
+Start-up overshoot
+   A 1/1 start-up device pushed IREP to about ten times its final value. At
+   0.42/4 the overshoot is about 2.2 times and the start still completes
+   within 1.8 us at every corner.
+
+MODE edges disturb the mirror gate
+   Switching mirror fingers moves the PMOS gate line by about 23 mV through
+   their gate charge, so IREP and IXT dip by up to 28% going to sniff and
+   overshoot by up to 44% coming back, for about 0.3 us. This is left as it
+   is. The chain leaves at least 0.8 us after each MODE edge before a window.
+
+Core
+----
+
+Stack current above the replica's copy at the slow corner
+   The conversion bench at the slow corner read a stack current 6.5% (full)
+   and 8.7% (sniff) above 36 times the replica current, against 1.5% and
+   2.4% at the typical corner, and the error stayed near 4% with the LO off.
+   The kit scales its corner threshold shift with a device's total width,
+   so an 18-finger LNA device and the one-finger replica M1r shift by
+   different amounts at ss and ff. The LNA and quad devices are now single
+   fingers, one instance each, and the slow corner reads 1.3% and 2.1%.
+
+Replica bias
+------------
+
+X target grew with temperature
+   A difference of two gate-source voltages read 0.40, 0.53 and 0.67 V at
+   the slow, typical and fast corners, because it is PTAT in weak inversion
+   and grows faster in strong inversion. The target is now two fifths of the
+   Vgs of one small NMOS biased near its zero-temperature-coefficient point,
+   taken from a divider of equal resistors: 0.342, 0.357 and 0.377 V.
+
+Replica X node low at the fast corner
+   XR sat 40 to 50 mV under its target at ff and 85 C, because the
+   low-threshold PMOS input pair fell into triode with its gates near
+   0.35 V. The pair's body is now on VDD, which lifts its threshold, and the
+   loads are low-threshold NMOS diodes.
+
+Slow LO bias after a MODE change
+   V_LOB is held only by the output conductance of the M1r copy, with 6 pF
+   of LO coupling capacitance behind the bias resistors, so it took about
+   10 us to follow a mode change and dipped 0.3 V. A unity-gain buffer now
+   drives the bias resistors, and a diode precharges them while the copy is
+   off.
+
+Slow OTA start at the slow corner
+   VG needed about 23 us to start in sniff at the slow corner, slewing 7.6 pF
+   with 0.77 uA. A kick device adds half of IOTA into VG while XR is high and
+   sits below threshold once XR is near its target. Its first, short
+   low-threshold switch leaked enough to raise the fast-corner offset, so it
+   is 1 um long.
+
+Jumper between IREP and XR
+   The first cut took IREP on a pin of its own and joined it to XR with a
+   short poly resistor inside the cell. The top level now wires the
+   reference's IREP leg straight to XR, and the pin is gone.
+
+Benches and measurements
+------------------------
+
+Noise port not at 290 K
+   A resistor given ``temp=16.85`` makes noise at 317 K in ngspice's
+   ``.noise``, because its own temperature is offset by TNOM. The noise
+   figure read low at every corner. The port now makes noise at the circuit
+   temperature and the post script refers its power to 290 K, which a
+   matched pad simulated at 85 C and at 16.85 C confirms in the tests.
+
+Noise figure counted the quad
+   The first noise run read 7.6 dB with ``quad_share = 0``. The netlist
+   reader stopped at the deck's ``.end`` and never saw the cells written
+   after it, so no device was found to leave out. The cells are now read
+   ahead of the deck, and a test reads a deck and its cells file together.
+
+Chain file refused
+   ngspice writes a repeated time point at each breakpoint, such as a MODE
+   edge, and the reader refused the file as not increasing. Repeated points
+   are now merged, keeping the last, and only time that runs backwards is
+   refused.
+
+Planted start-up fault read as a crash
+   With the start-up device tied off the post script stopped with an error,
+   which signoff counts as a check that cannot run rather than a caught
+   fault. A dead start now prints its record length after the ramp (25 us)
+   as a lower bound on its settle time, which fails the 20 us row, and flags
+   ``dead_start`` for the run.
+
+Comparison in a control block
+   ``<`` in an ngspice control line is a redirection, so a minimum written
+   with it wrote files instead of a vector. The conversion bench uses ``lt``
+   and ``ge``.
