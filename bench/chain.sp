@@ -12,7 +12,9 @@ enstak whole receiver from a supply ramp, full, sniff and full again
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -20,6 +22,7 @@ enstak whole receiver from a supply ramp, full, sniff and full again
 xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)

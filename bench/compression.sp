@@ -9,7 +9,9 @@ enstak gain compression at -26 dBm, full
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -17,6 +19,7 @@ enstak gain compression at -26 dBm, full
 xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -11,7 +11,9 @@ enstak conversion gain at 403.5 MHz, full then sniff
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -19,6 +21,7 @@ enstak conversion gain at 403.5 MHz, full then sniff
 xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]

@@ -9,7 +9,9 @@ enstak lna noise figure estimate, full
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port_noise.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -17,6 +19,7 @@ enstak lna noise figure estimate, full
 xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 
 .control
+set num_threads=1
 noise v(xdut.xcore.xp, xdut.xcore.xn) vrf1 lin 1 402e6 402e6 1
 print all > noise_402.txt
 noise v(xdut.xcore.xp, xdut.xcore.xn) vrf1 lin 1 403.5e6 403.5e6 1

@@ -10,7 +10,9 @@ enstak input match at 402, 403.5 and 405 MHz, full and sniff
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -18,6 +20,7 @@ enstak input match at 402, 403.5 and 405 MHz, full and sniff
 xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

@@ -9,7 +9,9 @@ enstak replica-bias loop gain, each mode
 
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -38,6 +40,7 @@ cbreak xfb inject 1
 vinject inject 0 dc 0 ac 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

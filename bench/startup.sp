@@ -13,7 +13,9 @@ enstak start-up from a supply ramp and from a held supply, each mode
 .include ../netlist/enstak.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
-.include parts/rf_network.spice
+.include parts/balun.spice
+.include parts/input_inductors.spice
+.include parts/pads.spice
 .include parts/lo.spice
 .include parts/mode.spice
 .include parts/if_load.spice
@@ -27,6 +29,7 @@ xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
 .ic v(xdut.xref.ngate)=0 v(xdut.xref.wide_source)=0 v(xdut.xref.clamp)=0 v(xdut.xref.sink_gate)=0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

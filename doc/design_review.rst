@@ -54,7 +54,8 @@ that now covers it. No limit of the specification was changed.
      - major
      - ``settle_us`` is taken only when the stack current's end value lies
        between half and twice its design value (0.9 mA full, 0.4 mA sniff).
-       Otherwise the post script fails.
+       Otherwise the run reports its record length after the ramp, 25 us,
+       as a lower bound on its settle time, which fails the 20 us row.
      - ``tests/test_measure.py`` (dead start) and the planted fault
        ``tests/faults/startup_gate_tied.patch``, which must fail the
        ``startup`` row.
@@ -65,8 +66,11 @@ that now covers it. No limit of the specification was changed.
      - major
      - The reference runs in weak inversion, the X target is built from
        gate-source voltages, and the LO drive is 0.2 V peak a side.
-     - The crossing runs outside CI (slow and cold; fast and hot at low
-       supply) listed in the README. Not run yet.
+     - The conversion bench prints the least quad Vds over its window
+       (``quad_vds_full_v``) and the least X voltage. Run by hand at ff,
+       85 C and 1.62 V: 0.569 V and 0.348 V, with 0.047 dB of compression
+       at -26 dBm. The passive corners against the transistor corners have
+       not been run.
    * - R6
      - CI time. The chain from a 20 us ramp is about 590,000 steps a corner
        and would push CI past 30 minutes.

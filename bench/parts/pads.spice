@@ -1,0 +1,3 @@
+* pads
+cpadp rfp 0 0.5p
+cpadn rfn 0 0.5p
