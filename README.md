@@ -105,18 +105,20 @@ and is tested in `tests/` on inputs made by `tests/cases/make_cases.py`.
 
 | bench | what it runs | run time, slowest corner | run time, three corners |
 |---|---|---|---|
-| conversion | 1.17 us transient in each mode, -50 dBm | 46 s | 137 s |
-| s11 | four 1.17 us transients: three tones and LO alone, each mode | 90 s | 266 s |
-| noise | .noise at 402, 403.5 and 405 MHz | 1 s | 2 s |
-| compression | 1.17 us transients at -50 and -26 dBm | 45 s | 134 s |
-| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 39 s | 115 s |
+| conversion | 1.17 us transient in each mode, -50 dBm | 59 s | 169 s |
+| s11 | four 1.17 us transients: three tones and LO alone, each mode | 114 s | 334 s |
+| noise | .noise at 402, 403.5 and 405 MHz | 1 s | 3 s |
+| compression | 1.17 us transients at -50 and -26 dBm | 59 s | 169 s |
+| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 47 s | 124 s |
 | stability | .ac loop break at XR, each mode | 1 s | 2 s |
-| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 261 s | 768 s |
-| mismatch | 1.17 us transient, 20 seeds, tt only | 26 s a seed | 466 s |
+| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 284 s | 842 s |
+| mismatch | 1.17 us transient, 20 seeds, tt only | 29 s a seed | 501 s |
 
-These times are read from the run logs of the whole signoff run named above,
-on one thread per ngspice run. The whole run, with the planted fault, took
-about 6.5 minutes of wall time on 8 cores.
+These times are read from the run logs of `.ci/run` in a clean clone on
+2026-12-22, with one thread per ngspice run on 8 cores. Its figures equal
+those in the table of results. The spec check took 347 s, the planted fault
+38 s, and the whole of `.ci/run`, with the virtual environment, 6 minutes
+40 seconds.
 
 ## Runs outside CI
 
