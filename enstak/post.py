@@ -45,9 +45,10 @@ def gain(path, start, power_dbm=SMALL_DBM, outputs=("v(ifp)", "v(ifn)")):
 def conversion():
     for mode in ("full", "sniff"):
         path = folder() / f"conversion_{mode}.txt"
-        show(f"cg_{mode}_db", gain(path, 0.5e-6))
-        ratio = gain(path, 0.5e-6) - gain(path, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
-        show(f"follower_{mode}_db", ratio)
+        output = gain(path, 0.5e-6)
+        load = gain(path, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
+        show(f"cg_{mode}_db", output)
+        show(f"follower_{mode}_db", output - load)
 
 
 def s11():
