@@ -26,7 +26,8 @@ that now covers it. No limit of the specification was changed.
        ``quad_share``.
      - ``tests/test_noise.py`` (known table, reordered table, missing port
        entry, missing device total, unbalanced table) and the ``noise``
-       bench at each corner.
+       bench at each corner. At tt it reads 3.07 dB with ``quad_share`` at
+       3.69, against the plan's 2.5 dB and 3.5.
    * - R2
      - Noise bench at the fast corner (85 C). A 50 ohm port at 358 K scales
        F - 1 by 290/358, so a true 4.3 dB reads 3.75 dB and passes.
@@ -97,4 +98,7 @@ that now covers it. No limit of the specification was changed.
        reference's mirror is off, at any supply slope.
      - The ``startup`` bench adds a held-supply run in each mode with the
        reference initialised to its zero-current state, held to the same
-       end-value check and the same settle row.
+       end-value check and the same settle row, and printed on its own as
+       the project's row ``startup_held``. A cell-level run of the
+       reference outside the benches also started it from a 20 ms ramp at
+       the slow, typical and fast corners.
