@@ -27,7 +27,7 @@ set wr_vecnames
 save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 
 tran 40p 1.1667u 0 40p
-wrdata conversion_full.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn)
+wrdata conversion_full.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn)
 meas tran supply_full avg i(vsup) from=0.5u to=1.1667u
 let istack = lin1#branch+lin2#branch
 meas tran stack_full avg istack from=0.5u to=1.1667u
@@ -37,21 +37,8 @@ let power_full_mw = -supply_full*vdd*1e3
 let stack_full_ma = stack_full*1e3
 let replica_full_ma = 36*replica_full*1e3
 let sink_vds_full_v = sink_full
-let quad_pp = v(xdut.yp)-v(xdut.xcore.xp)
-let quad_np = v(xdut.yn)-v(xdut.xcore.xp)
-let quad_pn = v(xdut.yp)-v(xdut.xcore.xn)
-let quad_nn = v(xdut.yn)-v(xdut.xcore.xn)
-meas tran quad_pp_full min quad_pp from=0.5u to=1.1667u
-meas tran quad_np_full min quad_np from=0.5u to=1.1667u
-meas tran quad_pn_full min quad_pn from=0.5u to=1.1667u
-meas tran quad_nn_full min quad_nn from=0.5u to=1.1667u
-let quad_low = (quad_pp_full lt quad_np_full)*quad_pp_full + (quad_pp_full ge quad_np_full)*quad_np_full
-let quad_high = (quad_pn_full lt quad_nn_full)*quad_pn_full + (quad_pn_full ge quad_nn_full)*quad_nn_full
-let quad_vds_full_v = (quad_low lt quad_high)*quad_low + (quad_low ge quad_high)*quad_high
-meas tran x_full min v(xdut.xcore.xp) from=0.5u to=1.1667u
-let x_min_full_v = x_full
 let stack_error_full_pct = 100*abs(stack_full_ma/replica_full_ma - 1)
-print power_full_mw stack_full_ma replica_full_ma stack_error_full_pct sink_vds_full_v quad_vds_full_v x_min_full_v
+print power_full_mw stack_full_ma replica_full_ma stack_error_full_pct sink_vds_full_v
 
 alterparam mode0=0
 alterparam mode1=0
@@ -59,7 +46,7 @@ alterparam mode2=0
 reset
 save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 tran 40p 1.1667u 0 40p
-wrdata conversion_sniff.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn)
+wrdata conversion_sniff.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn)
 meas tran supply_sniff avg i(vsup) from=0.5u to=1.1667u
 let istack = lin1#branch+lin2#branch
 meas tran stack_sniff avg istack from=0.5u to=1.1667u
@@ -69,19 +56,6 @@ let power_sniff_mw = -supply_sniff*vdd*1e3
 let stack_sniff_ma = stack_sniff*1e3
 let replica_sniff_ma = 36*replica_sniff*1e3
 let sink_vds_sniff_v = sink_sniff
-let quad_pp = v(xdut.yp)-v(xdut.xcore.xp)
-let quad_np = v(xdut.yn)-v(xdut.xcore.xp)
-let quad_pn = v(xdut.yp)-v(xdut.xcore.xn)
-let quad_nn = v(xdut.yn)-v(xdut.xcore.xn)
-meas tran quad_pp_sniff min quad_pp from=0.5u to=1.1667u
-meas tran quad_np_sniff min quad_np from=0.5u to=1.1667u
-meas tran quad_pn_sniff min quad_pn from=0.5u to=1.1667u
-meas tran quad_nn_sniff min quad_nn from=0.5u to=1.1667u
-let quad_low = (quad_pp_sniff lt quad_np_sniff)*quad_pp_sniff + (quad_pp_sniff ge quad_np_sniff)*quad_np_sniff
-let quad_high = (quad_pn_sniff lt quad_nn_sniff)*quad_pn_sniff + (quad_pn_sniff ge quad_nn_sniff)*quad_nn_sniff
-let quad_vds_sniff_v = (quad_low lt quad_high)*quad_low + (quad_low ge quad_high)*quad_high
-meas tran x_sniff min v(xdut.xcore.xp) from=0.5u to=1.1667u
-let x_min_sniff_v = x_sniff
 let stack_error_sniff_pct = 100*abs(stack_sniff_ma/replica_sniff_ma - 1)
-print power_sniff_mw stack_sniff_ma replica_sniff_ma stack_error_sniff_pct sink_vds_sniff_v quad_vds_sniff_v x_min_sniff_v
+print power_sniff_mw stack_sniff_ma replica_sniff_ma stack_error_sniff_pct sink_vds_sniff_v
 .endc

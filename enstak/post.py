@@ -36,19 +36,34 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def gain(path, start, power_dbm=SMALL_DBM, outputs=("v(ifp)", "v(ifn)")):
-    data = read_columns(path, ["time", *outputs])
+def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifp)", "v(ifn)")):
     return conversion_gain_db(data["time"], data[outputs[0]], data[outputs[1]], start, WINDOW, IF_FREQUENCY,
                               available_voltage(power_dbm))
 
 
+def window(data, start=0.5e-6):
+    """The samples of the coherent window that opens at start."""
+    inside = (data["time"] >= start) & (data["time"] <= start + WINDOW)
+    if inside.sum() < 100:
+        raise MeasurementError("the record holds too little of the window")
+    return {name: values[inside] for name, values in data.items()}
+
+
 def conversion():
     for mode in ("full", "sniff"):
-        path = folder() / f"conversion_{mode}.txt"
-        output = gain(path, 0.5e-6)
-        load = gain(path, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
+        data = read_columns(folder() / f"conversion_{mode}.txt",
+                            ["time", "v(ifp)", "v(ifn)", "v(xdut.yp)", "v(xdut.yn)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)"])
+        output = gain(data, 0.5e-6)
+        load = gain(data, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
         show(f"cg_{mode}_db", output)
         show(f"follower_{mode}_db", output - load)
+
+        # least drain-source voltage of the four quad devices, and of the x nodes
+        nodes = window(data)
+        drains = np.minimum(nodes["v(xdut.yp)"], nodes["v(xdut.yn)"])
+        sources = np.maximum(nodes["v(xdut.xcore.xp)"], nodes["v(xdut.xcore.xn)"])
+        show(f"quad_vds_{mode}_v", np.min(drains - sources))
+        show(f"x_min_{mode}_v", np.min(nodes["v(xdut.xcore.xp)"]))
 
 
 def s11():
@@ -79,8 +94,8 @@ def noise():
 
 
 def compression():
-    small = gain(folder() / "compression_small.txt", 0.5e-6, SMALL_DBM)
-    large = gain(folder() / "compression_large.txt", 0.5e-6, LARGE_DBM)
+    small = gain(read_columns(folder() / "compression_small.txt", ["time", "v(ifp)", "v(ifn)"]), 0.5e-6, SMALL_DBM)
+    large = gain(read_columns(folder() / "compression_large.txt", ["time", "v(ifp)", "v(ifn)"]), 0.5e-6, LARGE_DBM)
     show("cg_small_db", small)
     show("cg_large_db", large)
     show("full_db", compression_db(small, large))
@@ -118,19 +133,18 @@ def stability():
 
 
 def chain():
-    path = folder() / "chain.txt"
-    show("cg_full_first_db", gain(path, 8.0e-6))
-    show("cg_sniff_db", gain(path, 11.0e-6))
-    show("cg_full_db", gain(path, 12.5e-6))
+    data = read_columns(folder() / "chain.txt", ["time", "v(ifp)", "v(ifn)"])
+    show("cg_full_first_db", gain(data, 8.0e-6))
+    show("cg_sniff_db", gain(data, 11.0e-6))
+    show("cg_full_db", gain(data, 12.5e-6))
 
 
 def mismatch():
     data = read_columns(folder() / "mismatch.txt", ["time", "v(ifp)", "v(ifn)"])
     time, difference = data["time"], data["v(ifp)"] - data["v(ifn)"]
-    inside = (time >= 0.5e-6) & (time <= 0.5e-6 + WINDOW)
-    if inside.sum() < 100:
-        raise MeasurementError("mismatch.txt holds too little of the window")
-    show("if_offset_mv", np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+    inside = window(data)
+    offset = inside["v(ifp)"] - inside["v(ifn)"]
+    show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
     feedthrough = abs(phasor(time, difference, 0.5e-6, WINDOW, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
 
