@@ -1,7 +1,8 @@
 enstak replica-bias loop gain, each mode
 
-* the loop is opened between xr and xfb: 1 GH closes it at dc, 1 F injects at the ota's gate
-* loop gain = -v(xr)/v(xfb); the cells are wired as in the top level otherwise
+* the ota loop is opened between xr and xfb, the lo bias buffer between lo_bias and lo_bias_fb:
+* 1 GH closes each at dc, 1 F injects at the amplifier's input
+* loop gain = -v(xr)/v(xfb) and -v(lo_bias)/v(lo_bias_fb); the cells are wired as in the top level otherwise
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.2 tlo=0
@@ -17,7 +18,7 @@ enstak replica-bias loop gain, each mode
 .include parts/if_load.spice
 
 xref vdd 0 mode xr ilob iota isf ixt enstak_reference
-xrep vdd 0 ilob iota ixt xr xfb lop lon gp gn qp qn enstak_replica_bias
+xrep vdd 0 ilob iota ixt xr xfb lo_bias lo_bias_fb lop lon gp gn qp qn enstak_replica_bias
 xcore vdd 0 rfp rfn gp gn qp qn yp yn enstak_core
 xbuf vdd 0 isf yp yn ifp ifn enstak_if_buffer
 
@@ -34,29 +35,56 @@ cwqn qn 0 30f
 cwyp yp 0 20f
 cwyn yn 0 20f
 
-* loop break
+* loop breaks
 lbreak xr xfb 1g
 cbreak xfb inject 1
 vinject inject 0 dc 0 ac 1
+lbuffer lo_bias lo_bias_fb 1g
+cbuffer lo_bias_fb inject_buffer 1
+vinject_buffer inject_buffer 0 dc 0 ac 1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(xr) v(xfb)
+* open one loop at a time and short the other's break (1 pH, 1e-21 F). with the ota
+* loop left open the buffer reads about 5 degrees more margin than it has.
+save v(xr) v(xfb) v(lo_bias) v(lo_bias_fb)
+alter lbuffer=1e-12
+alter cbuffer=1e-21
 ac dec 20 1e3 1e10
 let loop_re = real(-v(xr)/v(xfb))
 let loop_im = imag(-v(xr)/v(xfb))
-wrdata stability_full.txt loop_re loop_im
+wrdata stability_ota_full.txt loop_re loop_im
+
+alter lbreak=1e-12
+alter cbreak=1e-21
+alter lbuffer=1g
+alter cbuffer=1
+ac dec 20 1e3 1e10
+let loop_re = real(-v(lo_bias)/v(lo_bias_fb))
+let loop_im = imag(-v(lo_bias)/v(lo_bias_fb))
+wrdata stability_lobuf_full.txt loop_re loop_im
 
 alterparam mode0=0
 alterparam mode1=0
 alterparam mode2=0
 reset
-save v(xr) v(xfb)
+save v(xr) v(xfb) v(lo_bias) v(lo_bias_fb)
+alter lbuffer=1e-12
+alter cbuffer=1e-21
 ac dec 20 1e3 1e10
 let loop_re = real(-v(xr)/v(xfb))
 let loop_im = imag(-v(xr)/v(xfb))
-wrdata stability_sniff.txt loop_re loop_im
+wrdata stability_ota_sniff.txt loop_re loop_im
+
+alter lbreak=1e-12
+alter cbreak=1e-21
+alter lbuffer=1g
+alter cbuffer=1
+ac dec 20 1e3 1e10
+let loop_re = real(-v(lo_bias)/v(lo_bias_fb))
+let loop_im = imag(-v(lo_bias)/v(lo_bias_fb))
+wrdata stability_lobuf_sniff.txt loop_re loop_im
 .endc

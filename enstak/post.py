@@ -124,11 +124,20 @@ def startup():
 
 def stability():
     margins = []
-    for mode in ("full", "sniff"):
-        data = read_columns(folder() / f"stability_{mode}.txt", ["frequency", "loop_re", "loop_im"])
-        margin = phase_margin_deg(data["frequency"], data["loop_re"] + 1j * data["loop_im"])
-        show(f"pm_{mode}_deg", margin)
-        margins.append((margin, mode))
+    for loop in ("ota", "lobuf"):
+        for mode in ("full", "sniff"):
+            data = read_columns(folder() / f"stability_{loop}_{mode}.txt", ["frequency", "loop_re", "loop_im"])
+            frequency, loop_gain = data["frequency"], data["loop_re"] + 1j * data["loop_im"]
+            margin = phase_margin_deg(frequency, loop_gain)
+            show(f"pm_{loop}_{mode}_deg", margin)
+            margins.append((margin, f"{loop} {mode}"))
+
+            # unity crossing, interpolated in log frequency as the margin is
+            level = np.log(np.abs(loop_gain))
+            upper = np.nonzero(level <= 0)[0][0]
+            fraction = level[upper - 1] / (level[upper - 1] - level[upper])
+            crossing = frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** fraction
+            show(f"ugf_{loop}_{mode}_mhz", crossing / 1e6)
     show("pm_deg", worst(margins, larger_is_worse=False)[0])
 
 

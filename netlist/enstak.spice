@@ -2,7 +2,7 @@
 
 * bias
 xref VDD VSS MODE XR ILOB IOTA ISF IXT enstak_reference
-xrep VDD VSS ILOB IOTA IXT XR XR LOP LON GP GN QP QN enstak_replica_bias
+xrep VDD VSS ILOB IOTA IXT XR XR LO_BIAS LO_BIAS LOP LON GP GN QP QN enstak_replica_bias
 
 * signal path
 xcore VDD VSS RFP RFN GP GN QP QN YP YN enstak_core

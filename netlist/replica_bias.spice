@@ -1,4 +1,4 @@
-.subckt enstak_replica_bias VDD VSS ILOB IOTA IXT XR XFB LOP LON GP GN QP QN
+.subckt enstak_replica_bias VDD VSS ILOB IOTA IXT XR XFB LO_BIAS LO_BIAS_FB LOP LON GP GN QP QN
 
 * x target
 * x_target is two fifths of the vgs of XMT, taken from a ratio of like
@@ -60,17 +60,17 @@ XM3R ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9
 * drives them instead, and XBY precharges them while M1b is still off.
 XBT buffer_tail vg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/6 of the replica current
 XBN1 buffer_mirror ILOB buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN2 lo_bias lo_bias buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN2 LO_BIAS LO_BIAS_FB buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate joined to LO_BIAS in the top level
 XBP1 buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP2 lo_bias buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBY ILOB ILOB lo_bias VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBP2 LO_BIAS buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBY ILOB ILOB LO_BIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lo coupling
 XCLP1 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25 $ 3 pF a side with its pair, bottom plate on the lo pin
 XCLP2 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCLN1 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
 XCLN2 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-XRQP lo_bias QP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, corner near 2.6 MHz
-XRQN lo_bias QN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
+XRQP LO_BIAS QP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, corner near 2.6 MHz
+XRQN LO_BIAS QN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 .ends enstak_replica_bias
