@@ -91,20 +91,11 @@ xm6_9 YN QP XN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=1.611 as=1.611 pd
 
 * load resistors
 * 1.1 kohm sets (4/pi)(R_L/100 ohm) near 23 dB and drops 0.5 V at 0.45 mA
-* 2 um width keeps the head resistance small and the current density low
-xrl1 VDD YP VSS sky130_fd_pr__res_high_po w=2 l=5.5
-xrl2 VDD YN VSS sky130_fd_pr__res_high_po w=2 l=5.5
-
-* estimated wire loads
-cwrfp RFP VSS 30f
-cwrfn RFN VSS 30f
-cwxp XP VSS 25f
-cwxn XN VSS 25f
-cwgp GP VSS 5f
-cwgn GN VSS 5f
-cwqp QP VSS 20f
-cwqn QN VSS 20f
-cwyp YP VSS 15f
-cwyn YN VSS 15f
+* two series segments a side, interleaved in the layout; 2.85 um is a drawn width
+* of the kit's high-po generator and holds 0.16 mA/um, with 115 ohm of head per segment
+xrl1a VDD rl1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.54
+xrl1b rl1 YP VSS sky130_fd_pr__res_high_po w=2.85 l=3.54
+xrl2a VDD rl2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.54
+xrl2b rl2 YN VSS sky130_fd_pr__res_high_po w=2.85 l=3.54
 
 .ends enstak_core
