@@ -9,6 +9,10 @@ enstak conversion gain at 403.5 MHz, full then sniff
 .csparam vdd={vdd}
 
 .include ../netlist/enstak.spice
+.include ../netlist/reference.spice
+.include ../netlist/replica_bias.spice
+.include ../netlist/core.spice
+.include ../netlist/if_buffer.spice
 .include parts/supply.spice
 .include parts/rf_port.spice
 .include parts/balun.spice
