@@ -1,15 +1,19 @@
 .subckt enstak_replica_bias VDD VSS ILOB IOTA IXT XR XFB LO_BIAS LO_BIAS_FB LOP LON GP GN QP QN
 
 * x target
-* x_target is two fifths of the vgs of XMT, taken from a ratio of like
+* x_target is four ninths of the vgs of XMT, taken from a ratio of like
 * resistors. near its zero-tc current that vgs barely moves with temperature,
 * so the target does not climb with the ptat current as an i*r drop would.
 XMT IXT IXT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=91 $ 91 kohm units, 3 above x_target
-XRT2 divider1 divider2 VSS sky130_fd_pr__res_high_po w=0.35 l=91
-XRT3 divider2 x_target VSS sky130_fd_pr__res_high_po w=0.35 l=91
-XRT4 x_target divider3 VSS sky130_fd_pr__res_high_po w=0.35 l=91 $ 2 below
-XRT5 divider3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=91
+XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kohm units, 5 above x_target
+XRT2 divider1 divider2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT3 divider2 divider3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT4 divider3 divider4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT5 divider4 x_target VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT6 x_target divider5 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 4 below
+XRT7 divider5 divider6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT8 divider6 divider7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT9 divider7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XCT x_target VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ota bias
@@ -43,7 +47,7 @@ XK vg kick kick_source VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218
 
 * replica stack
 * the reference's IREP leg feeds XR directly
-XM1R XR vg VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M1, 1/18
+XM1R XR vg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of M1, 1/18
 XCX XR VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, ten times the XFB gate, so a break at XFB stays faithful
 
 * gate feed
@@ -51,8 +55,18 @@ XRGP vg GP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, large against 
 XRGN vg GN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * lo bias leg
-XM1B x_copy vg VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of M1r
-XM3R ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of a quad device, 1/9
+XM1B x_copy vg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of M1r
+* the lo swing lifts the mean of the x nodes about 0.1 V above their level at the lo
+* crossing. eight fingers at one eighth of a quad finger's current density take nVT ln 8
+* of that back, so the lna drains average near XR and the stack tracks M1r when cold.
+XM3R_1 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_2 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_3 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_4 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_5 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_6 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_7 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R_8 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * lo bias buffer
 * ILOB is held only by the output conductance of M1b, and the coupling
