@@ -156,6 +156,7 @@ def mismatch():
     show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
     feedthrough = abs(phasor(time, difference, 0.5e-6, WINDOW, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
+    show("cg_full_db", gain(data, 0.5e-6))
 
 
 BENCHES = {function.__name__: function for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch)}
