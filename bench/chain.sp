@@ -1,7 +1,7 @@
 enstak whole receiver from a supply ramp, full, sniff and full again
 
 * 2 us supply ramp with rf at -50 dBm and the lo running throughout
-* the first window opens 1 us after the startup bench's worst settle (4.8 us, slow, sniff, held)
+* the first window opens at least 1 us after the startup bench's worst settle (6.0 us, slow, sniff, held)
 * windows of 666.67 ns: full from 8.0 us, sniff from 11.0 us, full from 12.5 us
 * mode falls at 8.6667 us and rises at 11.6667 us; the quad gate bias needs up to 3.5 us after a fall
 .param vdd=1.8 vstart=0 tramp=2u

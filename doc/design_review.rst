@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed by reading and hand calculation before any circuit was
-written, and a second reading of the plan added one case on start-up. Each
-finding below has its failing case, its severity, the fix and the test or run
-that now covers it. No limit of the specification was changed.
+written, and a second reading of the plan added one case on start-up. The
+first circuit was then reviewed from its netlists and from runs outside CI
+(rows V1 to V5). Each finding below has its failing case, its severity, the
+fix and the test or run that now covers it. No limit of the specification
+was changed.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +104,62 @@ that now covers it. No limit of the specification was changed.
        the project's row ``startup_held``. A cell-level run of the
        reference outside the benches also started it from a 20 ms ramp at
        the slow, typical and fast corners.
+   * - V1
+     - Layout of the core. The load resistors are res_high_po at w = 2 um,
+       and the kit's generator draws high-po only at 0.35, 0.69, 1.41, 2.85
+       and 5.73 um, so the schematic cannot be drawn.
+     - major
+     - Each R_L is two series segments of 2.85/3.54 um, 1.09 kohm in all as
+       before, interleaved with dummies in the layout. The other resistors
+       of the four cells were already at drawable widths.
+     - LVS of the drawn core in ``signoff run signoff/core.toml``, and
+       every row of ``signoff/enstak.toml`` on the extracted core.
+   * - V2
+     - The LO-bias buffer (XBN1, XBN2, XBP1, XBP2) is a unity-gain amplifier
+       that drives the 21 kohm feeds, the LO coupling capacitors and the LO
+       source, and its stability was not shown.
+     - major
+     - The buffer's loop is opened at its own pair of ports (LO_BIAS,
+       LO_BIAS_FB) in each mode with its real load, one loop at a time.
+       ``pm_deg`` is the worst of the four margins, each printed by name.
+     - The ``stability`` bench at every corner and crossing (buffer margin
+       above 96 degrees everywhere, so the OTA loop sets the row), and
+       ``tests/test_stability.py``.
+   * - V3
+     - Noise figure at the hot end, schematic: ss, 85 C, 1.62 V with high
+       passives read 3.76 dB against 4 dB, before extraction adds any
+       capacitance. The LNA devices gave about 97% of F - 1.
+     - major
+     - LNA fingers of 4/0.25 um instead of 2.5/0.25 um, deeper in moderate
+       inversion, and Cc of 1.8 pF instead of 1 pF. Full-mode S11 at tt
+       moves from -22 to -16 dB, and sniff-mode S11 improves.
+     - The project's row ``nf_full_range`` (noise bench at -40 C and 85 C at
+       each corner) and the crossing runs in the README, whose worst case
+       is 3.25 dB with the core extracted.
+   * - V4
+     - Stack tracking cold at high supply: ff, -40 C, 1.98 V with low
+       passives read 3.4% in sniff mode against the project's 3% row.
+     - minor
+     - The LO swing lifts the mean X voltage about 0.1 V above XR, which the
+       LNA's drain-induced barrier lowering turns into current. The LO-bias
+       replica M3r is now eight quad fingers, so the X nodes average near
+       XR, and the X target rose to keep the least X voltage near 0.30 V.
+       The row's bound is unchanged.
+     - The project's rows ``stack_tracking_full_range`` and
+       ``stack_tracking_sniff_range`` (conversion bench at -40 C and 85 C at
+       each corner) and the crossing runs in the README.
+   * - V5
+     - Extraction renumbers the core's devices and adds parasitic
+       capacitors, while the noise figure finds the quad devices, the loads
+       and the followers by their nets in the netlist.
+     - major
+     - The rule is by net and cell, and the load segments are found by
+       their VDD node, so it does not depend on names. Magic keeps the
+       port names and writes the inner X nets in lower case, which the
+       reader folds.
+     - ``tests/test_extracted_noise.py``: a small front end run in ngspice
+       at tt with a schematic core and with the same core written as Magic
+       extracts it (renumbered devices, unnamed series nodes, wiring
+       capacitance) finds the same devices and reads 8.024 and 8.030 dB.
+       The noise bench at tt reads 2.579 dB on the schematic and 2.593 dB
+       with the core extracted.

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while the first circuit was built, each with its cause and fix.
-The runs named here are ngspice runs of the schematic.
+Failures met while the circuit was built and drawn, each with its cause and
+fix. The runs named in the circuit notes are ngspice runs of the schematic.
+The layout notes come from Magic, KLayout and Netgen runs of the drawn core.
 
 Reference
 ---------
@@ -49,6 +50,44 @@ Stack current above the replica's copy at the slow corner
    different amounts at ss and ff. The LNA and quad devices are now single
    fingers, one instance each, and the slow corner reads 1.3% and 2.1%.
 
+Load resistors at a width the kit cannot draw
+   R_L was res_high_po at w = 2 um. The kit's generator draws high-po only at
+   0.35, 0.69, 1.41, 2.85 and 5.73 um. Each R_L is now two series segments
+   of 2.85/3.54 um, 1.09 kohm in all like the old body, at 0.16 mA/um. The
+   other resistors of the four cells were already at 0.35 or 1.41 um.
+
+Noise figure thin at the hot end
+   At ss, 85 C, 1.62 V with high passives the noise bench read 3.76 dB,
+   about 97% of F - 1 from the LNA devices, mostly channel noise with a tenth
+   from 1/f. Runs of the noise bench on that crossing with the LNA finger
+   width, length and Cc varied gave 3.63 dB for Cc at 1.8 pF alone,
+   3.66 dB for 3.5/0.35 um fingers and 3.20 dB for 4/0.25 um fingers with
+   Cc at 1.8 pF. The wider fingers sit deeper in moderate inversion, so
+   their channel noise is lower for each mS of gm. gm(1+A) rises to about
+   14 mS, which moves full-mode S11 at tt from -22 to -16 dB and improves
+   the sniff-mode match. The pair now has 4/0.25 um fingers and Cc is
+   30 um square.
+
+Longer LNA channels traded noise for tracking
+   At L = 0.3, 0.35 and 0.4 um (same W/L) the cold, high-supply sniff
+   tracking error fell to 3.8, 3.0 and 2.5%, but the hot noise figure rose
+   to 3.23, 3.30 and 3.40 dB. L stays at 0.25 um and the tracking is mended
+   in the LO bias instead.
+
+Stack above the replica's copy when cold
+   ff, -40 C, 1.98 V with low passives read a sniff-mode stack current 4.4%
+   above 36 times the replica current once the LNA fingers were widened
+   (3.4% before). The LO swing lifts the mean of the X nodes about 0.1 V
+   above their level at the LO crossing, where the LO bias puts them at XR,
+   and the LNA devices' drain-induced barrier lowering turns that into
+   current. The effect is largest in weak inversion and cold. The LO bias
+   replica M3r is now eight quad fingers at one eighth of a quad finger's
+   current density, which takes nVT ln 8 off the LO bias, so the X nodes
+   average near XR. The X target rose from two fifths to four ninths of
+   Vgs(XMT) to keep the least X voltage near 0.30 V. The same crossing now
+   reads 1.0% with the core extracted, and the worst sniff-mode error over
+   every crossing is 1.6%.
+
 Replica bias
 ------------
 
@@ -72,6 +111,12 @@ Slow LO bias after a MODE change
    drives the bias resistors, and a diode precharges them while the copy is
    off.
 
+Buffer margin read high with the OTA loop open
+   Breaking the LO-bias buffer's loop while the OTA loop was also open gave
+   the buffer about 5 degrees more margin than it has (116.9 against
+   112.3 degrees in full mode at tt). The stability bench now opens one
+   loop at a time and shorts the other break.
+
 Slow OTA start at the slow corner
    VG needed about 23 us to start in sniff at the slow corner, slewing 7.6 pF
    with 0.77 uA. A kick device adds half of IOTA into VG while XR is high and
@@ -83,6 +128,32 @@ Jumper between IREP and XR
    The first cut took IREP on a pin of its own and joined it to XR with a
    short poly resistor inside the cell. The top level now wires the
    reference's IREP leg straight to XR, and the pin is gone.
+
+Layout
+------
+
+Floating LNA sources
+   The RFP and RFN metal2 tracks first stopped at the capacitor risers, so
+   the sources of the four outer LNA fingers floated and LVS reported extra
+   nets. The tracks now span the whole array.
+
+Tap rings with crowded contacts
+   The kit's guard ring drawn as rings that share edges gave contact and
+   metal1 spacing faults at the corners and junctions. The script draws its
+   own rings, with contacts stopping 0.4 um short of each end, so shared
+   edges merge into one clean contact row.
+
+Metal3 island under minimum area
+   The metal3 of the via2 and via3 stack where GP and GN turn down to metal4
+   was 0.14 um2, under the 0.24 um2 minimum. It is now 0.6 um square.
+
+Planted layout fault too weak and seen by LVS
+   A strap that shorts one load segment a side costs about 5.5 dB. With the
+   wider LNA fingers that leaves about 16 dB at the fast corner, so the
+   cg_full row would catch it at one corner or at none. LVS also sees it,
+   because the merged series resistor is shorter. The planted layout fault
+   is now an LO gate assignment swapped in the XP row of the quad, which
+   cancels the conversion at every corner. LVS reports it too.
 
 Benches and measurements
 ------------------------
