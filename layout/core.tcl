@@ -42,7 +42,7 @@ proc place {cell x y {orient ""}} {
     getcell $cell {*}$orient child 0 0 parent [u $x] [u $y]
 }
 
-# p+ tap ring with metal1 all round, on the centre lines given. Contacts stop short
+# p+ tap ring with metal1 all round, on the centre lines given. contacts stop short
 # of the corners, so rings that share an edge merge without crowding the cuts.
 proc ring {x1 y1 x2 y2} {
     foreach {layer half inset} {psd 0.085 0 psc 0.085 0.4 locali 0.085 0 viali 0.085 0.4 metal1 0.115 0} {
@@ -77,7 +77,7 @@ device enstak_core_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_side l $cc_side]
 
 load enstak_core -silent
 
-# The generator centres a single finger on its diffusion plus the top gate contact,
+# the generator centres a single finger on its diffusion plus the top gate contact,
 # so the diffusion centre sits 0.155 um below the cell origin.
 set gate_offset 0.155
 

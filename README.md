@@ -149,22 +149,25 @@ through 1 ohm. Each deck writes its waveforms, and `python -m enstak.post
 BENCH` prints the figures. The `enstak` package holds that measurement code
 and is tested in `tests/` on inputs made by `tests/cases/make_cases.py`.
 
-| bench | what it runs | run time, slowest corner | run time, three corners |
+| bench | what it runs | run time, slowest run | runs in CI |
 |---|---|---|---|
-| conversion | 1.17 us transient in each mode, -50 dBm | 59 s | 169 s |
-| s11 | four 1.17 us transients: three tones and LO alone, each mode | 114 s | 334 s |
-| noise | .noise at 402, 403.5 and 405 MHz | 1 s | 3 s |
-| compression | 1.17 us transients at -50 and -26 dBm | 59 s | 169 s |
-| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 47 s | 124 s |
-| stability | .ac loop breaks of the OTA and the LO-bias buffer, each mode | 1 s | 2 s |
-| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 284 s | 842 s |
-| mismatch | 1.17 us transient, 20 seeds, tt only | 29 s a seed | 501 s |
+| conversion | 1.17 us transient in each mode, -50 dBm | 118 s | 9 (three corners, each also at -40 and 85 C) |
+| s11 | four 1.17 us transients: three tones and LO alone, each mode | 182 s | 3 |
+| noise | .noise at 402, 403.5 and 405 MHz | 3 s | 9 (three corners, each also at -40 and 85 C) |
+| compression | 1.17 us transients at -50 and -26 dBm | 105 s | 3 |
+| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 90 s | 3 |
+| stability | .ac loop breaks of the OTA and the LO-bias buffer, each mode | 2 s | 3 |
+| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 603 s | 3 |
+| mismatch | 1.17 us transient with the -50 dBm tone, 20 seeds, tt only | 70 s | 20 |
 
-These times are read from the run logs of `.ci/run` in a clean clone on
-2026-12-22, with one thread per ngspice run on 8 cores. Its figures equal
-those in the table of results. The spec check took 347 s, the planted fault
-38 s, and the whole of `.ci/run`, with the virtual environment, 6 minutes
-40 seconds.
+These times are read from the run folders of `.ci/run` in a clean clone on
+2026-12-23 (from the start of each deck's command to the end of its log),
+with one thread per ngspice run on 8 cores and the core extracted. Eight
+runs share the cores, so each run takes longer than alone. The spec check of
+`signoff/enstak.toml` took 707 s and its planted fault 75 s, the spec check
+of `signoff/core.toml` 92 s and its layout fault 95 s, DRC 9 s and LVS 2 s.
+The whole of `.ci/run`, with the virtual environment, took 16 minutes
+56 seconds. Its figures equal those in the table of results.
 
 ## Crossings
 
