@@ -85,8 +85,8 @@ def compression_db(gain_small_db, gain_large_db):
     return gain_small_db - gain_large_db
 
 
-def phase_margin_deg(frequency, loop_gain):
-    """Phase margin of a loop gain T = -v(return)/v(inject) from an AC sweep.
+def unity_crossing(frequency, loop_gain):
+    """Unity-gain frequency and phase margin of a loop gain T = -v(return)/v(inject) from an AC sweep.
 
     PM = 180 + phase(T) at the first |T| = 1 crossing, the phase unwrapped
     from the lowest frequency and the crossing interpolated in log frequency.
@@ -118,7 +118,13 @@ def phase_margin_deg(frequency, loop_gain):
     level = np.log(magnitude[[lower, upper]])
     fraction = level[0] / (level[0] - level[1])
     crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
-    return 180.0 + crossing_phase
+    crossing_frequency = frequency[lower] * (frequency[upper] / frequency[lower]) ** fraction
+    return crossing_frequency, 180.0 + crossing_phase
+
+
+def phase_margin_deg(frequency, loop_gain):
+    """Phase margin of a loop gain T = -v(return)/v(inject) from an AC sweep."""
+    return unity_crossing(frequency, loop_gain)[1]
 
 
 def settle_time(t, current, start, design, band=0.02, low=0.5, high=2.0, tail=0.05):

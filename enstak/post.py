@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import DeadStart, MeasurementError
-from .measure import (available_voltage, compression_db, conversion_gain_db, phase_margin_deg, reflection,
-                      settle_time, worst, write_touchstone)
+from .measure import (available_voltage, compression_db, conversion_gain_db, reflection, settle_time, unity_crossing,
+                      worst, write_touchstone)
 from .noise import nf_from_tables, read_netlist
 from .readers import read_columns, read_values
 from .spectrum import phasor
@@ -127,17 +127,10 @@ def stability():
     for loop in ("ota", "lobuf"):
         for mode in ("full", "sniff"):
             data = read_columns(folder() / f"stability_{loop}_{mode}.txt", ["frequency", "loop_re", "loop_im"])
-            frequency, loop_gain = data["frequency"], data["loop_re"] + 1j * data["loop_im"]
-            margin = phase_margin_deg(frequency, loop_gain)
+            crossing, margin = unity_crossing(data["frequency"], data["loop_re"] + 1j * data["loop_im"])
             show(f"pm_{loop}_{mode}_deg", margin)
-            margins.append((margin, f"{loop} {mode}"))
-
-            # unity crossing, interpolated in log frequency as the margin is
-            level = np.log(np.abs(loop_gain))
-            upper = np.nonzero(level <= 0)[0][0]
-            fraction = level[upper - 1] / (level[upper - 1] - level[upper])
-            crossing = frequency[upper - 1] * (frequency[upper] / frequency[upper - 1]) ** fraction
             show(f"ugf_{loop}_{mode}_mhz", crossing / 1e6)
+            margins.append((margin, f"{loop} {mode}"))
     show("pm_deg", worst(margins, larger_is_worse=False)[0])
 
 

@@ -52,7 +52,7 @@ xcc2 GN RFP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * switching quad
 * 90 um at L = 0.15 um holds Vgs - Vth near -100 mV at 0.225 mA, so the quad stays in weak inversion
-* 9 unit fingers of 10 um each, single instances to track the one-finger replica M3r
+* 9 unit fingers of 10 um each, single instances to track the single-finger devices of the replica M3r
 xm3_1 YP QP XP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3_2 YP QP XP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3_3 YP QP XP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
