@@ -123,7 +123,7 @@ was changed.
        LO_BIAS_FB) in each mode with its real load, one loop at a time.
        ``pm_deg`` is the worst of the four margins, each printed by name.
      - The ``stability`` bench at every corner and crossing (buffer margin
-       above 96 degrees everywhere, so the OTA loop sets the row), and
+       above 95 degrees everywhere, so the OTA loop sets the row), and
        ``tests/test_stability.py``.
    * - V3
      - Noise figure at the hot end, schematic: ss, 85 C, 1.62 V with high
