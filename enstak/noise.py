@@ -215,6 +215,14 @@ def _is_left_out(device, left_out):
     return False
 
 
+def left_out_device(netlist, entry, left_out=DEFAULT_LEFT_OUT):
+    """The device behind a contribution when the rule leaves it out of the LNA's figure, else None."""
+    device = _locate(netlist, entry)
+    if device is not None and _is_left_out(device, left_out):
+        return device
+    return None
+
+
 def device_totals(values):
     """Each device's output-noise density from a 'print all' table of a one-point .noise run."""
     entries = {name: value for name, value in values.items() if name.startswith("onoise")}
@@ -272,8 +280,8 @@ def noise_figure(values, netlist, left_out=DEFAULT_LEFT_OUT, port="rport", quad_
         if name == port_entries[0]:
             kept += port_power
             continue
-        device = _locate(netlist, name)
-        if device is not None and _is_left_out(device, left_out):
+        device = left_out_device(netlist, name, left_out)
+        if device is not None:
             if device.cell == quad_cell.lower() and _element_name(name).startswith("m."):
                 quad += value**2
             continue

@@ -5,8 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from enstak import noise
-from enstak.noise import DEFAULT_LEFT_OUT, noise_figure, read_netlist
+from enstak.noise import device_totals, left_out_device, noise_figure, read_netlist
 from enstak.readers import read_values
 
 CASES = Path(__file__).parent / "cases"
@@ -42,12 +41,8 @@ def runs(tmp_path_factory):
 
 
 def left_out_paths(values, netlist):
-    paths = set()
-    for name in noise.device_totals(values):
-        device = noise._locate(netlist, name)
-        if device is not None and noise._is_left_out(device, DEFAULT_LEFT_OUT):
-            paths.add(device.path)
-    return paths
+    devices = (left_out_device(netlist, name) for name in device_totals(values))
+    return {device.path for device in devices if device is not None}
 
 
 def test_extracted_core_same_figure(runs):
