@@ -1,6 +1,5 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-PACKAGES := numpy scipy scikit-rf matplotlib pytest
 CONFIG := signoff/enstak.toml
 CORE_CONFIG := signoff/core.toml
 PDK_ROOT ?= /opt/pdk
@@ -10,22 +9,28 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff bench pending layout layout-png clean
+.PHONY: sim test pytest signoff bench pending layout layout-png iip3 sweeps clean
 
-sim: $(PYTHON) layout
+sim: $(VENV)/installed layout
 	signoff sim $(CONFIG) conversion --corner tt
 
 test: pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON) layout
+signoff: $(VENV)/installed layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-bench: $(PYTHON) layout
+bench: $(VENV)/installed layout
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+iip3: $(VENV)/installed layout
+	$(PYTHON) -m enstak.records iip3
+
+sweeps: $(VENV)/installed layout
+	$(PYTHON) -m enstak.records sweeps
 
 pending:
 	@cat signoff/pending
@@ -36,9 +41,13 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/enstak_core.gds doc/core_layout.png
 
-$(PYTHON):
+# the packages that pyproject.toml pins; the package itself runs from the tree
+$(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c 'import tomllib; \
+	    project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print(" ".join(project["dependencies"] + sum(project["optional-dependencies"].values(), [])))')
+	touch $@
 
 clean:
 	rm -rf build

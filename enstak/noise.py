@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
@@ -27,6 +27,7 @@ class Element:
     name: str
     nodes: list
     cell: str | None
+    parameters: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -90,13 +91,20 @@ def _element(tokens):
     name = tokens[0]
     if name.startswith("x"):
         words = []
+        parameters = {}
         for token in tokens[1:]:
-            if token == "params:" or "=" in token:
-                break
-            words.append(token)
+            if token == "params:":
+                continue
+            if "=" in token:
+                key, _, value = token.partition("=")
+                parameters[key] = value
+            elif parameters:
+                raise MeasurementError(f"instance {name}: {token!r} follows its parameters")
+            else:
+                words.append(token)
         if not words:
             raise MeasurementError(f"instance {name} names no subcircuit")
-        return Element(name, words[:-1], words[-1])
+        return Element(name, words[:-1], words[-1], parameters)
     return Element(name, tokens[1:1 + NODE_COUNTS.get(name[0], 0)], None)
 
 

@@ -15,6 +15,7 @@ from .measure import (available_voltage, compression_db, conversion_gain_db, ref
 from .noise import nf_from_tables, read_netlist
 from .readers import read_columns, read_values
 from .spectrum import phasor
+from .twotone import TWO_TONE_WINDOW, TWO_TONES, run_parameter, single_tone, two_tone
 
 WINDOW = 2 / 3e6
 IF_FREQUENCY = 1.5e6
@@ -152,7 +153,27 @@ def mismatch():
     show("cg_full_db", gain(data, 0.5e-6))
 
 
-BENCHES = {function.__name__: function for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch)}
+def iip3():
+    written = read_values(folder() / "iip3_params.txt")
+    pin, tones = (run_parameter(name, written, os.environ) for name in ("pin", "tones"))
+    data = read_columns(folder() / "iip3.txt", ["time", "v(ifp)", "v(ifn)"])
+    record = (data["time"], data["v(ifp)"], data["v(ifn)"], 0.5e-6, TWO_TONE_WINDOW, *TWO_TONES, LO_FREQUENCY, pin)
+    if tones == 1:
+        show("cg_db", single_tone(*record))
+    elif tones == 2:
+        result = two_tone(*record)
+        show("cg_db", result.gain_db[0])
+        show("im3_low_dbc", result.im3_dbc[0])
+        show("im3_high_dbc", result.im3_dbc[1])
+        show("iip3_low_dbm", result.iip3_dbm[0])
+        show("iip3_high_dbm", result.iip3_dbm[1])
+        show("iip3_dbm", result.iip3_worst[0])
+    else:
+        raise MeasurementError(f"tones = {tones:g}, where the bench runs 1 or 2")
+
+
+BENCHES = {function.__name__: function
+           for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch, iip3)}
 
 
 def main(arguments):

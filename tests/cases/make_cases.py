@@ -35,6 +35,22 @@ STARTUP_TAU = {"full": 1e-6, "sniff": 1.5e-6}
 LOOP_DC_GAIN = 1000.0
 LOOP_POLES = (1e3, 2e6)
 
+# two-tone record: an ideal downconversion of a cubic front end y = a1 x + a3 x^3, with
+# tones of equal available voltage, whose intercept is sqrt(4/3 |a1/a3|) available
+TWO_TONE_LO = 402e6
+TWO_TONE_RF = (403.0e6, 404.5e6)
+TWO_TONE_PHASES_DEG = (25.0, -110.0)
+TWO_TONE_PIN_DBM = -40.0
+TWO_TONE_A1 = 10.0
+TWO_TONE_IIP3_DBM = -10.0
+TWO_TONE_STEP = 5e-9
+TWO_TONE_STOP = 2.5e-6
+TWO_TONE_PERIOD = 2e-6
+# an IF pole and an IF coupling zero, each at this frequency, tilt the two sides apart
+TWO_TONE_CORNER = 2e6
+# common-mode tones at both IM3 frequencies and at f2 - f1, which the differential record must cancel
+TWO_TONE_COMMON = {0.5e6: 2e-3, 4.0e6: 2e-3, 1.5e6: 5e-3}
+
 # second pole of each stability loop, in the order the post step reads them
 STABILITY_LOOPS = ("ota_full", "ota_sniff", "lobuf_full", "lobuf_sniff")
 STABILITY_SECOND_POLES = {
@@ -246,6 +262,55 @@ def make_stability_cases():
                           [frequency, loop_gain.real, loop_gain.imag])
 
 
+# two-tone records
+
+def peak_volts(power_dbm):
+    return np.sqrt(2 * PORT_IMPEDANCE * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def if_filter(kind, frequency):
+    ratio = 1j * frequency / TWO_TONE_CORNER
+    return {"flat": np.ones_like(ratio), "pole": 1 / (1 + ratio), "zero": ratio / (1 + ratio)}[kind]
+
+
+def two_tone_record(kind, tones=2):
+    """Time, IFP and IFN of the cubic front end, its IF output shaped by the filter kind."""
+    a3 = -4 / 3 * TWO_TONE_A1 / peak_volts(TWO_TONE_IIP3_DBM) ** 2
+    va = peak_volts(TWO_TONE_PIN_DBM)
+
+    # one period on a uniform grid, filtered in the frequency domain, then repeated
+    period = np.arange(round(TWO_TONE_PERIOD / TWO_TONE_STEP)) * TWO_TONE_STEP
+    x = sum(tone(period, va * np.exp(1j * np.radians(phase)), abs(rf - TWO_TONE_LO))
+            for rf, phase in list(zip(TWO_TONE_RF, TWO_TONE_PHASES_DEG))[:tones])
+    spectrum = np.fft.rfft(TWO_TONE_A1 * x + a3 * x**3)
+    spectrum *= if_filter(kind, np.fft.rfftfreq(period.size, TWO_TONE_STEP))
+    y = np.fft.irfft(spectrum, period.size)
+
+    t = np.arange(round(TWO_TONE_STOP / TWO_TONE_STEP) + 1) * TWO_TONE_STEP
+    y = y[np.arange(t.size) % period.size]
+    common = IF_DC + sum(tone(t, amplitude, frequency) for frequency, amplitude in TWO_TONE_COMMON.items())
+    return t, common + y / 2, common - y / 2
+
+
+def make_two_tone_cases():
+    # a uniform grid, since linear interpolation of a random one would put noise into the IM3 bins
+    header = ["time", "v(ifp)", "v(ifn)"]
+    for kind in ("flat", "pole", "zero"):
+        write_columns(f"two_tone_{kind}.txt", header, two_tone_record(kind))
+    write_columns("one_tone.txt", header, two_tone_record("flat", tones=1))
+    t, ifp, ifn = two_tone_record("flat")
+    early = t <= 2.0e-6
+    write_columns("two_tone_short.txt", header, [t[early], ifp[early], ifn[early]])
+
+    # the whole record with its last line cut, and with one number garbled
+    text = (HERE / "two_tone_flat.txt").read_text()
+    write_text("two_tone_cut.txt", text[:-20])
+    lines = text.splitlines()
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("e-", "e-e", 1)
+    write_text("two_tone_garbled.txt", "\n".join(lines) + "\n")
+
+
 def main():
     rng = np.random.default_rng(403)
     make_if_case(rng)
@@ -255,6 +320,7 @@ def main():
     make_startup_cases()
     make_loop_case()
     make_stability_cases()
+    make_two_tone_cases()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,32 @@
+enstak model, whole-circuit conversion gain, full mode
+
+* the transistor figure that the model is held to, as in the conversion bench
+* 1 mV available at 403.5 MHz (-50 dBm), window 0.5 us to 1.1667 us
+.include header.spice
+.include cells.spice
+.param vstart={vdd} tramp=1n
+.param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+
+.include netlist/enstak.spice
+.include bench/parts/supply.spice
+.include bench/parts/rf_port.spice
+.include bench/parts/balun.spice
+.include bench/parts/input_inductors.spice
+.include bench/parts/pads.spice
+.include bench/parts/lo.spice
+.include bench/parts/mode.spice
+.include bench/parts/if_load.spice
+
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(port) i(vsense)
+tran 40p 1.1667u 0 40p
+wrdata conversion.txt v(ifp) v(ifn) v(port) i(vsense)
+.endc
+.end

@@ -1,0 +1,35 @@
+enstak model, the core driven with rf voltage, full mode
+
+* ideal sources hold the rf pins at their dc level plus two 5 mV tones a side
+* at 403 and 404.5 MHz, so the if carries the lna's transconductance and the
+* quad in cascade with no input network around them.
+* window 0.5 us to 2.5 us, one period of 0.5 MHz
+.include header.spice
+.include cells.spice
+.include model_bias.spice
+.param vstart={vdd} tramp=1n
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+.param tone=5m
+
+.include netlist/enstak.spice
+.include bench/parts/supply.spice
+.include bench/parts/lo.spice
+.include bench/parts/mode.spice
+.include bench/parts/if_load.spice
+
+vrfp1 rfp rfp2 dc {v_rfp} sin({v_rfp} {tone} 403e6)
+vrfp2 rfp2 0 dc 0 sin(0 {tone} 404.5e6)
+vrfn1 rfn rfn2 dc {v_rfn} sin({v_rfn} {-tone} 403e6)
+vrfn2 rfn2 0 dc 0 sin(0 {-tone} 404.5e6)
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.yp) v(xdut.yn)
+tran 40p 2.5u 0 40p
+wrdata lna.txt v(xdut.yp) v(xdut.yn)
+.endc
+.end

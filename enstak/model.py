@@ -1,0 +1,330 @@
+"""Behavioural model of Enstak, in the order the signal meets it.
+
+Match and gain follow the port through the balun and the input network into
+the boosted common-gate stage, then the quad, the IF load and the follower.
+The noise factor is a cascade referred to the port, and the third-order term
+is that of three stages (LNA, quad, follower) added at the input. Every
+parameter comes from block simulations at one corner (see enstak.blocks).
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from enstak import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+@dataclass(frozen=True)
+class Board:
+    """The parts around the die, as in bench/parts."""
+
+    port_ohm: float = 50.0
+    balun_primary_h: float = 0.5e-6
+    balun_secondary_h: float = 2e-6
+    balun_coupling: float = 0.999
+    inductor_h: float = 222e-9
+    inductor_q: float = 10.0
+    inductor_q_hz: float = 403.5e6
+    inductor_series_ohm: float = 1.0
+    pad_f: float = 0.5e-12
+    next_stage_f: float = 2e-12
+
+    @property
+    def inductor_loss_ohm(self):
+        return self.inductor_q * 2 * math.pi * self.inductor_q_hz * self.inductor_h
+
+
+@dataclass
+class Blocks:
+    """Figures of the blocks at one corner, each side of the differential circuit."""
+
+    kelvin: float
+    rf_hz: np.ndarray           # frequencies of the core's small-signal runs
+    core_admittance: np.ndarray # into one rf pin, differential drive (S)
+    boost: float                # A, gate swing over the opposite source swing
+    gm: float                   # lna, one side, all fingers
+    gmb: float
+    gds: float
+    drain_noise: float          # lna channel noise, one side (A2/Hz)
+    core_transfer: float        # |if current / rf current| into the core pins, differential
+    transfer_hz: float
+    load_ohm: float             # R_L
+    load_f: float               # C_L
+    follower_gm: float
+    follower_gds: float
+    sink_gds: float
+    if_noise: float             # quad, loads and followers at the if, differential (V2/Hz)
+    lna_third: complex          # 3/4 c3/c1 of the lna against its pin voltage, pins held (1/V2)
+    quad_third: complex         # 3/4 c3/c1 of the quad against one side's channel current (1/A2)
+    follower_third: float       # 3/4 c3/c1 of the follower pair against the differential load voltage (1/V2)
+    if_hz: float = 1.5e6
+
+
+# input match
+
+def boosted_conductance(gm, gmb, gds, boost):
+    """Input conductance of one common-gate side whose gate swings -A times its source."""
+    return gm * (1 + boost) + gmb + gds
+
+
+def input_conductance(blocks):
+    return boosted_conductance(blocks.gm, blocks.gmb, blocks.gds, blocks.boost)
+
+
+def core_admittance(blocks, frequency):
+    """The model's admittance into one rf pin: the boosted conductance and the measured susceptance."""
+    susceptance = np.interp(frequency, blocks.rf_hz, blocks.core_admittance.imag)
+    return input_conductance(blocks) + 1j * susceptance
+
+
+def inductor_admittance(board, frequency):
+    omega = 2 * math.pi * frequency
+    return 1 / (board.inductor_series_ohm + 1j * omega * board.inductor_h) + 1 / board.inductor_loss_ohm
+
+
+def pin_admittance(board, frequency, core):
+    """Everything from one rf pin to ground: core, pad and inductor."""
+    return core + 1j * 2 * math.pi * frequency * board.pad_f + inductor_admittance(board, frequency)
+
+
+def balun(board, frequency):
+    """Self and mutual reactances of the coupled inductors."""
+    omega = 2 * math.pi * frequency
+    mutual = board.balun_coupling * math.sqrt(board.balun_primary_h * board.balun_secondary_h)
+    return 1j * omega * board.balun_primary_h, 1j * omega * board.balun_secondary_h, 1j * omega * mutual
+
+
+def port_impedance(board, frequency, pin):
+    """Impedance that the port sees, the two pins in series across the secondary."""
+    primary, secondary, mutual = balun(board, frequency)
+    load = 2 / pin
+    return primary - mutual**2 / (secondary + load)
+
+
+def reflection(board, frequency, pin):
+    impedance = port_impedance(board, frequency, pin)
+    return (impedance - board.port_ohm) / (impedance + board.port_ohm)
+
+
+def source_admittance(board, frequency):
+    """The port, through the balun, as one pin's share of a differential source."""
+    primary, secondary, mutual = balun(board, frequency)
+    return 2 / (secondary - mutual**2 / (board.port_ohm + primary))
+
+
+def pin_voltage(board, frequency, pin):
+    """Differential rf voltage across the pins for 1 V of available port voltage (2 V of EMF)."""
+    primary, secondary, mutual = balun(board, frequency)
+    load = 2 / pin
+    current = 2 / (board.port_ohm + port_impedance(board, frequency, pin))
+    return mutual * current * load / (secondary + load)
+
+
+# gain
+
+def quad_factor(blocks, frequency=None):
+    """Differential if current over the channel current's differential rf current.
+
+    The core's transfer is measured from current driven into its pins, of
+    which the channel takes G / Y_core. A hard-switched quad gives 2/pi.
+    """
+    frequency = blocks.transfer_hz if frequency is None else frequency
+    return blocks.core_transfer * abs(core_admittance(blocks, frequency)) / input_conductance(blocks)
+
+
+def load_impedance(blocks):
+    return blocks.load_ohm / (1 + 2j * math.pi * blocks.if_hz * blocks.load_ohm * blocks.load_f)
+
+
+def follower_gain(blocks, board):
+    conductance = blocks.follower_gm + blocks.follower_gds + blocks.sink_gds
+    return blocks.follower_gm / (conductance + 2j * math.pi * blocks.if_hz * board.next_stage_f)
+
+
+def conversion_gain(blocks, board, frequency):
+    """Differential if amplitude over available port voltage, as a ratio."""
+    pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
+    channel = input_conductance(blocks) * abs(pin_voltage(board, frequency, pin))
+    return channel * quad_factor(blocks) * abs(load_impedance(blocks)) * abs(follower_gain(blocks, board))
+
+
+def conversion_gain_db(blocks, board, frequency):
+    return 20 * math.log10(conversion_gain(blocks, board, frequency))
+
+
+def s11_db(blocks, board, frequency):
+    pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
+    return 20 * math.log10(abs(reflection(board, frequency, pin)))
+
+
+# noise
+
+def node_admittance(blocks, board, frequency):
+    """Linear admittance at one rf pin, all but the channel: source, inductor, pad and core susceptance."""
+    core = core_admittance(blocks, frequency) - input_conductance(blocks)
+    return source_admittance(board, frequency) + pin_admittance(board, frequency, core)
+
+
+def drain_noise_factor(drain_noise, node, conductance, source_conductance):
+    """Channel noise referred to the source: i_n Y_node / G against 4 k T0 G_source."""
+    return drain_noise * abs(node) ** 2 / (conductance**2 * 4 * BOLTZMANN * T0 * source_conductance)
+
+
+def lna_noise_factor(blocks, board, frequency):
+    """1 + the inductor's loss + the lna's channel noise, at one rf frequency."""
+    source = source_admittance(board, frequency).real
+    inductor = blocks.kelvin / T0 * inductor_admittance(board, frequency).real / source
+    channel = drain_noise_factor(blocks.drain_noise, node_admittance(blocks, board, frequency),
+                                 input_conductance(blocks), source)
+    return 1 + inductor + channel
+
+
+def if_noise_factor(if_noise, gain, port_ohm=50.0):
+    """Added if noise over the port's noise from both sidebands: k T0 R0 |CG|^2 each."""
+    return if_noise / (2 * BOLTZMANN * T0 * port_ohm * gain**2)
+
+
+def noise_factor(blocks, board, frequency):
+    """Double-sideband noise factor of the whole chain."""
+    gain = conversion_gain(blocks, board, frequency)
+    return lna_noise_factor(blocks, board, frequency) + if_noise_factor(blocks.if_noise, gain, board.port_ohm)
+
+
+# third-order term
+
+def loaded_cubic(first, third, node):
+    """Third-order coefficient of a conductance driven from a linear node admittance, per unit of its open voltage."""
+    return third * node / (node + first)
+
+
+def third_order(fundamental, product, tone, other):
+    """3/4 c3/c1 of y = c1 x + c3 x^3 from a two-tone run.
+
+    fundamental is the output phasor at one tone, product the one at twice
+    that tone less the other, tone and other the input phasors. The
+    fundamental holds its own compression, 1 + k (|tone|^2 + 2 |other|^2),
+    which is solved for.
+    """
+    ratio = product / (fundamental * tone * np.conj(other))
+    return ratio / (1 - ratio * (abs(tone) ** 2 + 2 * abs(other) ** 2))
+
+
+def linear_part(fundamental, third, tone, other):
+    """The output at one tone with its third-order compression taken out."""
+    return fundamental / (1 + third * (abs(tone) ** 2 + 2 * abs(other) ** 2))
+
+
+def available_dbm(amplitude, port_ohm=50.0):
+    return 10 * math.log10(amplitude**2 / (2 * port_ohm) / 1e-3)
+
+
+def stage_cubics(blocks, board, frequency):
+    """Each stage's gain change per square volt of available port voltage (peak).
+
+    A stage y = c1 x + c3 x^3 driven at amplitude X keeps 1 + 3/4 (c3/c1) X^2
+    of its gain at the fundamental, and its intercept lies where that term
+    reaches 1. The lna's term is taken as its source node loads it.
+    """
+    pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
+    side = abs(pin_voltage(board, frequency, pin)) / 2
+    conductance = input_conductance(blocks)
+    node = node_admittance(blocks, board, frequency)
+    load = conversion_gain(blocks, board, frequency) / abs(follower_gain(blocks, board))
+    return {
+        "lna": loaded_cubic(conductance, blocks.lna_third, node) * side**2,
+        "quad": blocks.quad_third * (conductance * side) ** 2,
+        "follower": blocks.follower_third * load**2,
+    }
+
+
+def intercept(term):
+    """Available port voltage (peak) at which a stage's term reaches 1."""
+    return math.inf if term == 0 else 1 / math.sqrt(abs(term))
+
+
+def iip3_dbm(blocks, board, frequency):
+    """Two-tone intercept of the chain, the stages' third-order products added with their signs."""
+    return available_dbm(intercept(sum(stage_cubics(blocks, board, frequency).values())), board.port_ohm)
+
+
+def stage_iip3_dbm(blocks, board, frequency):
+    return {name: available_dbm(intercept(term), board.port_ohm)
+            for name, term in stage_cubics(blocks, board, frequency).items()}
+
+
+def compression_db(blocks, board, frequency, power_dbm):
+    """Gain lost at this available power, each stage taken to its first correction."""
+    amplitude = math.sqrt(2 * board.port_ohm * 1e-3 * 10 ** (power_dbm / 10))
+    kept = 1.0
+    for term in stage_cubics(blocks, board, frequency).values():
+        kept *= 1 + term * amplitude**2
+    return -20 * math.log10(abs(kept))
+
+
+# switching law
+
+def switching_split(current, gate_step, tail, gate_range):
+    """Small-signal share steered to side a, and the large-signal current difference, of one pair.
+
+    current(vgs) is a finger's drain current; the gates sit at +-gate_step/2
+    about a common level, which the tail current fixes.
+    """
+    low, high = gate_range
+
+    def total(level):
+        return current(level + gate_step / 2) + current(level - gate_step / 2) - tail
+
+    if total(low) > 0 or total(high) < 0:
+        raise MeasurementError(f"a tail of {tail:.4g} A does not fit the swept gate range")
+    return brentq(total, low, high, xtol=1e-9)
+
+
+def fundamental(samples):
+    """Fundamental sine coefficient of samples taken at phases (k + 0.5) 2 pi / N."""
+    phases = (np.arange(len(samples)) + 0.5) * 2 * math.pi / len(samples)
+    return 2 * np.mean(np.asarray(samples) * np.sin(phases))
+
+
+def quad_cubic(gate_voltage, drain_current, tail, lo_gate, phases=64, span=0.2):
+    """Conversion coefficients (c1, c3) of one finger pair, quasi-static over the lo period.
+
+    At each lo phase the pair's current difference is fitted against a small
+    change of its tail current, and the first and third coefficients are
+    taken down by the lo fundamental (half of it reaches the if).
+    """
+    gate_voltage = np.asarray(gate_voltage, dtype=float)
+    drain_current = np.asarray(drain_current, dtype=float)
+
+    def current(vgs):
+        return np.interp(vgs, gate_voltage, drain_current)
+
+    gate_range = (gate_voltage[0] + lo_gate / 2, gate_voltage[-1] - lo_gate / 2)
+    offsets = np.linspace(-span, span, 9) * tail
+    firsts, thirds = [], []
+    for phase in (np.arange(phases) + 0.5) * 2 * math.pi / phases:
+        step = lo_gate * math.sin(phase)
+        difference = []
+        for offset in offsets:
+            level = switching_split(current, step, tail + offset, gate_range)
+            difference.append(current(level + step / 2) - current(level - step / 2))
+        coefficients = np.polynomial.polynomial.polyfit(offsets, difference, 3)
+        firsts.append(coefficients[1])
+        thirds.append(coefficients[3])
+    return fundamental(firsts) / 2, fundamental(thirds) / 2
+
+
+def odd_cubic(x, y, span):
+    """First and third coefficients of the odd part of y(x) about x = 0, fitted within +-span."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    inside = np.abs(x) <= span
+    if inside.sum() < 9:
+        raise MeasurementError(f"fewer than 9 points within +-{span:g} of the bias")
+    odd = (y[inside] - np.interp(-x[inside], x, y)) / 2
+    coefficients = np.polynomial.polynomial.polyfit(x[inside], odd, 5)
+    return coefficients[1], coefficients[3]

@@ -1,0 +1,232 @@
+"""The long runs behind `make iip3` and `make sweeps`, written to results/ as small CSV files.
+
+Each run goes through `signoff sim`, so it uses the same cells, corners and
+benches as sign-off. A run that fails is written down with its reason.
+"""
+
+import csv
+import datetime
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from enstak import MeasurementError
+from enstak.readers import read_columns
+from enstak.spectrum import phasor
+
+CONFIG = "signoff/enstak.toml"
+LONG_CONFIG = "bench/long.toml"
+OUT = Path("build/long")
+RESULTS = Path("results")
+CORES = 6
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+IIP3_LEVELS = (-40, -35, -30)
+COMPRESSION_LEVELS = (-50, -40, -30, -26, -20, -16, -12)
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPERATURES = (-40, 27, 85)
+IF_PERIOD = 1 / 1.5e6
+
+
+def simulate(config, bench, corners, out, at=()):
+    """Run one bench through signoff sim; its runs' folders, by name. at holds NAME=VALUES settings."""
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(CORES), "--out", str(out)]
+    for setting in [at] if isinstance(at, str) else at:
+        command += ["--at", setting]
+    print("+ " + " ".join(command), flush=True)
+    subprocess.run(command, check=False)
+    folder = out / "spec" / bench
+    if not folder.is_dir():
+        return {}
+    return {run.name: run for run in sorted(folder.iterdir()) if run.is_dir()}
+
+
+def figures(run):
+    """The figures that a run's scripts printed, or an error naming why there are none."""
+    values = {}
+    logs = [run / name for name in ("post.log", "command.log") if (run / name).is_file()]
+    for log in logs:
+        for line in log.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    if not values:
+        text = " ".join(log.read_text().strip().splitlines()[-1] for log in logs if log.read_text().strip())
+        values["error"] = text or "no log"
+    return values
+
+
+def condition(name):
+    """Corner and swept settings from a run folder's name, such as tt_temp_-40."""
+    corner, *pairs = name.split("_")
+    settings = {}
+    for key, value in zip(pairs[0::2], pairs[1::2]):
+        settings[key] = float(value)
+    return corner, settings
+
+
+def write(name, header, rows, command):
+    RESULTS.mkdir(exist_ok=True)
+    path = RESULTS / name
+    with open(path, "w", newline="") as output:
+        output.write(f"# made by {command} on {datetime.date.today().isoformat()}, "
+                     "core extracted, other cells from their netlists\n")
+        writer = csv.DictWriter(output, fieldnames=header, extrasaction="ignore", lineterminator="\n")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    print(f"wrote {path}")
+
+
+def status(values):
+    return values.get("error", "ok")
+
+
+# iip3
+
+def iip3():
+    rows = []
+    for run in simulate(CONFIG, "model", ["tt", "slow", "fast"], OUT / "iip3_model").values():
+        values = figures(run)
+        corner, _ = condition(run.name)
+        rows.append({"source": "model", "corner": corner, "pin_dbm": "", "cg_db": values.get("cg_model_db", ""),
+                     "iip3_dbm": values.get("iip3_dbm", ""), "iip3_lna_dbm": values.get("iip3_lna_dbm", ""),
+                     "iip3_quad_dbm": values.get("iip3_quad_dbm", ""),
+                     "iip3_follower_dbm": values.get("iip3_follower_dbm", ""), "status": status(values)})
+    levels = ",".join(str(level) for level in IIP3_LEVELS)
+    for run in simulate(LONG_CONFIG, "iip3", ["tt"], OUT / "iip3_transistors", at=f"pin={levels}").values():
+        values = figures(run)
+        corner, settings = condition(run.name)
+        rows.append({"source": "transistors", "corner": corner, "pin_dbm": settings.get("pin", ""),
+                     "cg_db": values.get("cg_db", ""), "im3_low_dbc": values.get("im3_low_dbc", ""),
+                     "im3_high_dbc": values.get("im3_high_dbc", ""), "iip3_dbm": values.get("iip3_dbm", ""),
+                     "status": status(values)})
+    header = ["source", "corner", "pin_dbm", "cg_db", "im3_low_dbc", "im3_high_dbc", "iip3_dbm", "iip3_lna_dbm",
+              "iip3_quad_dbm", "iip3_follower_dbm", "status"]
+    write("iip3.csv", header, rows, "make iip3")
+
+
+# sweeps
+
+def model_runs():
+    """The model bench at the typical corner over supply and over temperature."""
+    runs = {}
+    supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
+    temperatures = ",".join(f"{temp:g}" for temp in TEMPERATURES)
+    for key, at in (("vdd", f"vdd={supplies}"), ("temp", f"temp={temperatures}")):
+        for name, run in simulate(CONFIG, "model", ["tt"], OUT / f"sweep_model_{key}", at=at).items():
+            runs[(key, condition(name)[1][key])] = run
+    return runs
+
+
+def band_rows(run):
+    values = figures(run)
+    path = run / "model.json"
+    if not path.is_file():
+        return [{"source": "model", "status": status(values)}]
+    record = json.loads(path.read_text())
+    band = record["band"]
+    return [{"source": "model", "frequency_mhz": frequency / 1e6, "cg_db": gain, "s11_db": s11, "nf_lna_db": lna,
+             "nf_dsb_db": dsb, "status": "ok"}
+            for frequency, gain, s11, lna, dsb in zip(band["frequency_hz"], band["cg_db"], band["s11_db"],
+                                                      band["nf_lna_db"], band["nf_dsb_db"])]
+
+
+def mode_change(run):
+    """IF amplitude in windows of one IF period along the whole-circuit run."""
+    data = read_columns(run / "chain.txt", ["time", "v(ifp)", "v(ifn)"])
+    difference = data["v(ifp)"] - data["v(ifn)"]
+    rows = []
+    for start in np.arange(0.0, data["time"][-1] - IF_PERIOD, IF_PERIOD / 8):
+        amplitude = abs(phasor(data["time"], difference, start, IF_PERIOD, 1.5e6))
+        rows.append({"time_us": start * 1e6 + IF_PERIOD * 1e6 / 2, "if_mv": amplitude * 1e3, "status": "ok"})
+    return rows
+
+
+def sweeps():
+    command = "make sweeps"
+    model = model_runs()
+    temperatures = ",".join(f"{temp:g}" for temp in TEMPERATURES if temp != 27)
+    noise = simulate(CONFIG, "noise", ["tt"], OUT / "sweep_noise_temp", at=f"temp={temperatures}")
+    noise.update(simulate(CONFIG, "noise", ["tt"], OUT / "sweep_noise_vdd", at="vdd=1.62,1.98"))
+    s11 = simulate(CONFIG, "s11", ["tt"], OUT / "sweep_s11", at=f"temp={temperatures}")
+    s11.update(simulate(CONFIG, "s11", ["tt"], OUT / "sweep_s11_nominal"))
+    levels = ",".join(str(level) for level in COMPRESSION_LEVELS)
+    tones = simulate(LONG_CONFIG, "iip3", ["tt"], OUT / "sweep_compression", at=[f"pin={levels}", "tones=1"])
+    chain = simulate(CONFIG, "chain", ["tt"], OUT / "sweep_chain")
+
+    # band at the typical corner
+    rows = band_rows(model[("vdd", 1.8)])
+    for name, run in s11.items():
+        corner, settings = condition(name)
+        if settings:
+            continue
+        values = figures(run)
+        for label, frequency in (("402", 402.0), ("403p5", 403.5), ("405", 405.0)):
+            rows.append({"source": "transistors", "frequency_mhz": frequency,
+                         "s11_db": values.get(f"full_{label}_db", ""), "status": status(values)})
+    gain = figures(model[("vdd", 1.8)])
+    rows.append({"source": "transistors", "frequency_mhz": 403.5, "cg_db": gain.get("cg_transistor_db", ""),
+                 "status": status(gain)})
+    write("band.csv", ["source", "frequency_mhz", "cg_db", "s11_db", "nf_lna_db", "nf_dsb_db", "status"], rows, command)
+
+    # supply and temperature
+    rows = []
+    for (key, value), run in sorted(model.items()):
+        values = figures(run)
+        setting = {"vdd": 1.8, "temp": 27.0, key: value}
+        rows.append({"source": "model", **setting, "cg_db": values.get("cg_model_db", ""),
+                     "s11_max_db": values.get("s11_max_db", ""), "nf_lna_db": values.get("nf_lna_db", ""),
+                     "nf_dsb_db": values.get("nf_dsb_db", ""), "iip3_dbm": values.get("iip3_dbm", ""),
+                     "status": status(values)})
+        rows.append({"source": "transistors", **setting, "cg_db": values.get("cg_transistor_db", ""),
+                     "status": status(values)})
+    for bench, runs, names in (("noise", noise, {"nf_full_db": "nf_lna_db"}),
+                               ("s11", s11, {"full_max_db": "s11_max_db"})):
+        for name, run in runs.items():
+            values = figures(run)
+            _, settings = condition(name)
+            setting = {"vdd": 1.8, "temp": 27.0, **settings}
+            rows.append({"source": "transistors", **setting, "status": status(values),
+                         **{column: values.get(figure, "") for figure, column in names.items()}})
+    write("conditions.csv", ["source", "vdd", "temp", "cg_db", "s11_max_db", "nf_lna_db", "nf_dsb_db", "iip3_dbm",
+                             "status"], rows, command)
+
+    # compression at the typical corner
+    record = model[("vdd", 1.8)] / "model.json"
+    rows = []
+    if record.is_file():
+        curve = json.loads(record.read_text())["compression"]
+        rows += [{"source": "model", "pin_dbm": power, "compression_db": loss, "status": "ok"}
+                 for power, loss in zip(curve["power_dbm"], curve["loss_db"])]
+    points = {condition(name)[1].get("pin"): figures(run) for name, run in tones.items()}
+    small = points.get(float(COMPRESSION_LEVELS[0]), {}).get("cg_db")
+    for power, values in sorted(points.items()):
+        loss = small - values["cg_db"] if small is not None and "cg_db" in values else ""
+        rows.append({"source": "transistors", "pin_dbm": power, "cg_db": values.get("cg_db", ""),
+                     "compression_db": loss, "status": status(values)})
+    write("compression.csv", ["source", "pin_dbm", "cg_db", "compression_db", "status"], rows, command)
+
+    # mode change
+    rows = []
+    for run in chain.values():
+        try:
+            rows = mode_change(run)
+        except MeasurementError as error:
+            rows = [{"status": str(error)}]
+    write("mode_change.csv", ["time_us", "if_mv", "status"], rows, command)
+
+
+if __name__ == "__main__":
+    targets = {"iip3": iip3, "sweeps": sweeps}
+    if len(sys.argv) != 2 or sys.argv[1] not in targets:
+        print(f"usage: python -m enstak.records {{{','.join(targets)}}}", file=sys.stderr)
+        sys.exit(2)
+    targets[sys.argv[1]]()

@@ -1,0 +1,299 @@
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from enstak import MeasurementError, model
+from enstak.blocks import LO_HZ, TONES, devices, intermodulation
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+RF = 403.5e6
+SOURCE_OHM = 100.0
+
+# a balun close to ideal, nothing on the pins but the core
+IDEAL_BOARD = model.Board(balun_primary_h=1e-3, balun_secondary_h=4e-3, balun_coupling=1 - 1e-9,
+                          inductor_h=1.0, inductor_q=math.inf, inductor_series_ohm=0.0, pad_f=0.0,
+                          next_stage_f=0.0)
+
+
+def blocks(**changes):
+    """A matched chain: 10 mS a side, A = 1, hard switching, 1 kohm load and a unity follower."""
+    values = dict(
+        kelvin=model.T0, rf_hz=np.array([402e6, 405e6]), core_admittance=np.array([0.01 + 0j, 0.01 + 0j]),
+        boost=1.0, gm=0.005, gmb=0.0, gds=0.0, drain_noise=0.0, core_transfer=2 / math.pi, transfer_hz=RF,
+        load_ohm=1000.0, load_f=0.0, follower_gm=1.0, follower_gds=0.0, sink_gds=0.0, if_noise=0.0,
+        lna_third=0j, quad_third=0j, follower_third=0.0,
+    )
+    values.update(changes)
+    return model.Blocks(**values)
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+.\deE]+)(meg|[fpnumk])?", text.lower())
+    if match is None:
+        raise ValueError(text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+# match
+
+def test_matched_port():
+    """Catches a lost factor in the balun or in the pins' series connection: 100 ohm a side must match 50 ohm."""
+    chain = blocks()
+    pin = model.pin_admittance(IDEAL_BOARD, RF, model.core_admittance(chain, RF))
+    assert 20 * math.log10(abs(model.reflection(IDEAL_BOARD, RF, pin))) < -40
+
+
+def test_mismatched_port():
+    """Catches a reflection that ignores the load: twice the conductance gives |S11| = 1/3."""
+    chain = blocks(gm=0.01)
+    pin = model.pin_admittance(IDEAL_BOARD, RF, model.core_admittance(chain, RF))
+    assert abs(model.reflection(IDEAL_BOARD, RF, pin)) == pytest.approx(1 / 3, rel=1e-4)
+
+
+def test_boost_sign():
+    """Catches a boost applied as (1 - A) or left out."""
+    assert model.boosted_conductance(0.005, 0.001, 0.0002, 0.9) == pytest.approx(0.005 * 1.9 + 0.0012)
+
+
+def test_source_admittance():
+    """Catches the port seen as a whole differential source instead of one pin's share: 100 ohm a pin."""
+    admittance = model.source_admittance(IDEAL_BOARD, RF)
+    assert admittance.real == pytest.approx(1 / SOURCE_OHM, rel=1e-4)
+    assert abs(admittance.imag) < 1e-5
+
+
+def test_board_matches_bench_parts():
+    """Catches the model's board drifting away from the parts that the benches use."""
+    parts = ROOT / "bench" / "parts"
+    board = model.Board()
+    balun = dict(line.split()[0:1] + line.split()[-1:] for line in (parts / "balun.spice").read_text().splitlines()
+                 if line and not line.startswith("*"))
+    assert spice_number(balun["lbal1"]) == pytest.approx(board.balun_primary_h)
+    assert spice_number(balun["lbal2"]) == pytest.approx(board.balun_secondary_h)
+    assert float(balun["kbal"]) == pytest.approx(board.balun_coupling)
+
+    inductors = (parts / "input_inductors.spice").read_text()
+    assert spice_number(re.search(r"\.param lin=(\S+)", inductors).group(1)) == pytest.approx(board.inductor_h)
+    assert re.search(r"rin1q rfp 0 \{10\*2\*3.14159265\*403.5e6\*lin\}", inductors)
+    assert re.search(r"rin1dc lin1_dc 0 1\n", inductors)
+    assert (board.inductor_q, board.inductor_q_hz, board.inductor_series_ohm) == (10.0, 403.5e6, 1.0)
+
+    pads = (parts / "pads.spice").read_text().split()
+    assert spice_number(pads[pads.index("cpadp") + 3]) == pytest.approx(board.pad_f)
+    load = (parts / "if_load.spice").read_text().split()
+    assert spice_number(load[load.index("cifp") + 3]) == pytest.approx(board.next_stage_f)
+
+
+# gain
+
+def test_matched_gain():
+    """Catches a factor of 2 anywhere in the chain.
+
+    Matched, 1 V available gives 1 V on each pin, 10 mA a side, 20 mA
+    differential, (2/pi) 20 mA at the if and 12.73 V across 1 kohm.
+    """
+    gain = model.conversion_gain(blocks(), IDEAL_BOARD, RF)
+    assert gain == pytest.approx(2 / math.pi * 0.02 * 1000, rel=1e-4)
+
+
+def test_quad_factor_from_core_transfer():
+    """Catches the channel's share of the injected current taken the wrong way up."""
+    chain = blocks(core_admittance=np.array([0.01 + 0.01j, 0.01 + 0.01j]), core_transfer=0.5)
+    assert model.quad_factor(chain) == pytest.approx(0.5 * math.sqrt(2))
+
+
+def test_load_and_follower():
+    """Catches the if pole or the follower's conductances left out."""
+    chain = blocks(load_f=1 / (2 * math.pi * 1.5e6 * 1000), follower_gm=1e-3, follower_gds=1e-3)
+    assert abs(model.load_impedance(chain)) == pytest.approx(1000 / math.sqrt(2))
+    assert abs(model.follower_gain(chain, IDEAL_BOARD)) == pytest.approx(0.5)
+
+
+# switching
+
+def exponential_finger(slope=0.035, scale=1e-15):
+    gate = np.linspace(0.0, 1.5, 3001)
+    return gate, scale * np.exp(gate / slope)
+
+
+def test_hard_switching_gives_two_over_pi():
+    """Catches the lo fundamental or the halving to the if lost: a weak-inversion pair driven hard converts at 2/pi."""
+    gate, current = exponential_finger()
+    first, third = model.quad_cubic(gate, current, 20e-6, lo_gate=0.8)
+    assert first == pytest.approx(2 / math.pi, rel=0.01)
+    assert abs(third) * (20e-6) ** 2 < 1e-3
+
+
+def test_tanh_law():
+    """Catches a pair that does not follow tanh(v / 2 n VT) in weak inversion, where the split is exact."""
+    slope = 0.035
+    gate, current = exponential_finger(slope)
+    lo = 0.1
+    first, _ = model.quad_cubic(gate, current, 20e-6, lo_gate=lo, phases=256)
+    phases = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    expected = np.mean(np.tanh(lo * np.sin(phases) / (2 * slope)) * np.sin(phases))
+    assert first == pytest.approx(expected, rel=1e-3)
+
+
+def test_fundamental_sign():
+    """Catches a swapped lo sense: a sine in phase gives +1, in antiphase -1."""
+    phases = (np.arange(16) + 0.5) * 2 * math.pi / 16
+    assert model.fundamental(np.sin(phases)) == pytest.approx(1.0)
+    assert model.fundamental(-np.sin(phases)) == pytest.approx(-1.0)
+
+
+def test_tail_outside_sweep():
+    gate, current = exponential_finger()
+    with pytest.raises(MeasurementError):
+        model.quad_cubic(gate, current, 1e6, lo_gate=0.2)
+
+
+# noise
+
+def test_noiseless_chain():
+    """Catches noise counted from a source that makes none: F = 1."""
+    chain = blocks()
+    assert model.noise_factor(chain, IDEAL_BOARD, RF) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_channel_noise_at_match():
+    """Catches a factor of 2 or 4 in the channel-noise term: at match F - 1 = S R_s / 4 k T0."""
+    drain = 4 * model.BOLTZMANN * model.T0 * 0.01 * 0.7
+    chain = blocks(drain_noise=drain)
+    assert model.lna_noise_factor(chain, IDEAL_BOARD, RF) - 1 == pytest.approx(0.7, rel=1e-3)
+
+
+def test_inductor_loss_noise():
+    """Catches the inductor's loss left out: a parallel 10 kohm against 100 ohm a side adds 0.01."""
+    board = dataclasses.replace(IDEAL_BOARD, inductor_q=10e3 / (2 * math.pi * 403.5e6 * 1.0))
+    assert model.lna_noise_factor(blocks(), board, RF) - 1 == pytest.approx(0.01, rel=1e-3)
+
+
+def test_if_noise_both_sidebands():
+    """Catches the port counted in one sideband only: added noise equal to k T0 R0 |CG|^2 twice gives F - 1 = 1."""
+    assert model.if_noise_factor(2 * model.BOLTZMANN * model.T0 * 50 * 20.0**2, 20.0) == pytest.approx(1.0)
+
+
+# third-order term
+
+def test_textbook_intercept():
+    """Catches a wrong constant: y = x - x^3 / 3 has its intercept at 2."""
+    assert model.intercept(0.75 * (-1 / 3) / 1.0) == pytest.approx(2.0)
+
+
+def test_loaded_cubic_against_harmonic_balance():
+    """Catches a wrong loading of the lna's cubic: it must match a direct solution of the node equation.
+
+    A Norton current drives a node with a real admittance Y and a cubic
+    conductance a1 v + a3 v^3. The two-tone node voltage is found by Newton
+    at each time step, and the output's im3 sets the intercept.
+    """
+    node, first, third = 0.01, 0.012, -0.02
+    samples = 4096
+    time = np.arange(samples) / samples
+    tones = (40, 43)
+    drive = 2e-4
+    norton = drive * (np.cos(2 * math.pi * tones[0] * time) + np.cos(2 * math.pi * tones[1] * time))
+    voltage = norton / (node + first)
+    for _ in range(30):
+        error = node * voltage + first * voltage + third * voltage**3 - norton
+        voltage -= error / (node + first + 3 * third * voltage**2)
+    output = first * voltage + third * voltage**3
+    spectrum = np.abs(np.fft.rfft(output)) * 2 / samples
+    fundamental, product = spectrum[tones[0]], spectrum[2 * tones[0] - tones[1]]
+    amplitude = drive / (node + first)
+    measured = amplitude * math.sqrt(fundamental / product)
+    expected = model.intercept(0.75 * model.loaded_cubic(first, third, node) / first)
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+def test_odd_cubic():
+    """Catches the even part leaking into the fit or the coefficients taken in the wrong order."""
+    x = np.linspace(-0.3, 0.3, 601)
+    y = 3 * x + 0.4 * x**2 - 0.5 * x**3
+    first, third = model.odd_cubic(x, y, 0.2)
+    assert (first, third) == (pytest.approx(3.0), pytest.approx(-0.5))
+
+
+def test_stages_add_with_sign():
+    """Catches the stages' third-order terms added without their signs: equal and opposite terms cancel."""
+    follower = model.stage_cubics(blocks(follower_third=0.01), IDEAL_BOARD, RF)["follower"]
+    per_unit = model.stage_cubics(blocks(lna_third=1.0), IDEAL_BOARD, RF)["lna"]
+    alone = model.iip3_dbm(blocks(follower_third=0.01), IDEAL_BOARD, RF)
+    chain = blocks(lna_third=-follower / per_unit, follower_third=0.01)
+    assert model.iip3_dbm(chain, IDEAL_BOARD, RF) > alone + 40
+
+
+def test_quad_term_scales_with_channel_current():
+    """Catches the quad's term referred to the pin voltage instead of the channel current G v."""
+    terms = model.stage_cubics(blocks(quad_third=-1.0), IDEAL_BOARD, RF)
+    assert terms["quad"] == pytest.approx(-(0.01 * 1.0) ** 2)
+
+
+def test_compression_of_a_cubic():
+    """Catches the compression's sign: a compressive stage at a tenth of its intercept loses 1% of its gain."""
+    chain = blocks(follower_third=-1.0)
+    term = model.stage_cubics(chain, IDEAL_BOARD, RF)["follower"]
+    amplitude = 0.1 / math.sqrt(abs(term))
+    power = 10 * math.log10(amplitude**2 / 100 / 1e-3)
+    assert model.compression_db(chain, IDEAL_BOARD, RF, power) == pytest.approx(-20 * math.log10(0.99), rel=1e-6)
+
+
+def test_intermodulation_of_a_mixed_cubic():
+    """Catches the low product's conjugate or a tone swapped: both sides of a mixed cubic give 3/4 c3/c1.
+
+    Two tones in sine phase, as the block decks drive them, pass a cubic and
+    are multiplied by 2 cos of the lo, so the if holds c1 times each tone.
+    """
+    first, third, amplitude = 2.0, -300.0, 0.02
+    time = np.linspace(0, 2.6e-6, 2**18)
+    signal = sum(amplitude * np.sin(2 * math.pi * frequency * time) for frequency in TONES)
+    output = (first * signal + third * signal**3) * 2 * np.cos(2 * math.pi * LO_HZ * time)
+    data = {"time": time, "p": output / 2, "n": -output / 2}
+    sides, linear = intermodulation(data, "p", "n", amplitude)
+    for side in sides:
+        assert side == pytest.approx(0.75 * third / first, rel=0.01)
+    assert abs(linear) == pytest.approx(first * amplitude, rel=1e-3)
+
+
+def test_third_order_against_a_cubic():
+    """Catches IM3 taken against the wrong tone: unequal tones give the same coefficient."""
+    first, third = 1.5, -40.0
+    tone, other = 0.03, 0.01
+    fundamental = first * tone + 0.75 * third * (tone**3 + 2 * tone * other**2)
+    product = 0.75 * third * tone**2 * other
+    assert model.third_order(fundamental, product, tone, other) == pytest.approx(0.75 * third / first, rel=0.02)
+    linear = model.linear_part(fundamental, 0.75 * third / first, tone, other)
+    assert linear == pytest.approx(first * tone, rel=1e-6)
+
+
+# device roles
+
+def test_devices_found_by_nets():
+    """Catches a finger count or a role taken from the wrong nets of an extracted core."""
+    cells = (CASES / "small_core_extracted.spice").read_text() + (ROOT / "netlist" / "if_buffer.spice").read_text()
+    found = devices(cells)
+    assert found["lna"][1] == 2
+    assert found["quad"][1] == 1
+    assert found["lna"][0].parameters["w"] == "4"
+    assert found["follower"][0].parameters["l"] == "0.15"
+
+
+def test_devices_unequal_fingers():
+    cells = (CASES / "small_core_extracted.spice").read_text().replace(
+        "X3 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25",
+        "X3 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=5 l=0.25")
+    with pytest.raises(MeasurementError):
+        devices(cells + (ROOT / "netlist" / "if_buffer.spice").read_text())
+
+
+def test_devices_missing_cell():
+    with pytest.raises(MeasurementError):
+        devices((CASES / "small_core_extracted.spice").read_text())
