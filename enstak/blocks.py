@@ -30,7 +30,6 @@ RF_HZ = 403.5e6
 LO_HZ = 402e6
 IF_HZ = 1.5e6
 SMALL_DBM = -50.0
-QUAD_TONE_A = 60e-6
 LNA_TONE_V = 5e-3
 NOISE_PHASES = 8
 DESIGN_STACK = 0.9e-3
@@ -103,20 +102,20 @@ def difference(data, positive, negative, frequency, window=WINDOW):
     return phasor(data["time"], data[positive] - data[negative], START, window, frequency)
 
 
-def intermodulation(data, positive, negative, amplitude):
-    """3/4 c3/c1 of each side and the linear if phasor of the first tone, for two tones in phase.
+def intermodulation(data, positive, negative, inputs):
+    """3/4 c3/c1 of each side and the linear if phasor of the first tone.
 
-    The low product lies below the lo, so its if phasor is the conjugate of the
-    one taken at its positive frequency. The linear part is taken with the
-    worse side's term.
+    inputs holds the two tones' input phasors. The low product lies below the
+    lo, so its if phasor is the conjugate of the one taken at its positive
+    frequency. The linear part is taken with the worse side's term.
     """
     first, second = TONES
     tones = [difference(data, positive, negative, frequency - LO_HZ, TONE_WINDOW) for frequency in TONES]
     low = np.conj(difference(data, positive, negative, LO_HZ - (2 * first - second), TONE_WINDOW))
     high = difference(data, positive, negative, 2 * second - first - LO_HZ, TONE_WINDOW)
-    sides = (model.third_order(tones[0], low, amplitude, amplitude),
-             model.third_order(tones[1], high, amplitude, amplitude))
-    return sides, model.linear_part(tones[0], max(sides, key=abs), amplitude, amplitude)
+    sides = (model.third_order(tones[0], low, inputs[0], inputs[1]),
+             model.third_order(tones[1], high, inputs[1], inputs[0]))
+    return sides, model.linear_part(tones[0], max(sides, key=abs), inputs[0], inputs[1])
 
 
 def main():
@@ -180,22 +179,22 @@ def main():
     first, third = model.odd_cubic(2 * follower_dc["v-sweep"], 2 * follower_dc["v(follower_s)"], 0.2)
     follower_third = 0.75 * third / first
 
-    # the core from rf current: transfer, third-order term and lo swing at the quad gates
-    run(DECKS / "quad.sp", folder)
-    quad = read_columns(folder / "quad.txt", ["time", "v(xdut.yp)", "v(xdut.yn)", "v(xdut.qp)", "v(xdut.qn)"])
-    lo_gate = abs(difference(quad, "v(xdut.qp)", "v(xdut.qn)", LO_HZ, TONE_WINDOW))
-    sides, load_voltage = intermodulation(quad, "v(xdut.yp)", "v(xdut.yn)", QUAD_TONE_A)
-    injected_third = max(sides, key=abs)
+    # the core from rf current through its board parts: transfer, third-order term, lo swing
+    run(DECKS / "front.sp", folder)
+    front = read_columns(folder / "front.txt",
+                         ["time", "v(xdut.yp)", "v(xdut.yn)", "v(xdut.qp)", "v(xdut.qn)", "v(rfp)", "v(rfn)"])
+    lo_gate = abs(difference(front, "v(xdut.qp)", "v(xdut.qn)", LO_HZ, TONE_WINDOW))
+    pins = [difference(front, "v(rfp)", "v(rfn)", frequency, TONE_WINDOW) / 2 for frequency in TONES]
+    front_sides, load_voltage = intermodulation(front, "v(xdut.yp)", "v(xdut.yn)", pins)
     if_hz = TONES[0] - LO_HZ
     load_impedance = abs(load_ohm / (1 + 2j * math.pi * if_hz * load_ohm * load_f))
-    core_transfer = abs(load_voltage) / load_impedance / (2 * QUAD_TONE_A)
+    core_transfer = abs(load_voltage) / load_impedance / abs(2 * pins[0])
     static, _ = model.quad_cubic(quad_iv["v-sweep"], -quad_iv["i(vquad_d)"], bias["stack_p"] / quad_count, lo_gate)
 
-    # the core from rf voltage: the lna and the quad in cascade
-    run(DECKS / "lna.sp", folder)
-    lna = read_columns(folder / "lna.txt", ["time", "v(xdut.yp)", "v(xdut.yn)"])
-    sides, _ = intermodulation(lna, "v(xdut.yp)", "v(xdut.yn)", LNA_TONE_V)
-    cascade_third = max(sides, key=abs)
+    # the core with its pins held
+    run(DECKS / "held.sp", folder)
+    held = read_columns(folder / "held.txt", ["time", "v(xdut.yp)", "v(xdut.yn)"])
+    held_sides, _ = intermodulation(held, "v(xdut.yp)", "v(xdut.yn)", (LNA_TONE_V, LNA_TONE_V))
 
     # if noise over the lo period
     write_parameters(folder / "model_bias.spice", {**parameters, "lo_gate": lo_gate, "phases": NOISE_PHASES})
@@ -210,21 +209,24 @@ def main():
     blocks = model.Blocks(
         kelvin=kelvin, rf_hz=rf_hz, core_admittance=admittance, boost=boost,
         gm=finger["gm"] * lna_count, gmb=finger["gmbs"] * lna_count, gds=finger["gds"] * lna_count,
-        drain_noise=drain[0] ** 2 * lna_count, core_transfer=core_transfer, transfer_hz=TONES[0],
+        drain_noise=drain[0] ** 2 * lna_count, core_transfer=core_transfer,
         load_ohm=load_ohm, load_f=load_f,
         follower_gm=follower_op["@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[gm]"],
         follower_gds=follower_op["@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[gds]"],
         sink_gds=follower_op["@m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[gds]"],
-        if_noise=if_noise, lna_third=0j, quad_third=0j, follower_third=follower_third,
+        if_noise=if_noise, transfer_third=0j, input_third=0j, follower_third=follower_third,
     )
     board = model.Board()
 
-    # the quad's term per channel current, which takes G / Y_core of the injected current,
-    # and the lna's as what the cascade holds beyond it
-    conductance = model.input_conductance(blocks)
-    share = conductance / abs(model.core_admittance(blocks, np.mean(TONES)))
-    blocks.quad_third = injected_third / share**2
-    blocks.lna_third = cascade_third - blocks.quad_third * conductance**2
+    # the pin current's term from the two drives, each tone's side at its own frequency;
+    # the worse side as the board drives it is kept
+    sides = []
+    for frequency, held_third, front_third in zip(TONES, held_sides, front_sides):
+        core = model.core_admittance(blocks, frequency)
+        inward = model.inward_cubic(held_third, front_third, core, model.pin_admittance(board, frequency, 0))
+        driven = model.driven_cubic(held_third, inward, core, model.board_admittance(board, frequency))
+        sides.append((abs(driven), held_third, inward))
+    _, blocks.transfer_third, blocks.input_third = max(sides, key=lambda side: side[0])
 
     # whole circuit
     run(DECKS / "conversion.sp", folder)

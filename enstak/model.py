@@ -51,16 +51,15 @@ class Blocks:
     gmb: float
     gds: float
     drain_noise: float          # lna channel noise, one side (A2/Hz)
-    core_transfer: float        # |if current / rf current| into the core pins, differential
-    transfer_hz: float
+    core_transfer: float        # |if current / rf pin voltage|, differential (S)
     load_ohm: float             # R_L
     load_f: float               # C_L
     follower_gm: float
     follower_gds: float
     sink_gds: float
     if_noise: float             # quad, loads and followers at the if, differential (V2/Hz)
-    lna_third: complex          # 3/4 c3/c1 of the lna against its pin voltage, pins held (1/V2)
-    quad_third: complex         # 3/4 c3/c1 of the quad against one side's channel current (1/A2)
+    transfer_third: complex     # 3/4 c3/c1 of the if against one pin's voltage, pins held (1/V2)
+    input_third: complex        # 3/4 c3/c1 of the current into one pin against its voltage (1/V2)
     follower_third: float       # 3/4 c3/c1 of the follower pair against the differential load voltage (1/V2)
     if_hz: float = 1.5e6
 
@@ -127,14 +126,12 @@ def pin_voltage(board, frequency, pin):
 
 # gain
 
-def quad_factor(blocks, frequency=None):
-    """Differential if current over the channel current's differential rf current.
+def quad_factor(blocks):
+    """Differential if current over the channel's differential rf current, G times the pin voltage.
 
-    The core's transfer is measured from current driven into its pins, of
-    which the channel takes G / Y_core. A hard-switched quad gives 2/pi.
+    A hard-switched quad gives 2/pi.
     """
-    frequency = blocks.transfer_hz if frequency is None else frequency
-    return blocks.core_transfer * abs(core_admittance(blocks, frequency)) / input_conductance(blocks)
+    return blocks.core_transfer / input_conductance(blocks)
 
 
 def load_impedance(blocks):
@@ -164,10 +161,15 @@ def s11_db(blocks, board, frequency):
 
 # noise
 
+def board_admittance(board, frequency):
+    """Everything that one rf pin sees outside the core: source, inductor and pad."""
+    return source_admittance(board, frequency) + pin_admittance(board, frequency, 0)
+
+
 def node_admittance(blocks, board, frequency):
-    """Linear admittance at one rf pin, all but the channel: source, inductor, pad and core susceptance."""
+    """Linear admittance at one rf pin, all but the channel: the board and the core's susceptance."""
     core = core_admittance(blocks, frequency) - input_conductance(blocks)
-    return source_admittance(board, frequency) + pin_admittance(board, frequency, core)
+    return board_admittance(board, frequency) + core
 
 
 def drain_noise_factor(drain_noise, node, conductance, source_conductance):
@@ -197,9 +199,20 @@ def noise_factor(blocks, board, frequency):
 
 # third-order term
 
-def loaded_cubic(first, third, node):
-    """Third-order coefficient of a conductance driven from a linear node admittance, per unit of its open voltage."""
-    return third * node / (node + first)
+def driven_cubic(transfer, inward, core, source):
+    """3/4 c3/c1 at the output of a block driven from a source admittance, per square volt of its pin voltage.
+
+    The block's output holds transfer against a clean pin voltage, and the
+    current into its pin holds inward against the same voltage. A source
+    admittance turns the pin current's third-order part into pin voltage in
+    the ratio core / (source + core), which the output then carries.
+    """
+    return transfer - inward * core / (source + core)
+
+
+def inward_cubic(transfer, driven, core, source):
+    """The pin current's 3/4 c3/c1 from two drives: pins held, and from a known source admittance."""
+    return (transfer - driven) * (source + core) / core
 
 
 def third_order(fundamental, product, tone, other):
@@ -228,18 +241,14 @@ def stage_cubics(blocks, board, frequency):
 
     A stage y = c1 x + c3 x^3 driven at amplitude X keeps 1 + 3/4 (c3/c1) X^2
     of its gain at the fundamental, and its intercept lies where that term
-    reaches 1. The lna's term is taken as its source node loads it.
+    reaches 1. The core's term is taken as the board drives it.
     """
-    pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
+    core = core_admittance(blocks, frequency)
+    pin = pin_admittance(board, frequency, core)
     side = abs(pin_voltage(board, frequency, pin)) / 2
-    conductance = input_conductance(blocks)
-    node = node_admittance(blocks, board, frequency)
     load = conversion_gain(blocks, board, frequency) / abs(follower_gain(blocks, board))
-    return {
-        "lna": loaded_cubic(conductance, blocks.lna_third, node) * side**2,
-        "quad": blocks.quad_third * (conductance * side) ** 2,
-        "follower": blocks.follower_third * load**2,
-    }
+    driven = driven_cubic(blocks.transfer_third, blocks.input_third, core, board_admittance(board, frequency))
+    return {"core": driven * side**2, "follower": blocks.follower_third * load**2}
 
 
 def intercept(term):

@@ -97,19 +97,19 @@ def iip3():
         values = figures(run)
         corner, _ = condition(run.name)
         rows.append({"source": "model", "corner": corner, "pin_dbm": "", "cg_db": values.get("cg_model_db", ""),
-                     "iip3_dbm": values.get("iip3_dbm", ""), "iip3_lna_dbm": values.get("iip3_lna_dbm", ""),
-                     "iip3_quad_dbm": values.get("iip3_quad_dbm", ""),
+                     "iip3_dbm": values.get("iip3_dbm", ""), "iip3_core_dbm": values.get("iip3_core_dbm", ""),
                      "iip3_follower_dbm": values.get("iip3_follower_dbm", ""), "status": status(values)})
     levels = ",".join(str(level) for level in IIP3_LEVELS)
-    for run in simulate(LONG_CONFIG, "iip3", ["tt"], OUT / "iip3_transistors", at=f"pin={levels}").values():
+    for run in simulate(LONG_CONFIG, "iip3", ["tt", "slow", "fast"], OUT / "iip3_transistors",
+                        at=f"pin={levels}").values():
         values = figures(run)
         corner, settings = condition(run.name)
         rows.append({"source": "transistors", "corner": corner, "pin_dbm": settings.get("pin", ""),
                      "cg_db": values.get("cg_db", ""), "im3_low_dbc": values.get("im3_low_dbc", ""),
                      "im3_high_dbc": values.get("im3_high_dbc", ""), "iip3_dbm": values.get("iip3_dbm", ""),
                      "status": status(values)})
-    header = ["source", "corner", "pin_dbm", "cg_db", "im3_low_dbc", "im3_high_dbc", "iip3_dbm", "iip3_lna_dbm",
-              "iip3_quad_dbm", "iip3_follower_dbm", "status"]
+    header = ["source", "corner", "pin_dbm", "cg_db", "im3_low_dbc", "im3_high_dbc", "iip3_dbm", "iip3_core_dbm",
+              "iip3_follower_dbm", "status"]
     write("iip3.csv", header, rows, "make iip3")
 
 

@@ -25,9 +25,9 @@ def blocks(**changes):
     """A matched chain: 10 mS a side, A = 1, hard switching, 1 kohm load and a unity follower."""
     values = dict(
         kelvin=model.T0, rf_hz=np.array([402e6, 405e6]), core_admittance=np.array([0.01 + 0j, 0.01 + 0j]),
-        boost=1.0, gm=0.005, gmb=0.0, gds=0.0, drain_noise=0.0, core_transfer=2 / math.pi, transfer_hz=RF,
+        boost=1.0, gm=0.005, gmb=0.0, gds=0.0, drain_noise=0.0, core_transfer=2 / math.pi * 0.01,
         load_ohm=1000.0, load_f=0.0, follower_gm=1.0, follower_gds=0.0, sink_gds=0.0, if_noise=0.0,
-        lna_third=0j, quad_third=0j, follower_third=0.0,
+        transfer_third=0j, input_third=0j, follower_third=0.0,
     )
     values.update(changes)
     return model.Blocks(**values)
@@ -104,9 +104,8 @@ def test_matched_gain():
 
 
 def test_quad_factor_from_core_transfer():
-    """Catches the channel's share of the injected current taken the wrong way up."""
-    chain = blocks(core_admittance=np.array([0.01 + 0.01j, 0.01 + 0.01j]), core_transfer=0.5)
-    assert model.quad_factor(chain) == pytest.approx(0.5 * math.sqrt(2))
+    """Catches the core's transconductance taken as the quad's factor without the channel's G."""
+    assert model.quad_factor(blocks(core_transfer=0.005)) == pytest.approx(0.5)
 
 
 def test_load_and_follower():
@@ -188,8 +187,8 @@ def test_textbook_intercept():
     assert model.intercept(0.75 * (-1 / 3) / 1.0) == pytest.approx(2.0)
 
 
-def test_loaded_cubic_against_harmonic_balance():
-    """Catches a wrong loading of the lna's cubic: it must match a direct solution of the node equation.
+def test_driven_cubic_against_harmonic_balance():
+    """Catches a wrong loading of a conductance's cubic: it must match a direct solution of the node equation.
 
     A Norton current drives a node with a real admittance Y and a cubic
     conductance a1 v + a3 v^3. The two-tone node voltage is found by Newton
@@ -210,7 +209,8 @@ def test_loaded_cubic_against_harmonic_balance():
     fundamental, product = spectrum[tones[0]], spectrum[2 * tones[0] - tones[1]]
     amplitude = drive / (node + first)
     measured = amplitude * math.sqrt(fundamental / product)
-    expected = model.intercept(0.75 * model.loaded_cubic(first, third, node) / first)
+    ratio = 0.75 * third / first
+    expected = model.intercept(model.driven_cubic(ratio, ratio, first, node))
     assert measured == pytest.approx(expected, rel=0.01)
 
 
@@ -225,16 +225,24 @@ def test_odd_cubic():
 def test_stages_add_with_sign():
     """Catches the stages' third-order terms added without their signs: equal and opposite terms cancel."""
     follower = model.stage_cubics(blocks(follower_third=0.01), IDEAL_BOARD, RF)["follower"]
-    per_unit = model.stage_cubics(blocks(lna_third=1.0), IDEAL_BOARD, RF)["lna"]
+    per_unit = model.stage_cubics(blocks(transfer_third=1.0), IDEAL_BOARD, RF)["core"]
     alone = model.iip3_dbm(blocks(follower_third=0.01), IDEAL_BOARD, RF)
-    chain = blocks(lna_third=-follower / per_unit, follower_third=0.01)
+    chain = blocks(transfer_third=-follower / per_unit, follower_third=0.01)
     assert model.iip3_dbm(chain, IDEAL_BOARD, RF) > alone + 40
 
 
-def test_quad_term_scales_with_channel_current():
-    """Catches the quad's term referred to the pin voltage instead of the channel current G v."""
-    terms = model.stage_cubics(blocks(quad_third=-1.0), IDEAL_BOARD, RF)
-    assert terms["quad"] == pytest.approx(-(0.01 * 1.0) ** 2)
+def test_driven_cubic_limits():
+    """Catches the source's share taken the wrong way up: a held pin keeps the transfer term, an open one adds the pin's."""
+    transfer, inward, core = -2.0 + 0.5j, 3.0 - 1.0j, 0.01 + 0.002j
+    assert model.driven_cubic(transfer, inward, core, 1e9) == pytest.approx(transfer, abs=1e-6)
+    assert model.driven_cubic(transfer, inward, core, 0.0) == pytest.approx(transfer - inward)
+
+
+def test_inward_cubic_round_trip():
+    """Catches a drive's source admittance applied on the wrong side: the pin's term comes back from one drive."""
+    transfer, inward, core, source = -2.0 + 0.5j, 3.0 - 1.0j, 0.01 + 0.002j, 0.0002 - 0.0005j
+    driven = model.driven_cubic(transfer, inward, core, source)
+    assert model.inward_cubic(transfer, driven, core, source) == pytest.approx(inward)
 
 
 def test_compression_of_a_cubic():
@@ -257,7 +265,7 @@ def test_intermodulation_of_a_mixed_cubic():
     signal = sum(amplitude * np.sin(2 * math.pi * frequency * time) for frequency in TONES)
     output = (first * signal + third * signal**3) * 2 * np.cos(2 * math.pi * LO_HZ * time)
     data = {"time": time, "p": output / 2, "n": -output / 2}
-    sides, linear = intermodulation(data, "p", "n", amplitude)
+    sides, linear = intermodulation(data, "p", "n", (amplitude, amplitude))
     for side in sides:
         assert side == pytest.approx(0.75 * third / first, rel=0.01)
     assert abs(linear) == pytest.approx(first * amplitude, rel=1e-3)

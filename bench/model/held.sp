@@ -1,8 +1,7 @@
-enstak model, the core driven with rf voltage, full mode
+enstak model, the core with its rf pins held by voltage sources, full mode
 
 * ideal sources hold the rf pins at their dc level plus two 5 mV tones a side
-* at 403 and 404.5 MHz, so the if carries the lna's transconductance and the
-* quad in cascade with no input network around them.
+* at 403 and 404.5 MHz, so the pins stay clean whatever current the core draws.
 * window 0.5 us to 2.5 us, one period of 0.5 MHz
 .include header.spice
 .include cells.spice
@@ -30,6 +29,6 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.yp) v(xdut.yn)
 tran 40p 2.5u 0 40p
-wrdata lna.txt v(xdut.yp) v(xdut.yn)
+wrdata held.txt v(xdut.yp) v(xdut.yn)
 .endc
 .end

@@ -1,0 +1,35 @@
+enstak model, the core with its pads and input inductors driven with rf current, full mode
+
+* two 60 uA tones a side at 403 and 404.5 MHz from ideal current sources,
+* with no port behind them. the inductors carry the stack current.
+* window 0.5 us to 2.5 us, one period of 0.5 MHz
+.include header.spice
+.include cells.spice
+.param vstart={vdd} tramp=1n
+.param vlo=0.2 tlo=0
+.param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
+.param tone=60u
+
+.include netlist/enstak.spice
+.include bench/parts/supply.spice
+.include bench/parts/input_inductors.spice
+.include bench/parts/pads.spice
+.include bench/parts/lo.spice
+.include bench/parts/mode.spice
+.include bench/parts/if_load.spice
+
+irfp1 0 rfp dc 0 sin(0 {tone} 403e6)
+irfp2 0 rfp dc 0 sin(0 {tone} 404.5e6)
+irfn1 0 rfn dc 0 sin(0 {-tone} 403e6)
+irfn2 0 rfn dc 0 sin(0 {-tone} 404.5e6)
+xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.yp) v(xdut.yn) v(xdut.qp) v(xdut.qn) v(rfp) v(rfn)
+tran 40p 2.5u 0 40p
+wrdata front.txt v(xdut.yp) v(xdut.yn) v(xdut.qp) v(xdut.qn) v(rfp) v(rfn)
+.endc
+.end
