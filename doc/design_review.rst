@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading and hand calculation before any circuit was
 written, and a second reading of the plan added one case on start-up. The
 first circuit was then reviewed from its netlists and from runs outside CI
-(rows V1 to V5). Each finding below has its failing case, its severity, the
+(rows V1 to V5), and the model's first runs against the transistors added
+rows M1 and M2. Each finding below has its failing case, its severity, the
 fix and the test or run that now covers it. No limit of the specification
 was changed.
 
@@ -163,3 +164,36 @@ was changed.
        capacitance) finds the same devices and reads 8.024 and 8.030 dB.
        The noise bench at tt reads 2.579 dB on the schematic and 2.593 dB
        with the core extracted.
+   * - M1
+     - Whole chain at the 1.5 MHz IF, tt, full mode. The model's
+       double-sideband noise figure is 13.0 dB (an estimate from .noise at
+       eight LO phases, model bench of 2026-12-23, split by device from its
+       phase runs). Of F - 1 = 19, the LNA side gives 0.8, the quad devices
+       6.7 (mostly flicker noise), the two followers 9.1 (mostly flicker
+       noise), their sinks 1.9 and the load resistors 0.4.
+     - major
+     - No change in this release, because no row of the specification
+       bounds the chain's noise and the LNA's own figure (2.59 dB) meets its
+       row. The followers' share falls with their gate area and the quad's
+       with a longer channel at some cost in headroom. Both belong with the
+       IF channel filter that follows, which sets the IF and the next
+       stage's noise.
+     - ``model.nf_dsb_db`` of the model bench at every corner, and
+       ``results/conditions.csv`` over supply and temperature.
+   * - M2
+     - Quad conversion factor at tt. The quasi-static switching law of a
+       measured quad finger gives 0.96 of 2/pi at the model's LO swing,
+       while the core converts at 0.87 of 2/pi (0.9 dB less), so a model
+       built on the switching law alone would read 0.9 dB high.
+     - minor
+     - The quasi-static law holds no capacitance at the X nodes, while each
+       carries about 0.17 pF (82 fF of device capacitance at the tt
+       operating point and 88 fF of extracted wiring) and the quad's source
+       impedance swings at twice the LO frequency. The
+       model takes the factor from a transient of the core driven with RF
+       current and prints the quasi-static factor beside it
+       (``quad_static``).
+     - ``model.cg_error_db`` (the row ``model_agreement``) at tt, slow and
+       fast, ``model.quad_factor`` and ``model.quad_static`` beside it, and
+       ``tests/test_model.py`` for the switching law itself (2/pi when
+       hard-switched, tanh in weak inversion).

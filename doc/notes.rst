@@ -188,3 +188,45 @@ Comparison in a control block
    ``<`` in an ngspice control line is a redirection, so a minimum written
    with it wrote files instead of a vector. The conversion bench uses ``lt``
    and ``ge``.
+
+Model
+-----
+
+Third-order term from DC sweeps
+   The model's first IIP3 came from DC sweeps: the LNA finger's current
+   along its boost line (gate moving by -A times the source) and the quad's
+   quasi-static split against its tail current. It read +4.5 dBm at tt
+   against -3.8 dBm from the two-tone transistor run. A two-tone run of the
+   schematic with the drain currents saved showed the IM3 at the IF 7.6 dB
+   above the IM3 of the LNA's drain current, so most of the product arises
+   after the LNA's channel, at the quad and its X nodes, where no DC sweep
+   sees it. The LNA's own term also sits near its gm3 null at tt, where a
+   DC fit is too sensitive to the bias, which moves when the LO runs.
+
+Third-order term from an ideal current drive
+   The second model took the quad's term from a two-tone run of the core
+   driven by ideal RF current sources at its pins and the LNA's from a run
+   with the pins held by voltage sources. The current-driven term came out
+   at about -110 degrees to its fundamental, where the whole circuit's is
+   near 170 degrees, so the model's compression at -26 dBm read half the
+   transistors'. With ideal current sources and no inductors the pins have
+   no low impedance at the 1.5 MHz beat of the two tones, from which a
+   second-order product can mix back. With the input inductors in place the
+   term moved to -160 degrees. The current-driven run now keeps the
+   inductors and pads and measures the pins' own voltage, so the core is
+   split by its drive (pins held, and driven through its board parts)
+   rather than by device. The model
+   reads -2.3 dBm at tt against -3.8 dBm on the transistors. Adding the pads
+   to the current-driven run alone moved its term by 0.8 dB, so the source
+   impedance at twice the RF, which the model does not hold, accounts for
+   part of the remaining 1.5 dB.
+
+IF noise before the quad in the phase runs
+   With the quad gates held at one LO phase, the noise of the gate feed
+   resistors and of the LNA at 1.5 MHz reaches the IF through the quad,
+   and at tt the feed resistors alone gave more than the whole IF side. A
+   switching quad moves that noise to the LO harmonics instead. The phase
+   runs count only the quad devices, the load resistors and the IF buffer,
+   found by the same net rule as the LNA's noise figure, and the LNA's
+   share comes from its own channel noise at the RF.
+

@@ -38,14 +38,14 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 | s11_full_stretch | s11.full_max_db | at most -12 dB (stretch) | -16.03 (-15.84) | -19.62 (-19.29) | -13.54 (-13.41) |
 | nf_full | noise.nf_full_db, .noise estimate | at most 4 dB | 2.59 (2.58) | 2.18 (2.17) | 2.84 (2.83) |
 | compression_full | compression.full_db | at most 1 dB | 0.050 (0.047) | 0.069 (0.056) | 0.041 (0.040) |
-| iip3_model | model.iip3_dbm | at least -12 dBm (stretch) | no model yet | | |
+| iip3_model | model.iip3_dbm | at least -12 dBm (stretch) | -3.16 | -7.36 | -0.86 |
 | power_full | conversion.power_full_mw | at most 4 mW at tt | 1.95 (1.95) | | |
 | power_sniff | conversion.power_sniff_mw | at most 1.6 mW at tt | 0.90 (0.90) | | |
 | function_typical | chain.cg_full_db | at least 16 dB at tt | 22.43 (22.52) | | |
 | function_corners | chain.cg_full_db | at least 16 dB | 22.43 (22.52) | 23.21 (23.33) | 21.34 (21.42) |
 | startup | startup.settle_us | at most 20 us | 2.81 (2.77) | 5.98 (5.92) | 2.14 (2.11) |
 | stability | stability.pm_deg | at least 45 deg | 71.4 (71.3) | 67.8 (67.7) | 74.3 (74.0) |
-| model_agreement | model.cg_error_db | at most 1 dB | no model yet | | |
+| model_agreement | model.cg_error_db | at most 1 dB | 0.024 | 0.022 | 0.060 |
 | if_offset | mismatch.if_offset_mv, 20 seeds at tt | reported, mean ± 3 sigma | -22.2 to 16.9 (-23.6 to 23.4) | | |
 | lo_feedthrough | mismatch.lo_feedthrough_dbv, 20 seeds at tt | reported, mean ± 3 sigma | -101.7 to -65.6 (-110.1 to -56.0) | | |
 | startup_held | startup.settle_held_us | at most 20 us | 2.81 (2.77) | 5.98 (5.92) | 2.14 (2.11) |
@@ -70,6 +70,37 @@ row holds full-mode conversion gain on the extracted core with the other
 cells from their netlists. Its run of 2026-12-23 reads 22.43, 23.21 and
 21.34 dB at tt, slow and fast (at least 16 dB), and its planted layout fault
 reads -39.5 to -45.8 dB.
+
+The datasheet, `doc/datasheet.rst`, gives every figure with its source
+(model, schematic or extracted layout) and the run that made it, with the
+model's equations and the typical curves.
+
+## Model
+
+`enstak/model.py` is a behavioural model of match, conversion gain, noise
+cascade and third-order term, written in the order the signal meets them.
+Its parameters come from block simulations at the same corner, which the
+command bench `model` (`python3 -m enstak.blocks`, decks in `bench/model/`)
+runs through signoff's header and cell netlists. The bench finds the LNA,
+quad, follower and load devices in the simulated cells by their nets, runs
+their operating point and noise, an AC run of the core's input admittance,
+two-tone transients of the core driven with RF current and with RF voltage,
+and .noise of the IF side at eight LO phases. It then runs the whole circuit
+at -50 dBm and prints the model's conversion gain, the transistors' and
+their difference (`cg_error_db`, row `model_agreement`), and the model's
+IIP3 (`iip3_dbm`, stretch row `iip3_model`).
+
+| make target | what it runs | results |
+|---|---|---|
+| `make iip3` | the model bench at tt, slow and fast, and the two-tone bench `bench/iip3.sp` on the transistors at tt at -40, -35 and -30 dBm a tone | `results/iip3.csv` |
+| `make sweeps` | the model bench over supply and temperature at tt, with the noise, s11, single-tone and chain benches beside it on the transistors | `results/band.csv`, `conditions.csv`, `compression.csv`, `mode_change.csv` |
+
+Both targets run through `signoff sim` with the core extracted, the two-tone
+bench from `bench/long.toml`, a configuration that CI never runs, and write
+the command and date at the top of each CSV file. `python doc/plots.py` then
+redraws the datasheet's curves from `results/`. The last `make iip3` gave a
+model IIP3 of -3.2, -7.4 and -0.9 dBm at tt, slow and fast, and -3.8 dBm on
+the transistors at tt.
 
 ## Layout
 
@@ -107,18 +138,24 @@ and only `SIGNOFF PASS` is signed off. While any row or part stands in
 | `make test` | the Python tests, then `signoff run` whole on `signoff/enstak.toml` and on `signoff/core.toml` |
 | `make bench B=NAME CORNER=tt` | one bench at one corner |
 | `make layout` | the core's GDS under `build/layout/` |
+| `make iip3`, `make sweeps` | the long runs of the model and the transistors, outside CI, written to `results/` |
 
 Both `sim` and `test` draw the layout first and fill a virtual environment
-in `.venv` from PyPI (numpy, scipy, scikit-rf, matplotlib and pytest).
+in `.venv` from PyPI with the versions that `pyproject.toml` pins (numpy,
+scipy, scikit-rf, matplotlib and pytest).
 ngspice, Magic, Netgen, KLayout and signoff must be on the PATH, with the
 sky130A kit under `$PDK_ROOT`. `.ci/run` draws the layout, runs `make test`
 and prints `signoff/pending`.
 
 The planted faults are patches in `tests/faults/` that signoff applies to a
 copy of the project. `startup_gate_tied.patch` ties off the reference's
-start-up device and must fail the startup row. `quad_lo_rows_swapped.patch`
-swaps the LO gates of the quad's XP row in the layout script and must fail
-the core's cg_full row.
+start-up device and must fail the startup row.
+`cross_coupling_tenth_area.patch` draws the cross-coupling capacitors at a
+tenth of their area in the netlist and the layout alike, so the boost A
+falls and the LNA's noise figure rises. It must fail the nf_full row, and
+reads 4.45, 3.66 and 5.08 dB at tt, slow and fast against 4 dB.
+`quad_lo_rows_swapped.patch` swaps the LO gates of the quad's XP row in the
+layout script and must fail the core's cg_full row.
 
 ## Cells
 
@@ -231,5 +268,6 @@ project's rows `nf_full_range`, `stack_tracking_full_range` and
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan and in the first circuit, and what covers each
+- `doc/datasheet.rst`: the datasheet, with every figure's source and run
+- `doc/design_review.rst`: the faults found in the plan, in the first circuit and by the model, and what covers each
 - `doc/notes.rst`: design failures met on the way, with cause and fix
