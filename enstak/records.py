@@ -10,6 +10,7 @@ import json
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +23,8 @@ CONFIG = "signoff/enstak.toml"
 LONG_CONFIG = "bench/long.toml"
 OUT = Path("build/long")
 RESULTS = Path("results")
-CORES = 6
+CORES = 3
+PARALLEL_RUNS = 3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 IIP3_LEVELS = (-40, -35, -30)
@@ -116,13 +118,21 @@ def iip3():
 # sweeps
 
 def model_runs():
-    """The model bench at the typical corner over supply and over temperature."""
-    runs = {}
+    """The model bench at the typical corner over supply and over temperature, the nominal run shared."""
     supplies = ",".join(f"{vdd:g}" for vdd in SUPPLIES)
-    temperatures = ",".join(f"{temp:g}" for temp in TEMPERATURES)
-    for key, at in (("vdd", f"vdd={supplies}"), ("temp", f"temp={temperatures}")):
-        for name, run in simulate(CONFIG, "model", ["tt"], OUT / f"sweep_model_{key}", at=at).items():
+    temperatures = ",".join(f"{temp:g}" for temp in TEMPERATURES if temp != 27)
+    return {
+        "vdd": (CONFIG, "model", ["tt"], OUT / "sweep_model_vdd", f"vdd={supplies}"),
+        "temp": (CONFIG, "model", ["tt"], OUT / "sweep_model_temp", f"temp={temperatures}"),
+    }
+
+
+def sorted_model_runs(found):
+    runs = {}
+    for key in ("vdd", "temp"):
+        for name, run in found[key].items():
             runs[(key, condition(name)[1][key])] = run
+    runs[("temp", 27.0)] = runs[("vdd", 1.8)]
     return runs
 
 
@@ -144,7 +154,11 @@ def mode_change(run):
     data = read_columns(run / "chain.txt", ["time", "v(ifp)", "v(ifn)"])
     difference = data["v(ifp)"] - data["v(ifn)"]
     rows = []
-    for start in np.arange(0.0, data["time"][-1] - IF_PERIOD, IF_PERIOD / 8):
+    step = IF_PERIOD / 8
+
+    # the record opens at the first step after t = 0
+    first = np.ceil(data["time"][0] / step) * step
+    for start in np.arange(first, data["time"][-1] - IF_PERIOD, step):
         amplitude = abs(phasor(data["time"], difference, start, IF_PERIOD, 1.5e6))
         rows.append({"time_us": start * 1e6 + IF_PERIOD * 1e6 / 2, "if_mv": amplitude * 1e3, "status": "ok"})
     return rows
@@ -152,15 +166,27 @@ def mode_change(run):
 
 def sweeps():
     command = "make sweeps"
-    model = model_runs()
     temperatures = ",".join(f"{temp:g}" for temp in TEMPERATURES if temp != 27)
-    noise = simulate(CONFIG, "noise", ["tt"], OUT / "sweep_noise_temp", at=f"temp={temperatures}")
-    noise.update(simulate(CONFIG, "noise", ["tt"], OUT / "sweep_noise_vdd", at="vdd=1.62,1.98"))
-    s11 = simulate(CONFIG, "s11", ["tt"], OUT / "sweep_s11", at=f"temp={temperatures}")
-    s11.update(simulate(CONFIG, "s11", ["tt"], OUT / "sweep_s11_nominal"))
     levels = ",".join(str(level) for level in COMPRESSION_LEVELS)
-    tones = simulate(LONG_CONFIG, "iip3", ["tt"], OUT / "sweep_compression", at=[f"pin={levels}", "tones=1"])
-    chain = simulate(CONFIG, "chain", ["tt"], OUT / "sweep_chain")
+    jobs = {
+        **model_runs(),
+        "noise_temp": (CONFIG, "noise", ["tt"], OUT / "sweep_noise_temp", f"temp={temperatures}"),
+        "noise_vdd": (CONFIG, "noise", ["tt"], OUT / "sweep_noise_vdd", "vdd=1.62,1.98"),
+        "s11_temp": (CONFIG, "s11", ["tt"], OUT / "sweep_s11", f"temp={temperatures}"),
+        "s11": (CONFIG, "s11", ["tt"], OUT / "sweep_s11_nominal", ()),
+        "tones": (LONG_CONFIG, "iip3", ["tt"], OUT / "sweep_compression", [f"pin={levels}", "tones=1"]),
+        "chain": (CONFIG, "chain", ["tt"], OUT / "sweep_chain", ()),
+    }
+
+    # a few signoff runs at once, each on a few cores
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {key: pool.submit(simulate, *job) for key, job in jobs.items()}
+    found = {key: future.result() for key, future in futures.items()}
+    model = sorted_model_runs(found)
+    noise = {**found["noise_temp"], **found["noise_vdd"]}
+    s11 = {**found["s11_temp"], **found["s11"]}
+    tones = found["tones"]
+    chain = found["chain"]
 
     # band at the typical corner
     rows = band_rows(model[("vdd", 1.8)])

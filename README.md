@@ -92,15 +92,15 @@ IIP3 (`iip3_dbm`, stretch row `iip3_model`).
 
 | make target | what it runs | results |
 |---|---|---|
-| `make iip3` | the model bench at tt, slow and fast, and the two-tone bench `bench/iip3.sp` on the transistors at tt at -40, -35 and -30 dBm a tone | `results/iip3.csv` |
+| `make iip3` | the model bench at tt, slow and fast, and the two-tone bench `bench/iip3.sp` on the transistors at the same corners at -40, -35 and -30 dBm a tone | `results/iip3.csv` |
 | `make sweeps` | the model bench over supply and temperature at tt, with the noise, s11, single-tone and chain benches beside it on the transistors | `results/band.csv`, `conditions.csv`, `compression.csv`, `mode_change.csv` |
 
 Both targets run through `signoff sim` with the core extracted, the two-tone
 bench from `bench/long.toml`, a configuration that CI never runs, and write
 the command and date at the top of each CSV file. `python doc/plots.py` then
-redraws the datasheet's curves from `results/`. The last `make iip3` gave a
-model IIP3 of -3.2, -7.4 and -0.9 dBm at tt, slow and fast, and -3.8 dBm on
-the transistors at tt.
+redraws the datasheet's curves from `results/`. The last `make iip3`
+(2026-12-23) gave a model IIP3 of -2.3, -3.1 and -1.9 dBm at tt, slow and
+fast, and -3.8, -5.3 and -2.8 dBm on the transistors.
 
 ## Layout
 
@@ -153,7 +153,9 @@ start-up device and must fail the startup row.
 `cross_coupling_tenth_area.patch` draws the cross-coupling capacitors at a
 tenth of their area in the netlist and the layout alike, so the boost A
 falls and the LNA's noise figure rises. It must fail the nf_full row, and
-reads 4.45, 3.66 and 5.08 dB at tt, slow and fast against 4 dB.
+reads 4.45, 3.66 and 5.08 dB at tt, slow and fast against 4 dB. The model
+bench on the same patched copy at tt reads a boost of 0.22 (0.86 in the
+design) and an LNA noise figure of 4.19 dB (2.56 dB).
 `quad_lo_rows_swapped.patch` swaps the LO gates of the quad's XP row in the
 layout script and must fail the core's cg_full row.
 
