@@ -18,22 +18,17 @@ from enstak import MeasurementError
 from enstak import model
 from enstak.measure import available_voltage, conversion_gain_db
 from enstak.noise import device_totals, left_out_device, parse_netlist, read_netlist
+from enstak.post import DESIGN_STACK, IF_FREQUENCY as IF_HZ, LO_FREQUENCY as LO_HZ, SMALL_DBM, TONES as BAND, WINDOW
 from enstak.readers import read_columns, read_values
 from enstak.spectrum import phasor
 from enstak.twotone import TWO_TONE_WINDOW as TONE_WINDOW
 from enstak.twotone import TWO_TONES as TONES
 
 DECKS = Path("bench/model")
-WINDOW = 2 / 3e6
 START = 0.5e-6
 RF_HZ = 403.5e6
-LO_HZ = 402e6
-IF_HZ = 1.5e6
-SMALL_DBM = -50.0
 LNA_TONE_V = 5e-3
 NOISE_PHASES = 8
-DESIGN_STACK = 0.9e-3
-BAND = (402e6, 403.5e6, 405e6)
 
 # device roles in the cells, by their nets (drain, gate, source, bulk)
 ROLES = {
@@ -44,11 +39,11 @@ ROLES = {
     "load": ("enstak_if_buffer", ("yp", "vss")),
 }
 FIXTURES = {
-    "lna": ["xlna lna_d lna_g lna_s 0"],
-    "quad": ["xquad quad_d quad_g quad_s 0"],
-    "follower": ["xfollower follower_d follower_g follower_s follower_s"],
-    "sink": ["xsink follower_s sink_g 0 0"],
-    "load": ["xload load_top 0"],
+    "lna": "xlna lna_d lna_g lna_s 0",
+    "quad": "xquad quad_d quad_g quad_s 0",
+    "follower": "xfollower follower_d follower_g follower_s follower_s",
+    "sink": "xsink follower_s sink_g 0 0",
+    "load": "xload load_top 0",
 }
 
 
@@ -94,7 +89,7 @@ def fixtures(found):
     lines = []
     for role, (element, _) in found.items():
         parameters = " ".join(f"{key}={value}" for key, value in element.parameters.items())
-        lines += [f"{fixture} {element.cell} {parameters}" for fixture in FIXTURES[role]]
+        lines.append(f"{FIXTURES[role]} {element.cell} {parameters}")
     return "\n".join(lines) + "\n"
 
 
@@ -140,8 +135,9 @@ def main():
     bias = read_values(folder / "bias.txt")
     follower_op = read_values(folder / "follower.txt")
     stack = bias["stack_p"] + bias["stack_n"]
-    if not 0.5 < stack / DESIGN_STACK < 2:
-        raise MeasurementError(f"stack current {stack:.4g} A is far from its design value {DESIGN_STACK:.4g} A")
+    design = DESIGN_STACK["full"]
+    if not 0.5 < stack / design < 2:
+        raise MeasurementError(f"stack current {stack:.4g} A is far from its design value {design:.4g} A")
     parameters = {
         "v_vdd": bias["v(vdd)"], "v_rfp": bias["v(rfp)"], "v_rfn": bias["v(rfn)"],
         "v_gp": bias["v(xdut.gp)"], "v_xp": bias["v(xdut.xcore.xp)"], "v_qp": bias["v(xdut.qp)"],

@@ -1,10 +1,6 @@
 """Behavioural model of Enstak, in the order the signal meets it.
 
-Match and gain follow the port through the balun and the input network into
-the boosted common-gate stage, then the quad, the IF load and the follower.
-The noise factor is a cascade referred to the port, and the third-order term
-is that of three stages (LNA, quad, follower) added at the input. Every
-parameter comes from block simulations at one corner (see enstak.blocks).
+Every parameter comes from block simulations at one corner (enstak.blocks).
 """
 
 import math
@@ -278,10 +274,10 @@ def compression_db(blocks, board, frequency, power_dbm):
 # switching law
 
 def switching_split(current, gate_step, tail, gate_range):
-    """Small-signal share steered to side a, and the large-signal current difference, of one pair.
+    """Common gate level, against the source, at which a finger pair carries its tail current.
 
-    current(vgs) is a finger's drain current; the gates sit at +-gate_step/2
-    about a common level, which the tail current fixes.
+    current(vgs) is a finger's drain current, and the gates sit at
+    +-gate_step/2 about the common level.
     """
     low, high = gate_range
 
