@@ -23,8 +23,8 @@ Block diagram
    MODE ---------------------------> [reference: beta multiplier, start-up, mode legs] --> follower sinks
 
 The replica bias copies one LNA finger (M1r) and sets the LNA gate bias with
-an OTA so that the LNA drains sit at a target X voltage, 4/9 of a Vgs, and
-the stack current tracks 36 times the replica current. A second leg of eight
+an OTA that holds the replica's drain at the X target (4/9 of a Vgs), so the
+stack current tracks 36 times the replica current. A second leg of eight
 quad fingers (M3r) sets the LO bias below threshold. The balun, the input
 inductors and the 2 pF loads are off chip.
 
@@ -320,7 +320,9 @@ mode, unless a curve says otherwise.
 
    Gain compression against the available power of one tone
    (``make sweeps``). The dotted line marks the -26 dBm of the compression
-   row.
+   row. The model keeps the third-order term alone and reads 0.036 dB there
+   against 0.050 dB on the transistors, and above -20 dBm the higher orders
+   that it leaves out take over.
 
 .. figure:: mode_change.png
 

@@ -38,14 +38,14 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 | s11_full_stretch | s11.full_max_db | at most -12 dB (stretch) | -16.03 (-15.84) | -19.62 (-19.29) | -13.54 (-13.41) |
 | nf_full | noise.nf_full_db, .noise estimate | at most 4 dB | 2.59 (2.58) | 2.18 (2.17) | 2.84 (2.83) |
 | compression_full | compression.full_db | at most 1 dB | 0.050 (0.047) | 0.069 (0.056) | 0.041 (0.040) |
-| iip3_model | model.iip3_dbm | at least -12 dBm (stretch) | -3.16 | -7.36 | -0.86 |
+| iip3_model | model.iip3_dbm | at least -12 dBm (stretch) | -2.28 | -3.07 | -1.88 |
 | power_full | conversion.power_full_mw | at most 4 mW at tt | 1.95 (1.95) | | |
 | power_sniff | conversion.power_sniff_mw | at most 1.6 mW at tt | 0.90 (0.90) | | |
 | function_typical | chain.cg_full_db | at least 16 dB at tt | 22.43 (22.52) | | |
 | function_corners | chain.cg_full_db | at least 16 dB | 22.43 (22.52) | 23.21 (23.33) | 21.34 (21.42) |
 | startup | startup.settle_us | at most 20 us | 2.81 (2.77) | 5.98 (5.92) | 2.14 (2.11) |
 | stability | stability.pm_deg | at least 45 deg | 71.4 (71.3) | 67.8 (67.7) | 74.3 (74.0) |
-| model_agreement | model.cg_error_db | at most 1 dB | 0.024 | 0.022 | 0.060 |
+| model_agreement | model.cg_error_db | at most 1 dB | 0.036 | 0.002 | 0.067 |
 | if_offset | mismatch.if_offset_mv, 20 seeds at tt | reported, mean ± 3 sigma | -22.2 to 16.9 (-23.6 to 23.4) | | |
 | lo_feedthrough | mismatch.lo_feedthrough_dbv, 20 seeds at tt | reported, mean ± 3 sigma | -101.7 to -65.6 (-110.1 to -56.0) | | |
 | startup_held | startup.settle_held_us | at most 20 us | 2.81 (2.77) | 5.98 (5.92) | 2.14 (2.11) |
@@ -56,8 +56,9 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 | nf_full_range | noise.nf_full_db at -40 and 85 C, worse | at most 4 dB | 3.05 at 85 C | 3.25 at 85 C | 2.84 at 85 C |
 | mismatch_gain | mismatch.cg_full_db, 20 seeds at tt, least | at least 16 dB | 22.19 (22.25) | | |
 
-The rows from startup_held down are the project's own, in
-`signoff/enstak.toml`. The range rows run their bench at -40 and 85 C at
+The model rows come from the model bench of the same run with the core
+extracted, and were not run on the schematic. The rows from startup_held
+down are the project's own, in `signoff/enstak.toml`. The range rows run their bench at -40 and 85 C at
 each corner's process, supply and passives, and were run on the extracted
 core only. The settle time of the startup row is counted from the end of
 the 20 us supply ramp, and in the held runs from t = 0. Both ramp runs had
@@ -190,23 +191,25 @@ and is tested in `tests/` on inputs made by `tests/cases/make_cases.py`.
 
 | bench | what it runs | run time, slowest run | runs in CI |
 |---|---|---|---|
-| conversion | 1.17 us transient in each mode, -50 dBm | 118 s | 9 (three corners, each also at -40 and 85 C) |
-| s11 | four 1.17 us transients: three tones and LO alone, each mode | 182 s | 3 |
-| noise | .noise at 402, 403.5 and 405 MHz | 3 s | 9 (three corners, each also at -40 and 85 C) |
-| compression | 1.17 us transients at -50 and -26 dBm | 105 s | 3 |
-| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 90 s | 3 |
-| stability | .ac loop breaks of the OTA and the LO-bias buffer, each mode | 2 s | 3 |
-| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 603 s | 3 |
-| mismatch | 1.17 us transient with the -50 dBm tone, 20 seeds, tt only | 70 s | 20 |
+| conversion | 1.17 us transient in each mode, -50 dBm | 146 s | 9 (three corners, each also at -40 and 85 C) |
+| s11 | four 1.17 us transients: three tones and LO alone, each mode | 206 s | 3 |
+| noise | .noise at 402, 403.5 and 405 MHz | 4 s | 9 (three corners, each also at -40 and 85 C) |
+| compression | 1.17 us transients at -50 and -26 dBm | 118 s | 3 |
+| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 110 s | 3 |
+| stability | .ac loop breaks of the OTA and the LO-bias buffer, each mode | 4 s | 3 |
+| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 658 s | 3 |
+| mismatch | 1.17 us transient with the -50 dBm tone, 20 seeds, tt only | 107 s | 20 |
+| model | command bench: operating point, AC, one finger of each device, two 2.5 us two-tone transients of the core, .noise at eight LO phases, then a 1.17 us whole-circuit transient | 312 s | 3 |
 
 These times are read from the run folders of `.ci/run` in a clean clone on
 2026-12-23 (from the start of each deck's command to the end of its log),
 with one thread per ngspice run on 8 cores and the core extracted. Eight
 runs share the cores, so each run takes longer than alone. The spec check of
-`signoff/enstak.toml` took 707 s and its planted fault 75 s, the spec check
-of `signoff/core.toml` 92 s and its layout fault 95 s, DRC 9 s and LVS 2 s.
-The whole of `.ci/run`, with the virtual environment, took 16 minutes
-56 seconds. Its figures equal those in the table of results.
+`signoff/enstak.toml` took 851 s and its two planted faults 74 s, the spec
+check of `signoff/core.toml` 80 s and its layout fault 89 s, DRC 6 s and
+LVS 2 s. The whole of `.ci/run`, with the virtual environment, took
+19 minutes 0 seconds, and both configurations ended `SIGNOFF PASS`. Its
+figures equal those in the table of results.
 
 ## Crossings
 
