@@ -349,7 +349,7 @@ The core's conductance is G = gm (1 + A) + gmb + gds, with gm, gmb and gds of
 the LNA fingers at their operating point and A the gate swing over the
 opposite source swing. Its susceptance is taken from an AC run of the core.
 
-The conversion gain is
+The conversion gain is::
 
    CG = |V_pins / V_avail| G c_q |Z_L(f_IF)| A_f
 
@@ -363,11 +363,15 @@ switching law of a quad finger leaves out the X nodes' capacitance and reads
 0.9 dB high (design review, row M2), so it is printed beside the measured
 factor and not used.
 
-The noise factor is 1 + F_L + F_M1 + F_IF. The inductor's loss gives
-F_L = (T / T0) Re(Y_L) / Re(Y_source), the LNA's channel noise S_id gives
-F_M1 = S_id |Y_node|^2 / (G^2 4 k T0 Re(Y_source)), where Y_node is every
-linear admittance at the pin, and the IF side gives
-F_IF = S_IF / (2 k T0 R0 CG^2), the port's noise counted in both sidebands.
+The noise factor is 1 + F_L + F_M1 + F_IF. The inductor's loss, the LNA's
+channel noise S_id and the IF side give::
+
+   F_L  = (T / T0) Re(Y_L) / Re(Y_source)
+   F_M1 = S_id |Y_node|^2 / (G^2 4 k T0 Re(Y_source))
+   F_IF = S_IF / (2 k T0 R0 CG^2)
+
+where Y_node is every linear admittance at the pin, and F_IF counts the
+port's noise in both sidebands.
 
 Each stage y = c1 x + c3 x^3 keeps 1 + k X^2 of its gain, with k = (3/4)(c3/c1).
 The core is run with two tones twice. With its pins held by voltage
