@@ -58,7 +58,7 @@ def figures(run):
                 try:
                     values[match.group(1)] = float(match.group(2))
                 except ValueError:
-                    pass
+                    values["error"] = f"{log.name}: cannot read {line.strip()!r}"
     if not values:
         text = " ".join(log.read_text().strip().splitlines()[-1] for log in logs if log.read_text().strip())
         values["error"] = text or "no log"
