@@ -23,6 +23,7 @@ from enstak.readers import read_columns, read_values
 from enstak.spectrum import phasor
 from enstak.twotone import TWO_TONE_WINDOW as TONE_WINDOW
 from enstak.twotone import TWO_TONES as TONES
+from enstak.twotone import if_frequencies
 
 DECKS = Path("bench/model")
 START = 0.5e-6
@@ -104,10 +105,10 @@ def intermodulation(data, positive, negative, inputs):
     lo, so its if phasor is the conjugate of the one taken at its positive
     frequency. The linear part is taken with the worse side's term.
     """
-    first, second = TONES
-    tones = [difference(data, positive, negative, frequency - LO_HZ, TONE_WINDOW) for frequency in TONES]
-    low = np.conj(difference(data, positive, negative, LO_HZ - (2 * first - second), TONE_WINDOW))
-    high = difference(data, positive, negative, 2 * second - first - LO_HZ, TONE_WINDOW)
+    first, second, low, high = (difference(data, positive, negative, frequency, TONE_WINDOW)
+                                for frequency in if_frequencies(*TONES, LO_HZ))
+    tones = (first, second)
+    low = np.conj(low)
     sides = (model.third_order(tones[0], low, inputs[0], inputs[1]),
              model.third_order(tones[1], high, inputs[1], inputs[0]))
     return sides, model.linear_part(tones[0], max(sides, key=abs), inputs[0], inputs[1])
