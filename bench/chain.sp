@@ -1,12 +1,14 @@
 enstak whole receiver from a supply ramp, full, sniff and full again
 
-* 2 us supply ramp with rf at -50 dBm and the lo running throughout
+* 2 us supply ramp; rf at -50 dBm and the lo arrive at 7 us, once the bias has settled
 * the first window opens at least 1 us after the startup bench's worst settle (6.0 us, slow, sniff, held)
 * windows of 666.67 ns: full from 8.0 us, sniff from 11.0 us, full from 12.5 us
-* mode falls at 8.6667 us and rises at 11.6667 us; the quad gate bias needs up to 3.5 us after a fall
+* mode falls at 8.6667 us and rises at 11.6667 us
+* the step is limited to 2 ns only: while the lo and rf are absent the ramp needs no finer one, and
+* once they arrive the local truncation error sets the step
 .param vdd=1.8 vstart=0 tramp=2u
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=7u
 .param mode0=1 mode1=0 mode2=1 tsniff=8.6667u tfull=11.6667u
 
 .include ../netlist/enstak.spice
@@ -19,13 +21,13 @@ enstak whole receiver from a supply ramp, full, sniff and full again
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn)
-tran 40p 13.1667u 0 40p uic
-wrdata chain.txt v(ifp) v(ifn)
+save v(ifip) v(ifin)
+tran 2n 13.1667u 0 2n uic
+wrdata chain.txt v(ifip) v(ifin)
 .endc

@@ -3,7 +3,7 @@ enstak gain compression at -26 dBm, full
 * 403.5 MHz at -50 dBm (1 mV available), then at -26 dBm (15.85 mV available), lo running
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
 .include ../netlist/enstak.spice
@@ -16,20 +16,20 @@ enstak gain compression at -26 dBm, full
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(ifp) v(ifn)
+save v(ifip) v(ifin)
 tran 40p 1.1667u 0 40p
-wrdata compression_small.txt v(ifp) v(ifn)
+wrdata compression_small.txt v(ifip) v(ifin)
 
 alterparam va1=15.849m
 reset
-save v(ifp) v(ifn)
+save v(ifip) v(ifin)
 tran 40p 1.1667u 0 40p
-wrdata compression_large.txt v(ifp) v(ifn)
+wrdata compression_large.txt v(ifip) v(ifin)
 .endc

@@ -1,16 +1,17 @@
-enstak conversion gain at 403.5 MHz, full then sniff
+enstak conversion gain at 403.5 MHz, I and Q in full, then sniff
 
 * 1 mV available at 403.5 MHz (-50 dBm), lo running, 2 pF on each output
 * window 0.5 us to 1.1667 us, one period of the 1.5 MHz IF
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 .csparam vdd={vdd}
 
 .include ../netlist/enstak.spice
 .include ../netlist/reference.spice
 .include ../netlist/replica_bias.spice
+.include ../netlist/lo_generator.spice
 .include ../netlist/core.spice
 .include ../netlist/if_buffer.spice
 .include parts/supply.spice
@@ -22,44 +23,49 @@ enstak conversion gain at 403.5 MHz, full then sniff
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xr) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 
 tran 40p 1.1667u 0 40p
-wrdata conversion_full.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn)
+wrdata conversion_full.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn)
 meas tran supply_full avg i(vsup) from=0.5u to=1.1667u
+meas tran lo_supply_full avg i(vsuplo) from=0.5u to=1.1667u
 let istack = lin1#branch+lin2#branch
 meas tran stack_full avg istack from=0.5u to=1.1667u
 meas tran replica_full avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=1.1667u
-meas tran sink_full min v(ifp) from=0.5u to=1.1667u
+meas tran sink_full min v(ifip) from=0.5u to=1.1667u
+meas tran x_target_v avg v(xdut.xr) from=0.5u to=1.1667u
 let power_full_mw = -supply_full*vdd*1e3
+let lo_power_mw = lo_supply_full*vdd*1e3
 let stack_full_ma = stack_full*1e3
 let replica_full_ma = 36*replica_full*1e3
 let sink_vds_full_v = sink_full
 let stack_error_full_pct = 100*abs(stack_full_ma/replica_full_ma - 1)
-print power_full_mw stack_full_ma replica_full_ma stack_error_full_pct sink_vds_full_v
+print power_full_mw lo_power_mw stack_full_ma replica_full_ma stack_error_full_pct sink_vds_full_v
 
 alterparam mode0=0
 alterparam mode1=0
 alterparam mode2=0
 reset
-save v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
+save v(ifip) v(ifin) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 tran 40p 1.1667u 0 40p
-wrdata conversion_sniff.txt v(ifp) v(ifn) v(xdut.yp) v(xdut.yn) v(xdut.xcore.xp) v(xdut.xcore.xn)
+wrdata conversion_sniff.txt v(ifip) v(ifin) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn)
 meas tran supply_sniff avg i(vsup) from=0.5u to=1.1667u
+meas tran lo_supply_sniff avg i(vsuplo) from=0.5u to=1.1667u
 let istack = lin1#branch+lin2#branch
 meas tran stack_sniff avg istack from=0.5u to=1.1667u
 meas tran replica_sniff avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=1.1667u
-meas tran sink_sniff min v(ifp) from=0.5u to=1.1667u
+meas tran sink_sniff min v(ifip) from=0.5u to=1.1667u
 let power_sniff_mw = -supply_sniff*vdd*1e3
+let lo_power_sniff_mw = lo_supply_sniff*vdd*1e3
 let stack_sniff_ma = stack_sniff*1e3
 let replica_sniff_ma = 36*replica_sniff*1e3
 let sink_vds_sniff_v = sink_sniff
 let stack_error_sniff_pct = 100*abs(stack_sniff_ma/replica_sniff_ma - 1)
-print power_sniff_mw stack_sniff_ma replica_sniff_ma stack_error_sniff_pct sink_vds_sniff_v
+print power_sniff_mw lo_power_sniff_mw stack_sniff_ma replica_sniff_ma stack_error_sniff_pct sink_vds_sniff_v
 .endc

@@ -6,7 +6,7 @@ enstak two-tone intermodulation, full
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param pin=-35 tones=2
 .param va1={sqrt(2*50*1e-3*pwr(10, pin/10))} f1=403e6 va2={tones > 1.5 ? va1 : 0} f2=404.5e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 .csparam pin={pin}
 .csparam tones={tones}
@@ -21,7 +21,7 @@ enstak two-tone intermodulation, full
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
@@ -31,7 +31,7 @@ set wr_vecnames
 * the parameters this run had, for the post script where signoff does not name them
 print pin tones > iip3_params.txt
 
-save v(ifp) v(ifn)
+save v(ifip) v(ifin)
 tran 40p 2.5u 0 40p
-wrdata iip3.txt v(ifp) v(ifn)
+wrdata iip3.txt v(ifip) v(ifin)
 .endc

@@ -4,7 +4,7 @@ enstak input match at 402, 403.5 and 405 MHz, full and sniff
 * window 0.5 us to 1.1667 us, coherent for every tone
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=402e6 va2=1m f2=403.5e6 va3=1m f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
 .include ../netlist/enstak.spice
@@ -17,7 +17,7 @@ enstak input match at 402, 403.5 and 405 MHz, full and sniff
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ enstak replica-bias loop gain, each mode
 * loop gain = -v(xr)/v(xfb) and -v(lo_bias)/v(lo_bias_fb); the cells are wired as in the top level otherwise
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
 .include parts/supply.spice
@@ -17,23 +17,34 @@ enstak replica-bias loop gain, each mode
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xref vdd 0 mode xr ilob iota isf ixt enstak_reference
-xrep vdd 0 ilob iota ixt xr xfb lo_bias lo_bias_fb lop lon gp gn qp qn enstak_replica_bias
-xcore vdd 0 rfp rfn gp gn qp qn yp yn enstak_core
-xbuf vdd 0 isf yp yn ifp ifn enstak_if_buffer
+xref vdd 0 mode xr ilob iota isf isfq ixt enstak_reference
+xrep vdd vddlo 0 ilob iota ixt xr xfb lo_bias lo_bias_fb gp gn enstak_replica_bias
+xlo vddlo 0 lo2p lo2n lo_bias lip lin lqp lqn enstak_lo_generator
+xcore vdd 0 rfp rfn gp gn lip lin lqp lqn yip yin yqp yqn enstak_core
+xbufi vdd 0 isf yip yin ifip ifin enstak_if_buffer
+xbufq vdd 0 isfq yqp yqn ifqp ifqn enstak_if_buffer
 
 * estimated wire loads, as in the top level
 cwilob ilob 0 10f
 cwiota iota 0 10f
 cwisf isf 0 20f
+cwisfq isfq 0 20f
 cwixt ixt 0 10f
 cwxr xr 0 15f
 cwgp gp 0 15f
 cwgn gn 0 15f
-cwqp qp 0 30f
-cwqn qn 0 30f
-cwyp yp 0 20f
-cwyn yn 0 20f
+cwlob lo_bias 0 20f
+cwlip lip 0 30f
+cwlin lin 0 30f
+cwlqp lqp 0 30f
+cwlqn lqn 0 30f
+cwyip yip 0 20f
+cwyin yin 0 20f
+cwyqp yqp 0 20f
+cwyqn yqn 0 20f
+
+* the divider's latches are bistable, so the operating point needs a start on each
+.nodeset v(xlo.stage1_p)=0 v(xlo.master_p)=0 v(xlo.slave_p)=0
 
 * loop breaks
 lbreak xr xfb 1g

@@ -6,7 +6,7 @@ enstak start-up from a supply ramp and from a held supply, each mode
 * a dead start reports its record after the ramp as its settle time, 25 us either way
 .param vdd=1.8 held=0 vstart={held*vdd} tramp=20u
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0 tlo=0
+.param vlo=0 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=100u tfull=200u
 .param vhigh={held*vdd}
 
@@ -20,7 +20,7 @@ enstak start-up from a supply ramp and from a held supply, each mode
 .include parts/mode.spice
 .include parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 * held runs: supply, mode and the reference at its zero-current state from t = 0
 * the ramp runs start every node at 0 V, the same state with no supply

@@ -29,12 +29,18 @@ DECKS = Path("bench/model")
 START = 0.5e-6
 RF_HZ = 403.5e6
 LNA_TONE_V = 5e-3
-NOISE_PHASES = 8
+LO_GATES = ("lip", "lin", "lqp", "lqn")
+GRID_STEP = 2e-12
+MIN_GATE_STEP = 0.05
+MIN_SINGLE_HIGH = 0.9
+
+# latches of the lo generator's divider, net under xdut.xlo and its start level as a fraction of the supply
+DIVIDER_NODESET = {"master_p": 1.0, "master_n": 0.0, "slave_p": 0.0, "slave_n": 1.0}
 
 # device roles in the cells, by their nets (drain, gate, source, bulk)
 ROLES = {
     "lna": ("enstak_core", ("xp", "gp", "rfp", "vss")),
-    "quad": ("enstak_core", ("yp", "qp", "xp", "vss")),
+    "quad": ("enstak_core", ("yip", "lip", "xp", "vss")),
     "follower": ("enstak_if_buffer", ("vdd", "yp", "ifp", "ifp")),
     "sink": ("enstak_if_buffer", ("ifp", "isf", "vss", "vss")),
     "load": ("enstak_if_buffer", ("yp", "vss")),
@@ -48,8 +54,12 @@ FIXTURES = {
 }
 
 
-def run(deck, folder):
-    """Run one deck in the bench's folder; a failed or erroring run raises."""
+def run(deck, folder, operating_point=False):
+    """Run one deck in the bench's folder; a failed or erroring run raises.
+
+    Set operating_point for decks whose .op, .ac or .noise must converge,
+    because ngspice falls back to a transient operating point without failing.
+    """
     log = folder / f"{deck.stem}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=output,
@@ -61,10 +71,17 @@ def run(deck, folder):
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "simulation(s) aborted" in lowered:
             raise MeasurementError(f"{deck.name}: {line.strip()}; see {log}")
+    if operating_point and "transient op started" in text.lower():
+        raise MeasurementError(f"{deck.name}: the operating point did not converge; see {log}")
 
 
-def write_parameters(path, values):
-    path.write_text("".join(f".param {name}={value:.12g}\n" for name, value in values.items()))
+def write_parameters(path, values, keyword=".param"):
+    path.write_text("".join(f"{keyword} {name}={value:.12g}\n" for name, value in values.items()))
+
+
+def write_nodeset(path, levels, supply):
+    lines = [f".nodeset v(xdut.xlo.{net})={fraction * supply:.6g}\n" for net, fraction in levels.items()]
+    path.write_text("".join(lines) or "* no divider latch to start\n")
 
 
 def devices(cells):
@@ -114,6 +131,141 @@ def intermodulation(data, positive, negative, inputs):
     return sides, model.linear_part(tones[0], max(sides, key=abs), inputs[0], inputs[1])
 
 
+def gate_plateaus(values):
+    """Low and high plateau of one gate: medians either side of the midway level of its extremes."""
+    if not np.isfinite(values).all():
+        raise MeasurementError("the gate record holds values that are not finite")
+    threshold = np.mean(np.percentile(values, [1, 99]))
+    upper = values > threshold
+    if upper.all() or not upper.any():
+        raise MeasurementError("a gate never leaves one level, so the lo is not running")
+    low, high = np.median(values[~upper]), np.median(values[upper])
+    if high - low < MIN_GATE_STEP:
+        raise MeasurementError(f"a gate steps by {high - low:.3g} V only, so the lo is not running")
+    return float(low), float(high)
+
+
+def lo_states(data, window=TONE_WINDOW):
+    """Durations and plateau levels of the four states of the 25 % lo at the quad gates.
+
+    A state is the one gate that sits above the midway level of its own two
+    plateaus, in the order model.LO_STATES. A gap or an overlap between two
+    phases, where no gate or two gates are high, is split at its middle
+    between the states either side, which for matched edges is where the gates
+    cross and the tail passes from one device to the next. Durations are
+    fractions of the window and levels the median of each gate within its
+    state, so the edges do not pull them. The swing is a, half of a gate's
+    step between its plateaus.
+    """
+    time = data["time"]
+    if time[0] > START or time[-1] < START + window * (1 - 1e-9):
+        raise MeasurementError("the gate record does not cover the window")
+    grid = np.arange(START, START + window, GRID_STEP)
+    gates = {gate: np.interp(grid, time, data[f"v(xdut.{gate})"]) for gate in model.LO_STATES}
+    plateaus = {gate: gate_plateaus(values) for gate, values in gates.items()}
+    raised = np.array([gates[gate] > sum(plateaus[gate]) / 2 for gate in model.LO_STATES])
+    single = np.flatnonzero(raised.sum(axis=0) == 1)
+    if single.size < MIN_SINGLE_HIGH * grid.size:
+        raise MeasurementError(f"exactly one lo gate is high for {single.size / grid.size:.1%} of the window only, "
+                               "so the lo is not 25 %")
+
+    # gaps and overlaps take the state of the nearest sample with one gate high
+    after = np.clip(np.searchsorted(single, np.arange(grid.size)), 1, single.size - 1)
+    nearest = np.where(np.arange(grid.size) - single[after - 1] <= single[after] - np.arange(grid.size),
+                       single[after - 1], single[after])
+    index = np.argmax(raised, axis=0)[nearest]
+
+    # a q that leads i steps through the states backwards
+    steps = np.diff(index)[np.diff(index) != 0] % 4
+    if steps.size < 4 or np.mean(steps == 1) < 0.9:
+        raise MeasurementError("the lo gates are not high in turn lip, lqp, lin, lqn")
+
+    weights = np.array([np.mean(index == number) for number in range(4)])
+    if (weights == 0).any():
+        raise MeasurementError(f"an lo state never occurs (weights {weights})")
+    levels = {gate: [float(np.median(gates[gate][index == number])) for number in range(4)] for gate in LO_GATES}
+    swing = np.mean([high - low for low, high in plateaus.values()]) / 2
+    return weights, levels, float(swing)
+
+
+def probe_currents(netlist):
+    """The probe current sources of quad_noise.sp, keyed by the core nets of their drain and source."""
+    core = netlist.top.elements.get("xcore")
+    if core is None or core.cell != "enstak_core":
+        raise MeasurementError("quad_noise.sp places no enstak_core as xcore")
+    ports = dict(zip(core.nodes, netlist.cells["enstak_core"].ports))
+    found = {}
+    for name, element in netlist.top.elements.items():
+        if not name.startswith("itest_"):
+            continue
+        nets = tuple(ports.get(node, node.removeprefix("xcore.")) for node in element.nodes)
+        found[nets] = name
+    return found
+
+
+def noise_entry(table, device):
+    """Flicker and white parts (V/rtHz) of one device's total entry in a noise table."""
+    total = table[device]
+    for ending in (".1overf", "_1overf"):
+        if device + ending in table:
+            flicker = table[device + ending]
+            break
+    else:
+        raise MeasurementError(f"{device} has no flicker entry in the noise table")
+    white = total**2 - flicker**2
+    if white < -1e-6 * total**2:
+        raise MeasurementError(f"{device}: flicker {flicker:.4g} exceeds its total {total:.4g} V/rtHz")
+    return flicker, math.sqrt(max(white, 0.0))
+
+
+def if_noise_parts(folder, netlist, weights):
+    """If noise at the i output (V2/Hz) of each group of left-out devices, weighted over the lo states."""
+    probes = probe_currents(netlist)
+    tables = [read_values(folder / f"quad_noise_{state}.txt") for state in range(len(weights))]
+    totals = [device_totals(table) for table in tables]
+    gains = []
+    for state in range(len(weights)):
+        values = {}
+        for name in set(probes.values()):
+            gain = read_values(folder / f"quad_gain_{state}_{name}.txt")
+            values[name] = complex(gain["gain_real"], gain["gain_imag"])
+        gains.append(values)
+    if any(set(total) != set(totals[0]) for total in totals):
+        raise MeasurementError("the noise tables of the lo states name different devices")
+
+    parts = dict.fromkeys(("quad_flicker", "quad_white", "loads", "followers", "sinks"), 0.0)
+    for entry in totals[0]:
+        device = left_out_device(netlist, entry)
+        if device is None:
+            continue
+        element = netlist.cells[device.cell].elements[device.path.split(".")[-1]]
+        transistor = "fet" in element.cell
+        if device.cell == "enstak_core" and transistor:
+            source = probes.get((device.nodes[0], device.nodes[2]))
+            if source is None:
+                raise MeasurementError(f"no test current across {device.path} ({' '.join(device.nodes)})")
+            flicker, white = zip(*(noise_entry(table, entry) for table in tables))
+            gain = [state[source] for state in gains]
+            if any(abs(value) == 0 for value in gain):
+                raise MeasurementError(f"the test current across {device.path} reaches no output")
+            flicker_power, white_power = model.switch_noise(
+                weights, gain, [(value / abs(g)) ** 2 for value, g in zip(flicker, gain)],
+                [(value / abs(g)) ** 2 for value, g in zip(white, gain)])
+            parts["quad_flicker"] += flicker_power
+            parts["quad_white"] += white_power
+            continue
+
+        # stationary sources keep their held gain in every state
+        power = float(np.dot(weights, [total[entry] ** 2 for total in totals]))
+        if device.cell == "enstak_core":
+            parts["loads"] += power
+        elif transistor and device.nodes[0] == "vdd":
+            parts["followers"] += power
+        else:
+            parts["sinks"] += power
+    return parts
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
@@ -132,7 +284,10 @@ def main():
     cells = (folder / "cells.spice").read_text()
 
     # operating point
-    run(DECKS / "bias.sp", folder)
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    write_nodeset(folder / "model_nodeset.spice", DIVIDER_NODESET, float(os.environ["SIGNOFF_VDD"]))
+    run(DECKS / "bias.sp", folder, operating_point=True)
     bias = read_values(folder / "bias.txt")
     follower_op = read_values(folder / "follower.txt")
     stack = bias["stack_p"] + bias["stack_n"]
@@ -141,15 +296,17 @@ def main():
         raise MeasurementError(f"stack current {stack:.4g} A is far from its design value {design:.4g} A")
     parameters = {
         "v_vdd": bias["v(vdd)"], "v_rfp": bias["v(rfp)"], "v_rfn": bias["v(rfn)"],
-        "v_gp": bias["v(xdut.gp)"], "v_xp": bias["v(xdut.xcore.xp)"], "v_qp": bias["v(xdut.qp)"],
-        "v_yp": bias["v(xdut.yp)"], "v_isf": bias["v(xdut.isf)"], "v_lo_bias": bias["v(xdut.lo_bias)"],
+        "v_gp": bias["v(xdut.gp)"], "v_xp": bias["v(xdut.xcore.xp)"], "v_lip": bias["v(xdut.lip)"],
+        "v_yip": bias["v(xdut.yip)"], "v_isf": bias["v(xdut.isf)"], "v_lo_bias": bias["v(xdut.lo_bias)"],
         "stack_p": bias["stack_p"], "stack_n": bias["stack_n"],
     }
     write_parameters(folder / "model_bias.spice", parameters)
-    load_ohm = (bias["v(vdd)"] - bias["v(xdut.yp)"]) / bias["stack_p"]
+
+    # each of the four loads carries half a tail
+    load_ohm = (bias["v(vdd)"] - (bias["v(xdut.yip)"] + bias["v(xdut.yin)"]) / 2) / (stack / 4)
 
     # core input admittance and boost
-    run(DECKS / "core_ac.sp", folder)
+    run(DECKS / "core_ac.sp", folder, operating_point=True)
     ac = read_columns(folder / "core_ac.txt", ["frequency", "i(vrfp)", "v(xdut.gp)", "v(xdut.gn)"])
     rf_hz = ac["frequency"].real
     admittance = -ac["i(vrfp)"] / 0.5
@@ -158,7 +315,7 @@ def main():
     # one finger of each device
     found = devices(cells)
     (folder / "model_devices.spice").write_text(fixtures(found))
-    run(DECKS / "devices.sp", folder)
+    run(DECKS / "devices.sp", folder, operating_point=True)
     lna_count = found["lna"][1]
     quad_count = found["quad"][1]
     lna_op = read_values(folder / "lna_op.txt")
@@ -176,42 +333,40 @@ def main():
     first, third = model.odd_cubic(2 * follower_dc["v-sweep"], 2 * follower_dc["v(follower_s)"], 0.2)
     follower_third = 0.75 * third / first
 
-    # the core from rf current through its board parts: transfer, third-order term, lo swing
+    # the core from rf current through its board parts: transfer, third-order term, lo states
     run(DECKS / "front.sp", folder)
-    front = read_columns(folder / "front.txt",
-                         ["time", "v(xdut.yp)", "v(xdut.yn)", "v(xdut.qp)", "v(xdut.qn)", "v(rfp)", "v(rfn)"])
-    lo_gate = abs(difference(front, "v(xdut.qp)", "v(xdut.qn)", LO_HZ, TONE_WINDOW))
+    front = read_columns(folder / "front.txt", ["time", "v(xdut.yip)", "v(xdut.yin)", "v(rfp)", "v(rfn)",
+                                                *(f"v(xdut.{gate})" for gate in LO_GATES)])
+    weights, levels, lo_gate = lo_states(front)
     pins = [difference(front, "v(rfp)", "v(rfn)", frequency, TONE_WINDOW) / 2 for frequency in TONES]
-    front_sides, load_voltage = intermodulation(front, "v(xdut.yp)", "v(xdut.yn)", pins)
+    front_sides, load_voltage = intermodulation(front, "v(xdut.yip)", "v(xdut.yin)", pins)
     if_hz = TONES[0] - LO_HZ
     load_impedance = abs(load_ohm / (1 + 2j * math.pi * if_hz * load_ohm * load_f))
     core_transfer = abs(load_voltage) / load_impedance / abs(2 * pins[0])
-    static, _ = model.quad_cubic(quad_iv["v-sweep"], -quad_iv["i(vquad_d)"], bias["stack_p"] / quad_count, lo_gate)
+    static = model.square_conversion(quad_iv["v-sweep"], -quad_iv["i(vquad_d)"],
+                                     bias["stack_p"] / quad_count, levels, weights)
 
     # the core with its pins held
     run(DECKS / "held.sp", folder)
-    held = read_columns(folder / "held.txt", ["time", "v(xdut.yp)", "v(xdut.yn)"])
-    held_sides, _ = intermodulation(held, "v(xdut.yp)", "v(xdut.yn)", (LNA_TONE_V, LNA_TONE_V))
+    held = read_columns(folder / "held.txt", ["time", "v(xdut.yip)", "v(xdut.yin)"])
+    held_sides, _ = intermodulation(held, "v(xdut.yip)", "v(xdut.yin)", (LNA_TONE_V, LNA_TONE_V))
 
-    # if noise over the lo period
-    write_parameters(folder / "model_bias.spice", {**parameters, "lo_gate": lo_gate, "phases": NOISE_PHASES})
-    run(DECKS / "quad_noise.sp", folder)
+    # if noise in each lo state
+    write_parameters(folder / "model_states.spice",
+                     {f"{gate}_{state}": levels[gate][state] for gate in LO_GATES for state in range(4)}, ".csparam")
+    run(DECKS / "quad_noise.sp", folder, operating_point=True)
     netlist = read_netlist(DECKS / "quad_noise.sp", folder / "cells.spice")
-    if_noise = []
-    for step in range(NOISE_PHASES):
-        totals = device_totals(read_values(folder / f"quad_noise_{step}.txt"))
-        if_noise.append(sum(value**2 for name, value in totals.items() if left_out_device(netlist, name)))
-    if_noise = float(np.mean(if_noise))
+    parts = if_noise_parts(folder, netlist, weights)
 
     blocks = model.Blocks(
         kelvin=kelvin, rf_hz=rf_hz, core_admittance=admittance, boost=boost,
         gm=finger["gm"] * lna_count, gmb=finger["gmbs"] * lna_count, gds=finger["gds"] * lna_count,
         drain_noise=drain[0] ** 2 * lna_count, core_transfer=core_transfer,
         load_ohm=load_ohm, load_f=load_f,
-        follower_gm=follower_op["@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[gm]"],
-        follower_gds=follower_op["@m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8[gds]"],
-        sink_gds=follower_op["@m.xdut.xbuf.xmsp.msky130_fd_pr__nfet_01v8[gds]"],
-        if_noise=if_noise, transfer_third=0j, input_third=0j, follower_third=follower_third,
+        follower_gm=follower_op["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm]"],
+        follower_gds=follower_op["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]"],
+        sink_gds=follower_op["@m.xdut.xbufi.xmsp.msky130_fd_pr__nfet_01v8[gds]"],
+        if_noise=sum(parts.values()), transfer_third=0j, input_third=0j, follower_third=follower_third,
     )
     board = model.Board()
 
@@ -227,12 +382,16 @@ def main():
 
     # whole circuit
     run(DECKS / "conversion.sp", folder)
-    whole = read_columns(folder / "conversion.txt", ["time", "v(ifp)", "v(ifn)"])
-    transistors = conversion_gain_db(whole["time"], whole["v(ifp)"], whole["v(ifn)"], START, WINDOW, IF_HZ,
+    whole = read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"])
+    transistors = conversion_gain_db(whole["time"], whole["v(ifip)"], whole["v(ifin)"], START, WINDOW, IF_HZ,
                                      available_voltage(SMALL_DBM))
 
-    # figures
+    # figures; the shares of F - 1 are taken where the chain is noisiest
     gain = model.conversion_gain_db(blocks, board, RF_HZ)
+    worst_hz = max(BAND, key=lambda frequency: model.noise_factor(blocks, board, frequency))
+    worst_gain = model.conversion_gain(blocks, board, worst_hz)
+    shares = {"lna": model.lna_noise_factor(blocks, board, worst_hz) - 1,
+              **{name: model.if_noise_factor(power, worst_gain, board.port_ohm) for name, power in parts.items()}}
     figures = {
         "cg_model_db": gain,
         "cg_transistor_db": transistors,
@@ -241,13 +400,16 @@ def main():
         **{f"iip3_{name}_dbm": value for name, value in model.stage_iip3_dbm(blocks, board, RF_HZ).items()},
         "s11_max_db": max(model.s11_db(blocks, board, frequency) for frequency in BAND),
         "nf_lna_db": max(10 * math.log10(model.lna_noise_factor(blocks, board, frequency)) for frequency in BAND),
-        "nf_dsb_db": max(10 * math.log10(model.noise_factor(blocks, board, frequency)) for frequency in BAND),
+        "nf_dsb_db": 10 * math.log10(model.noise_factor(blocks, board, worst_hz)),
+        "nf_ssb_db": 10 * math.log10(model.noise_factor_ssb(blocks, board, worst_hz)),
+        **{f"share_{name}": value for name, value in shares.items()},
+        **{f"lo_weight_{state}": weight for state, weight in enumerate(weights)},
         "compression_26_db": model.compression_db(blocks, board, RF_HZ, -26.0),
         "boost": boost,
         "gin_model_ms": model.input_conductance(blocks) * 1e3,
         "gin_ac_ms": float(np.interp(RF_HZ, rf_hz, admittance.real)) * 1e3,
-        "quad_factor": model.quad_factor(blocks) * math.pi / 2,
-        "quad_static": static * math.pi / 2,
+        "quad_factor": model.quad_factor(blocks) * math.pi,
+        "quad_static": static * math.pi,
         "lo_gate_v": lo_gate,
         "load_ohm": load_ohm,
         "follower_db": 20 * math.log10(abs(model.follower_gain(blocks, board))),
@@ -265,8 +427,10 @@ def main():
         "cg_db": [model.conversion_gain_db(blocks, board, frequency) for frequency in band],
         "s11_db": [model.s11_db(blocks, board, frequency) for frequency in band],
         "nf_dsb_db": [10 * math.log10(model.noise_factor(blocks, board, frequency)) for frequency in band],
+        "nf_ssb_db": [10 * math.log10(model.noise_factor_ssb(blocks, board, frequency)) for frequency in band],
         "nf_lna_db": [10 * math.log10(model.lna_noise_factor(blocks, board, frequency)) for frequency in band],
     }
+    record["if_noise_v2_hz"] = parts
     powers = np.arange(-50.0, -9.0, 2.0)
     record["compression"] = {"power_dbm": powers.tolist(),
                              "loss_db": [model.compression_db(blocks, board, RF_HZ, power) for power in powers]}

@@ -25,6 +25,16 @@ def conversion_gain_db(t, v_ifp, v_ifn, start, window, f_if, va_peak):
     return 20.0 * math.log10(output / va_peak)
 
 
+def image_rejection_db(gain_error_db, phase_error_deg):
+    """Image rejection of an ideal complex combination of I and Q with these errors."""
+    g = 10 ** (gain_error_db / 20)
+    p = math.radians(phase_error_deg)
+    image = 1 - 2 * g * math.cos(p) + g**2
+    if image <= 0:
+        return math.inf
+    return 10 * math.log10((1 + 2 * g * math.cos(p) + g**2) / image)
+
+
 def waves(v, i, impedance=50.0):
     """Incident and reflected power waves from port phasors, i flowing into the device."""
     root = math.sqrt(impedance)

@@ -14,6 +14,10 @@ from enstak import MeasurementError
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
+# states of a 25 % quadrature lo, by the one gate that is high, q lagging i
+LO_STATES = ("lip", "lqp", "lin", "lqn")
+WEIGHT_TOLERANCE = 1e-6
+
 
 @dataclass(frozen=True)
 class Board:
@@ -53,7 +57,7 @@ class Blocks:
     follower_gm: float
     follower_gds: float
     sink_gds: float
-    if_noise: float             # quad, loads and followers at the if, differential (V2/Hz)
+    if_noise: float             # quad, loads, followers and sinks at the i output, differential (V2/Hz)
     transfer_third: complex     # 3/4 c3/c1 of the if against one pin's voltage, pins held (1/V2)
     input_third: complex        # 3/4 c3/c1 of the current into one pin against its voltage (1/V2)
     follower_third: float       # 3/4 c3/c1 of the follower pair against the differential load voltage (1/V2)
@@ -123,9 +127,11 @@ def pin_voltage(board, frequency, pin):
 # gain
 
 def quad_factor(blocks):
-    """Differential if current over the channel's differential rf current, G times the pin voltage.
+    """Differential if current of the i channel over the channel's differential rf current, G times the pin voltage.
 
-    A hard-switched quad gives 2/pi.
+    A hard-switched quadrature pair of quads under a 25 % lo gives
+    (2/pi) sin(pi/4) on each channel, since each tail flows through the i quad
+    for half of the period.
     """
     return blocks.core_transfer / input_conductance(blocks)
 
@@ -188,9 +194,48 @@ def if_noise_factor(if_noise, gain, port_ohm=50.0):
 
 
 def noise_factor(blocks, board, frequency):
-    """Double-sideband noise factor of the whole chain."""
+    """Double-sideband noise factor of the whole chain, the port's noise counted in signal and image band."""
     gain = conversion_gain(blocks, board, frequency)
     return lna_noise_factor(blocks, board, frequency) + if_noise_factor(blocks.if_noise, gain, board.port_ohm)
+
+
+def noise_factor_ssb(blocks, board, frequency):
+    """Single-sideband noise factor: only the signal band's port noise is counted as the source's.
+
+    The i channel alone rejects no image, and the image band converts at the
+    signal's gain, so its port and lna noise are added noise and F_ssb is
+    exactly twice the double-sideband factor.
+    """
+    return 2 * noise_factor(blocks, board, frequency)
+
+
+def switch_noise(weights, gains, flicker, white):
+    """Flicker and white power (V2/Hz) that a switching device puts at the if output.
+
+    weights are the fractions of the lo period spent in each state, gains the
+    small-signal gains (V/A, complex) from the device's drain-source current to
+    the output in each state, and flicker and white the device's own current
+    noise densities (A2/Hz) there. Flicker is a baseband source, so it reaches
+    the if through the period's mean gain, |sum w G sqrt(S)|^2. White noise
+    folds in from every lo harmonic, so it goes through the mean of the
+    squared gain, sum w |G|^2 S.
+    """
+    try:
+        weights, gains, flicker, white = (np.asarray(values) for values in (weights, gains, flicker, white))
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"lo-state inputs do not form arrays ({error})") from None
+    shapes = {values.shape for values in (weights, gains, flicker, white)}
+    if len(shapes) != 1 or weights.ndim != 1 or weights.size == 0:
+        raise MeasurementError(f"lo-state inputs differ in length or are empty ({sorted(shapes)})")
+    for name, values in (("weights", weights), ("gains", gains), ("flicker", flicker), ("white", white)):
+        if not np.issubdtype(values.dtype, np.number) or not np.isfinite(values).all():
+            raise MeasurementError(f"lo-state {name} are not all finite numbers")
+    if (weights < 0).any() or abs(weights.sum() - 1) > WEIGHT_TOLERANCE:
+        raise MeasurementError(f"lo-state weights {weights} are not fractions of one period")
+    if (flicker.real < 0).any() or (white.real < 0).any() or np.iscomplexobj(flicker) or np.iscomplexobj(white):
+        raise MeasurementError("noise densities must be real and not negative")
+    mean_gain = np.sum(weights * gains * np.sqrt(flicker))
+    return float(abs(mean_gain) ** 2), float(np.sum(weights * np.abs(gains) ** 2 * white))
 
 
 # third-order term
@@ -287,6 +332,54 @@ def switching_split(current, gate_step, tail, gate_range):
     if total(low) > 0 or total(high) < 0:
         raise MeasurementError(f"a tail of {tail:.4g} A does not fit the swept gate range")
     return brentq(total, low, high, xtol=1e-9)
+
+
+def square_split(current, levels, tail, source_range):
+    """Source voltage of a tail whose devices, gates at levels, carry tail between them."""
+    low, high = source_range
+
+    def excess(source):
+        return sum(current(level - source) for level in levels) - tail
+
+    if excess(high) > 0 or excess(low) < 0:
+        raise MeasurementError(f"a tail of {tail:.4g} A does not fit the swept gate range")
+    return brentq(excess, low, high, xtol=1e-9)
+
+
+def square_conversion(gate_voltage, drain_current, tail, levels, weights, span=0.05):
+    """Quasi-static conversion of one tail of the i channel under a square lo, half the lo fundamental.
+
+    levels holds each gate's level (lip, lin, lqp, lqn) in each lo state,
+    weights the states' fractions of the period. In each state the tail is
+    split between its four devices, and the slope of the i pair's current
+    difference against the tail current is taken. The states follow each other
+    in LO_STATES order from the rise of lip. Returned is |c1|/2 of that slope
+    waveform: an ideal 25 % switch gives (2/pi) sin(pi/4) = 0.450, and a 50 %
+    lo whose i and q devices share the tail gives 1/pi.
+    """
+    gate_voltage = np.asarray(gate_voltage, dtype=float)
+    drain_current = np.asarray(drain_current, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if weights.size != len(LO_STATES) or (weights < 0).any() or abs(weights.sum() - 1) > WEIGHT_TOLERANCE:
+        raise MeasurementError(f"lo-state weights {weights} are not the fractions of four states")
+
+    def current(vgs):
+        return np.interp(vgs, gate_voltage, drain_current)
+
+    slopes = []
+    for state in range(len(LO_STATES)):
+        gates = [levels[gate][state] for gate in ("lip", "lin", "lqp", "lqn")]
+        source_range = (max(gates) - gate_voltage[-1], min(gates) - gate_voltage[0])
+        split = []
+        for scale in (1 - span, 1 + span):
+            source = square_split(current, gates, tail * scale, source_range)
+            split.append(current(gates[0] - source) - current(gates[1] - source))
+        slopes.append((split[1] - split[0]) / (2 * span * tail))
+
+    edges = np.concatenate([[0.0], np.cumsum(weights)]) * 2 * math.pi
+    coefficient = sum(slope * (np.exp(-1j * edges[state + 1]) - np.exp(-1j * edges[state])) / (-1j * math.pi)
+                      for state, slope in enumerate(slopes))
+    return abs(coefficient) / 2
 
 
 def fundamental(samples):

@@ -7,7 +7,7 @@ from typing import NamedTuple
 from enstak import MeasurementError
 from enstak.measure import worst
 
-DEFAULT_LEFT_OUT = {"enstak_core": ["YP", "YN", "VDD"], "enstak_if_buffer": ["*"]}
+DEFAULT_LEFT_OUT = {"enstak_core": ["YIP", "YIN", "YQP", "YQN", "VDD"], "enstak_if_buffer": ["*"]}
 QUAD_CELL = "enstak_core"
 SUM_TOLERANCE = 0.01
 T0 = 290.0

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from . import DeadStart, MeasurementError
-from .measure import (available_voltage, compression_db, conversion_gain_db, reflection, settle_time, unity_crossing,
-                      worst, write_touchstone)
+from .measure import (available_voltage, compression_db, conversion_gain_db, image_rejection_db, reflection, settle_time,
+                      unity_crossing, waves, worst, write_touchstone)
+from . import lo as lo_measure
 from .noise import nf_from_tables, read_netlist
 from .readers import read_columns, read_values
 from .spectrum import phasor
@@ -23,7 +24,16 @@ LO_FREQUENCY = 402e6
 TONES = (402e6, 403.5e6, 405e6)
 SMALL_DBM = -50.0
 LARGE_DBM = -26.0
-DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.4e-3}
+DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.3e-3}
+Q_LEADS_I_DEG = 90.0
+SNIFF_START = 0.35e-6
+LO_START = 0.2e-6
+LO_PERIODS = 40
+LO_WINDOW_START = 0.65e-6
+GATE_DUTY_PCT = 25.0
+BUFFER_NODES = ("v(xdut.xlo.buffer_ip)", "v(xdut.xlo.buffer_qp)")
+SQUARED_NODES = ("v(xdut.xlo.clock)", "v(xdut.xlo.clock_b)")
+SNIFF_WINDOW = 40 / LO_FREQUENCY
 
 
 def folder():
@@ -37,7 +47,7 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifp)", "v(ifn)")):
+def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifip)", "v(ifin)")):
     return conversion_gain_db(data["time"], data[outputs[0]], data[outputs[1]], start, WINDOW, IF_FREQUENCY,
                               available_voltage(power_dbm))
 
@@ -50,21 +60,42 @@ def window(data, start=0.5e-6):
     return {name: values[inside] for name, values in data.items()}
 
 
+def iq_errors(data, start=0.5e-6):
+    """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
+    i = phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, WINDOW, IF_FREQUENCY)
+    q = phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, WINDOW, IF_FREQUENCY)
+    if i == 0 or q == 0:
+        raise MeasurementError("no I or no Q at the IF")
+    ratio = q / i
+    phase = (np.degrees(np.angle(ratio)) - Q_LEADS_I_DEG + 180) % 360 - 180
+    return 20 * np.log10(abs(ratio)), phase
+
+
 def conversion():
     for mode in ("full", "sniff"):
+        channels = ["v(ifip)", "v(ifin)"] + (["v(ifqp)", "v(ifqn)"] if mode == "full" else [])
         data = read_columns(folder() / f"conversion_{mode}.txt",
-                            ["time", "v(ifp)", "v(ifn)", "v(xdut.yp)", "v(xdut.yn)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)"])
+                            ["time", *channels, "v(xdut.yip)", "v(xdut.yin)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)"])
         output = gain(data, 0.5e-6)
-        load = gain(data, 0.5e-6, outputs=("v(xdut.yp)", "v(xdut.yn)"))
+        load = gain(data, 0.5e-6, outputs=("v(xdut.yip)", "v(xdut.yin)"))
         show(f"cg_{mode}_db", output)
         show(f"follower_{mode}_db", output - load)
+        if mode == "full":
+            show("cg_q_full_db", gain(data, 0.5e-6, outputs=("v(ifqp)", "v(ifqn)")))
+            gain_error, phase_error = iq_errors(data)
+            show("iq_gain_error_db", abs(gain_error))
+            show("iq_phase_error_deg", abs(phase_error))
+            show("iq_gain_signed_db", gain_error)
+            show("iq_phase_signed_deg", phase_error)
+            show("image_rejection_db", image_rejection_db(gain_error, phase_error))
 
-        # least drain-source voltage of the four quad devices, and of the x nodes
+        # least drain-source voltage of the I quad, and of the x nodes
         nodes = window(data)
-        drains = np.minimum(nodes["v(xdut.yp)"], nodes["v(xdut.yn)"])
+        drains = np.minimum(nodes["v(xdut.yip)"], nodes["v(xdut.yin)"])
         sources = np.maximum(nodes["v(xdut.xcore.xp)"], nodes["v(xdut.xcore.xn)"])
         show(f"quad_vds_{mode}_v", np.min(drains - sources))
-        show(f"x_min_{mode}_v", np.min(nodes["v(xdut.xcore.xp)"]))
+        show(f"x_min_{mode}_v", np.min(np.minimum(nodes["v(xdut.xcore.xp)"], nodes["v(xdut.xcore.xn)"])))
+        show(f"x_mean_{mode}_v", np.mean(nodes["v(xdut.xcore.xp)"] + nodes["v(xdut.xcore.xn)"]) / 2)
 
 
 def s11():
@@ -92,11 +123,13 @@ def noise():
     show("nf_full_db", figure)
     show("nf_worst_mhz", frequency / 1e6)
     show("quad_share", share)
+    operating = read_values(directory / "noise_op.txt")
+    show("x_min_v", min(operating["v(xdut.xcore.xp)"], operating["v(xdut.xcore.xn)"]))
 
 
 def compression():
-    small = gain(read_columns(folder() / "compression_small.txt", ["time", "v(ifp)", "v(ifn)"]), 0.5e-6, SMALL_DBM)
-    large = gain(read_columns(folder() / "compression_large.txt", ["time", "v(ifp)", "v(ifn)"]), 0.5e-6, LARGE_DBM)
+    small = gain(read_columns(folder() / "compression_small.txt", ["time", "v(ifip)", "v(ifin)"]), 0.5e-6, SMALL_DBM)
+    large = gain(read_columns(folder() / "compression_large.txt", ["time", "v(ifip)", "v(ifin)"]), 0.5e-6, LARGE_DBM)
     show("cg_small_db", small)
     show("cg_large_db", large)
     show("full_db", compression_db(small, large))
@@ -136,28 +169,99 @@ def stability():
 
 
 def chain():
-    data = read_columns(folder() / "chain.txt", ["time", "v(ifp)", "v(ifn)"])
+    data = read_columns(folder() / "chain.txt", ["time", "v(ifip)", "v(ifin)"])
     show("cg_full_first_db", gain(data, 8.0e-6))
     show("cg_sniff_db", gain(data, 11.0e-6))
     show("cg_full_db", gain(data, 12.5e-6))
 
 
+def leakage_dbm(data, start, length, frequency):
+    """Power that the receiver sends back into the 50 ohm port at one frequency."""
+    incident, reflected = waves(phasor(data["time"], data["v(port)"], start, length, frequency),
+                                phasor(data["time"], data["i(vsense)"], start, length, frequency))
+    # the port drives nothing at this frequency, so a larger incident wave means a reversed current
+    if not abs(reflected) > abs(incident):
+        raise MeasurementError(f"at {frequency:.6g} Hz the port sees more incident than reflected wave "
+                               "(port current reversed?)")
+    power = abs(reflected) ** 2 / 2
+    return 10 * np.log10(power / 1e-3)
+
+
 def mismatch():
-    data = read_columns(folder() / "mismatch.txt", ["time", "v(ifp)", "v(ifn)"])
-    time, difference = data["time"], data["v(ifp)"] - data["v(ifn)"]
+    data = read_columns(folder() / "mismatch_full.txt",
+                        ["time", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)", "v(port)", "i(vsense)"])
+    time, difference = data["time"], data["v(ifip)"] - data["v(ifin)"]
     inside = window(data)
-    offset = inside["v(ifp)"] - inside["v(ifn)"]
+    offset = inside["v(ifip)"] - inside["v(ifin)"]
     show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
     feedthrough = abs(phasor(time, difference, 0.5e-6, WINDOW, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
     show("cg_full_db", gain(data, 0.5e-6))
+    gain_error, phase_error = iq_errors(data)
+    show("iq_gain_error_db", abs(gain_error))
+    show("iq_phase_error_deg", abs(phase_error))
+    show("iq_gain_signed_db", gain_error)
+    show("iq_phase_signed_deg", phase_error)
+
+    # lo power back at the rf port, each mode
+    sniff = read_columns(folder() / "mismatch_sniff.txt", ["time", "v(port)", "i(vsense)"])
+    for line, frequency in (("402", LO_FREQUENCY), ("804", 2 * LO_FREQUENCY)):
+        modes = [(leakage_dbm(data, 0.5e-6, WINDOW, frequency), "full"),
+                 (leakage_dbm(sniff, SNIFF_START, SNIFF_WINDOW, frequency), "sniff")]
+        for value, mode in modes:
+            show(f"lo_leak_{line}_{mode}_dbm", value)
+        show(f"lo_leak_{line}_dbm", worst(modes)[0])
+
+
+def lo():
+    gates = ["v(xdut.lip)", "v(xdut.lin)", "v(xdut.lqp)", "v(xdut.lqn)"]
+    power = read_values(folder() / "lo_power.txt")
+    running = power["running_power_mw"]
+    show("absent_power_mw", power["absent_power_mw"])
+    show("running_power_mw", running)
+    show("absent_to_running", power["absent_power_mw"] / running)
+    for label, input_hz in (("804", 2 * LO_FREQUENCY), ("1005", 1.25 * 2 * LO_FREQUENCY)):
+        data = read_columns(folder() / f"lo_{label}.txt", ["time", *gates, *SQUARED_NODES])
+        time = data["time"]
+        frequency = input_hz / 2
+        length = LO_PERIODS / frequency
+        first = LO_WINDOW_START
+        squared = data[SQUARED_NODES[0]] - data[SQUARED_NODES[1]]
+        duty_squared = 100 * lo_measure.duty(time, squared, first, length, level=0.0)
+        show(f"duty_{label}_pct", duty_squared)
+        show(f"duty_error_{label}_pct", abs(duty_squared - 50))
+        duties = [100 * lo_measure.duty(time, data[gate], first, length) for gate in gates]
+        show(f"gate_duty_error_{label}_pct", max(abs(value - GATE_DUTY_PCT) for value in duties))
+        swings = [lo_measure.swing(time, data[gate], first, length) for gate in gates]
+        show(f"swing_{label}_v", float(np.mean(swings)))
+        show(f"swing_spread_{label}_v", max(swings) - min(swings))
+        i = data["v(xdut.lip)"] - data["v(xdut.lin)"]
+        q = data["v(xdut.lqp)"] - data["v(xdut.lqn)"]
+        show(f"quadrature_fundamental_{label}_deg", lo_measure.quadrature_error_deg(time, i, q, first, length,
+                                                                                  frequency))
+        waves = [data[gate] for gate in gates]
+        show(f"quadrature_{label}_deg", abs(lo_measure.pulse_quadrature_error_deg(time, waves, first, length,
+                                                                                   frequency)))
+
+        # periods from one I and one Q buffer output, ahead of the coupling, so the gates' dc settling
+        # after the lo's arrival does not count against the divider
+        buffers = read_columns(folder() / f"lo_{label}_buffers.txt", ["time", *BUFFER_NODES])
+        single = [buffers[node] for node in BUFFER_NODES]
+        levels = [sum(lo_measure.plateaus(buffers["time"], wave, first, length)) / 2 for wave in single]
+        periods = lo_measure.period_phases(buffers["time"], *single, first, first + length, frequency, levels)
+        good = sum(lo_measure.good_period(lag, size) for _, lag, size in periods)
+        show(f"good_periods_{label}", good)
+        show(f"divides_{label}", int(good == len(periods) and len(periods) >= LO_PERIODS - 2))
+        if label == "804":
+            show("lock_periods", lo_measure.lock_periods(buffers["time"], *single, LO_START, first + length,
+                                                         frequency, levels))
 
 
 def iip3():
     written = read_values(folder() / "iip3_params.txt")
     pin, tones = (run_parameter(name, written, os.environ) for name in ("pin", "tones"))
-    data = read_columns(folder() / "iip3.txt", ["time", "v(ifp)", "v(ifn)"])
-    record = (data["time"], data["v(ifp)"], data["v(ifn)"], 0.5e-6, TWO_TONE_WINDOW, *TWO_TONES, LO_FREQUENCY, pin)
+    data = read_columns(folder() / "iip3.txt", ["time", "v(ifip)", "v(ifin)"])
+    record = (data["time"], data["v(ifip)"], data["v(ifin)"], 0.5e-6, TWO_TONE_WINDOW, *TWO_TONES, LO_FREQUENCY, pin)
     if tones == 1:
         show("cg_db", single_tone(*record))
     elif tones == 2:
@@ -173,7 +277,7 @@ def iip3():
 
 
 BENCHES = {function.__name__: function
-           for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch, iip3)}
+           for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch, lo, iip3)}
 
 
 def main(arguments):

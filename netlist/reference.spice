@@ -1,4 +1,4 @@
-.subckt enstak_reference VDD VSS MODE IREP ILOB IOTA ISF IXT
+.subckt enstak_reference VDD VSS MODE IREP ILOB IOTA ISF ISFQ IXT
 
 * beta multiplier core
 * 100/1 keeps the unit device at Vgs - Vth of -60 mV or lower at the fast corner
@@ -27,16 +27,16 @@ xmode_buf_p full sniff VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xmode_buf_n full sniff VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * irep leg
-* each switched leg keeps 4 of 9 units on in sniff. the switches sit on the drain
-* side, so the mirror gate line keeps the same load in both modes and is never
-* charge-shared with a parked gate line at a MODE edge.
-xrep_on IREP pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xrep_unit rep_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+* the stack legs keep 3 of 9 units on in sniff, the follower and ota legs 4 of 9. the
+* switches sit on the drain side, so the mirror gate line keeps the same load in both
+* modes and is never charge-shared with a parked gate line at a MODE edge.
+xrep_on IREP pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=15 ad=4.35 as=4.93 pd=34.35 ps=38.93
+xrep_unit rep_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xrep_switch IREP sniff rep_switch VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ilob leg
-xlob_on ILOB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
-xlob_unit lob_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+xlob_on ILOB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=15 ad=4.35 as=4.93 pd=34.35 ps=38.93
+xlob_unit lob_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xlob_switch ILOB sniff lob_switch VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * iota sink
@@ -50,6 +50,11 @@ xota_switch IOTA full ota_switch VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xsf_on ISF pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xsf_unit sf_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xsf_switch ISF sniff sf_switch VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* isfq leg
+* the q followers carry no signal in sniff, so their whole leg switches off
+xsfq_unit sfq_switch pgate VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xsfq_switch ISFQ sniff sfq_switch VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ixt leg
 xxt IXT pgate VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9

@@ -1,16 +1,16 @@
-.subckt enstak_replica_bias VDD VSS ILOB IOTA IXT XR XFB LO_BIAS LO_BIAS_FB LOP LON GP GN QP QN
+.subckt enstak_replica_bias VDD VDDLO VSS ILOB IOTA IXT XR XFB LO_BIAS LO_BIAS_FB GP GN
 
 * x target
-* x_target is four ninths of the vgs of XMT, taken from a ratio of like
+* x_target is five ninths of the vgs of XMT, taken from a ratio of like
 * resistors. near its zero-tc current that vgs barely moves with temperature,
 * so the target does not climb with the ptat current as an i*r drop would.
 XMT IXT IXT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kohm units, 5 above x_target
+XRT1 IXT divider1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kohm units, 4 above x_target
 XRT2 divider1 divider2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRT3 divider2 divider3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRT4 divider3 divider4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRT5 divider4 x_target VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XRT6 x_target divider5 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 4 below
+XRT4 divider3 x_target VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRT5 x_target divider4 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 5 below
+XRT6 divider4 divider5 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRT7 divider5 divider6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRT8 divider6 divider7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRT9 divider7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -55,36 +55,38 @@ XRGP vg GP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, large against 
 XRGN vg GN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * lo bias leg
+* M3r is one on-device of a quad finger at the density of a square lo, where the I and Q
+* on-devices of a tail share its current. its gate is the level that the quad gates must
+* reach at the lo's high phase for the lna drains to sit at XR.
 XM1B x_copy vg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of M1r
-* the lo swing lifts the mean of the x nodes about 0.1 V above their level at the lo
-* crossing. eight fingers at one eighth of a quad finger's current density take nVT ln 8
-* of that back, so the lna drains average near XR and the stack tracks M1r when cold.
-XM3R_1 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_2 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_3 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_4 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_5 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_6 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_7 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3R_8 ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3R ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* swing replica
+* the gates swing a = (VDDLO/2) Cc/(Cc + Cg) about LO_BIAS, so LO_BIAS sits a below the
+* M3r gate. the drop across XRA comes from a current that follows VDDLO - Vgs, which tracks
+* a to within a few mV from 1.62 to 1.98 V. the MIM ratio's corner is not tracked.
+XRB VDDLO swing_gate VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ about 250 kohm, 5 uA
+XNS1 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS2 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS3 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS4 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS5 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS lo_target swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:5, 1 uA
+XRA ILOB lo_target VSS sky130_fd_pr__res_high_po w=0.35 l=260 $ about 240 kohm
+* XRA's current returns to ILOB from a mirror of the same sink, because M1b's drain
+* moves about 0.1 V for 4% of current, and it must carry the replica current exactly
+XNS_RETURN swing_return swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS1 swing_return swing_return VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2 ILOB swing_return VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lo bias buffer
-* ILOB is held only by the output conductance of M1b, and the coupling
-* capacitors on it would take about 10 us to follow a mode change. the follower
-* drives them instead, and XBY precharges them while M1b is still off.
+* the follower drives the gate feeds of the lo generator, so that the resistor
+* current of the swing replica never loads them
 XBT buffer_tail vg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/6 of the replica current
-XBN1 buffer_mirror ILOB buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN1 buffer_mirror lo_target buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBN2 LO_BIAS LO_BIAS_FB buffer_tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate joined to LO_BIAS in the top level
 XBP1 buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBP2 LO_BIAS buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBY ILOB ILOB LO_BIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* lo coupling
-XCLP1 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25 $ 3 pF a side with its pair, bottom plate on the lo pin
-XCLP2 QP LOP sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-XCLN1 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-XCLN2 QN LON sky130_fd_pr__cap_mim_m3_1 w=30 l=25
-XRQP LO_BIAS QP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, corner near 2.6 MHz
-XRQN LO_BIAS QN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
+XCB LO_BIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds the buffer's output against the feeds' lo ripple
 
 .ends enstak_replica_bias

@@ -56,13 +56,15 @@ def test_extracted_core_same_figure(runs):
 
 def test_extracted_core_devices_found(runs):
     """Catches a quad device, load segment or IF buffer device of the extracted core counted in the LNA's figure."""
-    quad = {f"xdut.x{number}" for number in (0, 2, 5, 7)}
-    loads = {f"xdut.x{number}" for number in (8, 9, 10, 11)}
+    quad = {f"xdut.x{number}" for number in (0, 2, 5, 7, 13, 14, 15, 16)}
+    loads = {f"xdut.x{number}" for number in (8, 9, 10, 11, 17, 18, 19, 20)}
     buffer = {"xbuf.xmfp", "xbuf.xmfn", "xbuf.rsp", "xbuf.rsn"}
     assert left_out_paths(*runs["extracted"]) == quad | loads | buffer
     assert left_out_paths(*runs["schematic"]) == {
         "xdut.xm3_1", "xdut.xm4_1", "xdut.xm5_1", "xdut.xm6_1",
+        "xdut.xm7_1", "xdut.xm8_1", "xdut.xm9_1", "xdut.xm10_1",
         "xdut.xrl1a", "xdut.xrl1b", "xdut.xrl2a", "xdut.xrl2b",
+        "xdut.xrl3a", "xdut.xrl3b", "xdut.xrl4a", "xdut.xrl4b",
     } | buffer
 
 

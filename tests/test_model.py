@@ -88,7 +88,7 @@ def test_board_matches_bench_parts():
     pads = (parts / "pads.spice").read_text().split()
     assert spice_number(pads[pads.index("cpadp") + 3]) == pytest.approx(board.pad_f)
     load = (parts / "if_load.spice").read_text().split()
-    assert spice_number(load[load.index("cifp") + 3]) == pytest.approx(board.next_stage_f)
+    assert spice_number(load[load.index("cifip") + 3]) == pytest.approx(board.next_stage_f)
 
 
 # gain
@@ -284,18 +284,57 @@ def test_third_order_against_a_cubic():
 
 # device roles
 
+# enstak_core as Magic would extract a small copy: devices renumbered, inner nets in lower case
+SMALL_QUADRATURE_CORE = """\
+.subckt enstak_core VDD VSS RFP RFN GP GN LIP LIN LQP LQN YIP YIN YQP YQN
+X0 YIN LIN xp VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X1 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25
+X2 YIN LIP xn VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X3 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25
+X4 xn GN RFN VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25
+X5 YIP LIN xn VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X6 xn GN RFN VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25
+X7 YIP LIP xp VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X8 YQP LQP xp VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X9 YQN LQN xp VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X10 YQP LQN xn VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X11 YQN LQP xn VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X12 VDD YIP VSS sky130_fd_pr__res_high_po_2p85 l=8.34
+X13 VDD YIN VSS sky130_fd_pr__res_high_po_2p85 l=8.34
+X14 VDD YQP VSS sky130_fd_pr__res_high_po_2p85 l=8.34
+X15 VDD YQN VSS sky130_fd_pr__res_high_po_2p85 l=8.34
+Cw0 xp VSS 1.2e-15
+Cw1 xn VSS 1.2e-15
+.ends
+"""
+
+
 def test_devices_found_by_nets():
-    """Catches a finger count or a role taken from the wrong nets of an extracted core."""
-    cells = (CASES / "small_core_extracted.spice").read_text() + (ROOT / "netlist" / "if_buffer.spice").read_text()
-    found = devices(cells)
+    """Catches a finger count or a role taken from the wrong nets of an extracted core.
+
+    The quad role is the i device on yip, lip and xp; the q devices and the
+    other tail share its size but not its nets.
+    """
+    found = devices(SMALL_QUADRATURE_CORE + (ROOT / "netlist" / "if_buffer.spice").read_text())
     assert found["lna"][1] == 2
     assert found["quad"][1] == 1
+    assert found["quad"][0].name == "x7"
     assert found["lna"][0].parameters["w"] == "4"
-    assert found["follower"][0].parameters["l"] == "0.15"
+    assert found["follower"][0].cell == "sky130_fd_pr__nfet_01v8_lvt"
+    assert found["follower"][0].parameters["l"] == "0.5"
+    assert found["sink"][0].name == "xmsp"
+
+
+def test_devices_of_the_project_cells():
+    """Catches roles that no longer match the drawn sizes: 18 lna fingers and 9 quad fingers a device."""
+    cells = "".join((ROOT / "netlist" / name).read_text() for name in ("core.spice", "if_buffer.spice"))
+    found = devices(cells)
+    assert (found["lna"][1], found["quad"][1]) == (18, 9)
+    assert found["quad"][0].parameters["w"] == "10"
 
 
 def test_devices_unequal_fingers():
-    cells = (CASES / "small_core_extracted.spice").read_text().replace(
+    cells = SMALL_QUADRATURE_CORE.replace(
         "X3 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.25",
         "X3 xp GP RFP VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=5 l=0.25")
     with pytest.raises(MeasurementError):
@@ -304,4 +343,10 @@ def test_devices_unequal_fingers():
 
 def test_devices_missing_cell():
     with pytest.raises(MeasurementError):
-        devices((CASES / "small_core_extracted.spice").read_text())
+        devices(SMALL_QUADRATURE_CORE)
+
+
+def test_devices_old_core():
+    """Catches a bench that still reads the single quad's nets: the old core has no device on yip and lip."""
+    with pytest.raises(MeasurementError):
+        devices((CASES / "single_quad_core.spice").read_text() + (ROOT / "netlist" / "if_buffer.spice").read_text())

@@ -31,9 +31,9 @@ def table(name):
 def test_netlist_parse(netlist):
     """Catches continuation lines, comments or parameters read as nodes."""
     core = netlist.cells["enstak_core"]
-    assert core.ports == ["vdd", "vss", "rfp", "rfn", "gp", "gn", "qp", "qn", "yp", "yn"]
+    assert core.ports == ["vdd", "vss", "rfp", "rfn", "gp", "gn", "lip", "lin", "lqp", "lqn", "yip", "yin", "yqp", "yqn"]
     assert core.elements["xm1"].nodes == ["xp", "gp", "rfp", "vss"]
-    assert core.elements["xm3"].nodes == ["yp", "qp", "xp", "vss"]
+    assert core.elements["xm3"].nodes == ["yip", "lip", "xp", "vss"]
     assert core.elements["xrl1"].cell == "sky130_fd_pr__res_high_po"
     assert set(netlist.top.elements) == {"vdd", "vsrc", "rport", "rbal", "xdut"}
 
@@ -69,7 +69,7 @@ def test_nothing_left_out(netlist):
 
 def test_followers_counted_without_their_rule(netlist):
     """Catches the '*' rule of the IF buffer leaking into other cells or being applied twice."""
-    result = noise_figure(table("noise_402.txt"), netlist, left_out={"enstak_core": ["YP", "YN"]})
+    result = noise_figure(table("noise_402.txt"), netlist, left_out={"enstak_core": ["YIP", "YIN"]})
     assert result.factor == pytest.approx(EXPECTED_FACTOR + 0.16, rel=1e-5)
 
 

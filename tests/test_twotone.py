@@ -52,8 +52,8 @@ def expected(kind):
 
 
 def record(name):
-    columns = read_columns(CASES / name, ["time", "v(ifp)", "v(ifn)"])
-    return columns["time"], columns["v(ifp)"], columns["v(ifn)"]
+    columns = read_columns(CASES / name, ["time", "v(ifip)", "v(ifin)"])
+    return columns["time"], columns["v(ifip)"], columns["v(ifin)"]
 
 
 def measure(name, pin_dbm=PIN_DBM, window=TWO_TONE_WINDOW):

@@ -4,9 +4,10 @@ enstak model, whole-circuit conversion gain, full mode
 * 1 mV available at 403.5 MHz (-50 dBm), window 0.5 us to 1.1667 us
 .include header.spice
 .include cells.spice
+.include model_nodeset.spice
 .param vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
 .include netlist/enstak.spice
@@ -19,14 +20,14 @@ enstak model, whole-circuit conversion gain, full mode
 .include bench/parts/mode.spice
 .include bench/parts/if_load.spice
 
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(port) i(vsense)
+save v(ifip) v(ifin) v(port) i(vsense)
 tran 40p 1.1667u 0 40p
-wrdata conversion.txt v(ifp) v(ifn) v(port) i(vsense)
+wrdata conversion.txt v(ifip) v(ifin) v(port) i(vsense)
 .endc
 .end

@@ -5,8 +5,9 @@ enstak model, input admittance of the core, full mode
 .include header.spice
 .include cells.spice
 .include model_bias.spice
+.include model_nodeset.spice
 .param vstart={vdd} tramp=1n
-.param vlo=0 tlo=0
+.param vlo=0 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
 .include netlist/enstak.spice
@@ -17,7 +18,7 @@ enstak model, input admittance of the core, full mode
 
 vrfp rfp 0 dc {v_rfp} ac 0.5
 vrfn rfn 0 dc {v_rfn} ac 0.5 180
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1

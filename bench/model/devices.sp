@@ -13,13 +13,13 @@ vlna_g lna_g 0 {v_gp}
 vlna_s lna_s 0 {v_rfp} ac 1
 
 * quad finger, source at the x node, gate swept from it
-vquad_d quad_d 0 {v_yp}
+vquad_d quad_d 0 {v_yip}
 vquad_s quad_s 0 {v_xp}
 vquad_g quad_g quad_s 0
 
 * follower with its sink, gate swept about the load node
 vfollower_d follower_d 0 {v_vdd}
-vfollower_bias follower_bias 0 {v_yp}
+vfollower_bias follower_bias 0 {v_yip}
 vfollower_g follower_g follower_bias 0
 vsink_g sink_g 0 {v_isf}
 

@@ -5,8 +5,9 @@ enstak model, the core with its pads and input inductors driven with rf current,
 * window 0.5 us to 2.5 us, one period of 0.5 MHz
 .include header.spice
 .include cells.spice
+.include model_nodeset.spice
 .param vstart={vdd} tramp=1n
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 .param tone=60u
 
@@ -22,14 +23,14 @@ irfp1 0 rfp dc 0 sin(0 {tone} 403e6)
 irfp2 0 rfp dc 0 sin(0 {tone} 404.5e6)
 irfn1 0 rfn dc 0 sin(0 {-tone} 403e6)
 irfn2 0 rfn dc 0 sin(0 {-tone} 404.5e6)
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.yp) v(xdut.yn) v(xdut.qp) v(xdut.qn) v(rfp) v(rfn)
+save v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
 tran 40p 2.5u 0 40p
-wrdata front.txt v(xdut.yp) v(xdut.yn) v(xdut.qp) v(xdut.qn) v(rfp) v(rfn)
+wrdata front.txt v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
 .endc
 .end

@@ -5,9 +5,10 @@ enstak model, the core with its rf pins held by voltage sources, full mode
 * window 0.5 us to 2.5 us, one period of 0.5 MHz
 .include header.spice
 .include cells.spice
+.include model_nodeset.spice
 .include model_bias.spice
 .param vstart={vdd} tramp=1n
-.param vlo=0.2 tlo=0
+.param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 .param tone=5m
 
@@ -21,14 +22,14 @@ vrfp1 rfp rfp2 dc {v_rfp} sin({v_rfp} {tone} 403e6)
 vrfp2 rfp2 0 dc 0 sin(0 {tone} 404.5e6)
 vrfn1 rfn rfn2 dc {v_rfn} sin({v_rfn} {-tone} 403e6)
 vrfn2 rfn2 0 dc 0 sin(0 {-tone} 404.5e6)
-xdut vdd 0 rfp rfn lop lon mode ifp ifn enstak
+xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.yp) v(xdut.yn)
+save v(xdut.yip) v(xdut.yin)
 tran 40p 2.5u 0 40p
-wrdata held.txt v(xdut.yp) v(xdut.yn)
+wrdata held.txt v(xdut.yip) v(xdut.yin)
 .endc
 .end

@@ -1,3 +1,5 @@
 * next stage
-cifp ifp 0 2p
-cifn ifn 0 2p
+cifip ifip 0 2p
+cifin ifin 0 2p
+cifqp ifqp 0 2p
+cifqn ifqn 0 2p

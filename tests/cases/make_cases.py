@@ -147,20 +147,20 @@ rbal RFP RFN 400
 xdut VDD 0 RFP RFN LOP LON MODE IFP IFN enstak
 
 .subckt enstak VDD VSS RFP RFN LOP LON MODE IFP IFN
-xcore VDD VSS RFP RFN GP GN QP QN YP YN enstak_core $ lna and quad
-xbuf VDD VSS ISF YP YN IFP IFN enstak_if_buffer ; followers
+xcore VDD VSS RFP RFN GP GN LIP LIN LQP LQN YIP YIN YQP YQN enstak_core $ lna and quads
+xbuf VDD VSS ISF YIP YIN IFP IFN enstak_if_buffer ; followers
 .ends
 
-.subckt enstak_core VDD VSS RFP RFN GP GN QP QN YP YN
+.subckt enstak_core VDD VSS RFP RFN GP GN LIP LIN LQP LQN YIP YIN YQP YQN
 * lna
 xm1 XP GP
 * a comment inside a continued line
 + RFP VSS sky130_fd_pr__nfet_01v8 w=45 l=0.25 nf=18
 + ad = 6.525 as=7.25 pd=75.22 ps=83.7   $ shared drains
 * quad
-xm3 YP QP XP VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=110.6 ps=123.5 ; drain on YP
+xm3 YIP LIP XP VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=9 ad=13.05 as=14.5 pd=110.6 ps=123.5 ; drain on YIP
 * load
-xrl1 VDD YP VSS sky130_fd_pr__res_high_po w=1 l=3.4
+xrl1 VDD YIP VSS sky130_fd_pr__res_high_po w=1 l=3.4
 .ends
 
 .subckt enstak_if_buffer VDD VSS ISF YP YN IFP IFN
@@ -294,7 +294,7 @@ def two_tone_record(kind, tones=2):
 
 def make_two_tone_cases():
     # a uniform grid, since linear interpolation of a random one would put noise into the IM3 bins
-    header = ["time", "v(ifp)", "v(ifn)"]
+    header = ["time", "v(ifip)", "v(ifin)"]
     for kind in ("flat", "pole", "zero"):
         write_columns(f"two_tone_{kind}.txt", header, two_tone_record(kind))
     write_columns("one_tone.txt", header, two_tone_record("flat", tones=1))

@@ -24,11 +24,13 @@ rgn vg gn 20k
 ccp gp rfn 1p
 ccn gn rfp 1p
 vlo lo 0 1.2
-rqp lo qp 20k
-rqn lo qn 20k
+rlip lo lip 20k
+rlin lo lin 20k
+rlqp lo lqp 20k
+rlqn lo lqn 20k
 
-xdut vdd 0 rfp rfn gp gn qp qn yp yn enstak_core
-xbuf vdd 0 yp yn ifp ifn enstak_if_buffer
+xdut vdd 0 rfp rfn gp gn lip lin lqp lqn yip yin yqp yqn enstak_core
+xbuf vdd 0 yip yin ifp ifn enstak_if_buffer
 
 .subckt enstak_if_buffer VDD VSS YP YN IFP IFN
 xmfp VDD YP IFP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15
