@@ -29,10 +29,11 @@ xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xr) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xr) v(xdut.xlo.clock) v(xdut.xlo.clock_b) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 
 tran 40p 1.1667u 0 40p
 wrdata conversion_full.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn)
+wrdata conversion_clock.txt v(xdut.xlo.clock) v(xdut.xlo.clock_b)
 meas tran supply_full avg i(vsup) from=0.5u to=1.1667u
 meas tran lo_supply_full avg i(vsuplo) from=0.5u to=1.1667u
 let istack = lin1#branch+lin2#branch

@@ -5,9 +5,11 @@ The plan was reviewed by reading and hand calculation before any circuit was
 written, and a second reading of the plan added one case on start-up. The
 first circuit was then reviewed from its netlists and from runs outside CI
 (rows V1 to V5), and the model's first runs against the transistors added
-rows M1 and M2. Each finding below has its failing case, its severity, the
-fix and the test or run that now covers it. No limit of the specification
-was changed.
+rows M1 and M2. The drawn core, the benches and model, and the plan of the
+quadrature receiver were reviewed next (rows L1 to L4, B2 to B5 and P1 to
+P4), and building the receiver added rows Q1 to Q4. Each finding below has
+its failing case, its severity, the fix and the test or run that now covers
+it. No limit of the specification was changed.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,9 @@ was changed.
        ``quad_share``.
      - ``tests/test_noise.py`` (known table, reordered table, missing port
        entry, missing device total, unbalanced table) and the ``noise``
-       bench at each corner. At tt it reads 3.07 dB with ``quad_share`` at
-       3.69, against the plan's 2.5 dB and 3.5.
+       bench at each corner. With both quads and the four loads left out by
+       their nets, the quadrature receiver reads @@NF_TT@@ dB at tt with
+       ``quad_share`` at @@SHARE_TT@@.
    * - R2
      - Noise bench at the fast corner (85 C). A 50 ohm port at 358 K scales
        F - 1 by 290/358, so a true 4.3 dB reads 3.75 dB and passes.
@@ -172,14 +175,12 @@ was changed.
        6.7 (mostly flicker noise), the two followers 9.1 (mostly flicker
        noise), their sinks 1.9 and the load resistors 0.4.
      - major
-     - No change in this release, because no row of the specification
-       bounds the chain's noise and the LNA's own figure (2.59 dB) meets its
-       row. The followers' share falls with their gate area and the quad's
-       with a longer channel at some cost in headroom. Both belong with the
-       IF channel filter that follows, which sets the IF and the next
-       stage's noise.
-     - ``model.nf_dsb_db`` of the model bench at every corner, and
-       ``results/conditions.csv`` over supply and temperature.
+     - The first release left it, because no row of the specification bounds
+       the chain's noise. The quadrature receiver has the row ``nf_chain``
+       (8 dB): the followers are low-threshold 100/0.5 um devices (50 um2 of
+       gate), the sinks 4 um long, and the LO is the 25 % LO of row Q1.
+     - ``model.nf_dsb_db`` of the model bench at every corner (row
+       ``nf_chain``): @@NFCHAIN@@ dB.
    * - M2
      - Quad conversion factor at tt. The quasi-static switching law of a
        measured quad finger gives 0.96 of 2/pi at the model's LO swing,
@@ -197,3 +198,165 @@ was changed.
        fast, ``model.quad_factor`` and ``model.quad_static`` beside it, and
        ``tests/test_model.py`` for the switching law itself (2/pi when
        hard-switched, tanh in weak inversion).
+   * - L1
+     - Drawn core, LO to IF. YP sat on the drain track next to QP in both
+       quad rows, so QP coupled 2.1 fF more into YP than QN did, about
+       -87 dBV of 402 MHz at the IF on every die.
+     - major
+     - The second quad row mirrors the first about the block's centre with
+       the positive and negative phases swapped, and the I and Q tracks
+       swap places between the rows, so each phase couples alike into the P
+       and N drains of its channel. The net term C(P,YP) - C(N,YP) -
+       C(P,YN) + C(N,YN) of the flat extraction reads +0.011 fF for the I
+       pair and -0.067 fF for the Q pair.
+     - The extraction of the drawn core, and the LO feedthrough of the
+       mismatch run on the extracted core, reported by its worst seed (row
+       ``lo_feedthrough_worst``): @@FEED_WORST@@ dBV.
+   * - L2
+     - Drawn core, gates. Each finger had one gate contact, about 36 ohm in
+       series with each LNA gate (+0.3 dB of noise figure) and 136 ohm with
+       each quad device's gate, which a capacitance-only extraction cannot
+       show.
+     - major
+     - Every LNA and quad finger has gate contacts at both ends, GP and GN
+       are fed at the middle of the LNA row through via arrays, and each LO
+       phase is strapped along its row. By hand, from the kit's sheet and
+       contact resistances, the LNA gate path is 11 ohm a device (153 ohm to
+       the worst single finger) and each LO phase 48 ohm a device (364 ohm to
+       the worst finger, mostly its contact and poly).
+     - The layout notes in the README, and the noise bench on the extracted
+       core at every corner.
+   * - L3
+     - Drawn core, loads. One load's series link was 13 um of metal2
+       through two via arrays and the other 1.5 um of metal1, 0.21 % of R_L
+       and about 0.5 mV of systematic IF offset.
+     - minor
+     - Every load's link is the same one-pitch metal1 bridge at its bottom
+       heads. With two segments a load, equal links and one centroid for
+       every load cannot both hold, so the rows are D I1 Q1 Q2 I2 D with each
+       channel's pair mirrored about the centre: the I and the Q loads share
+       one centroid, and the P and N loads of a channel do not.
+     - LVS of the drawn core, and the IF offset of the mismatch run
+       (``if_offset``, 20 seeds).
+   * - L4
+     - Drawn core. VSS entered at one point, and QP and QN entered from
+       opposite edges, which forced the LO pair apart outside the core.
+     - minor
+     - VSS runs as a wide metal1 bar on both side edges, tied to every tap
+       ring, and the four phases enter on the left edge as one group of
+       equal metal4 lines between VSS shields.
+     - DRC and LVS in ``signoff run signoff/core.toml`` and the layout
+       picture.
+   * - B2
+     - Chain noise in the model. Averaging the squared gain of held-phase
+       .noise runs over-counts a switch's flicker, which reaches the IF
+       through the square of the phase-averaged gain.
+     - major
+     - Each LO state (four plateaus and eight instants through each
+       handover, weighted by their share of the measured gate waveform)
+       has a .noise run and probe-current runs for the signed gain from each
+       quad device to the I output. Flicker goes through the square of the
+       time-averaged gain and white noise through the time average of the
+       squared gain. ``nf_dsb_db`` and ``nf_ssb_db`` are printed.
+     - ``tests/test_model_noise.py`` (a switch at +g and -g over two equal
+       states puts no flicker at the IF; a device on in one state of four;
+       a tail shared at the handovers; garbled inputs) and the row
+       ``nf_chain`` at every corner: @@NFCHAIN@@ dB.
+   * - B3
+     - Datasheet traceability. The chain noise figure at slow and fast named
+       no run, the S11 claim covered crossings that were not run (sniff S11
+       is worst cold with high passives), R1's figures were stale, and the
+       LO feedthrough was given as mean and 3 sigma of a dBV figure.
+     - minor
+     - Every figure of the datasheet names its run. Sniff S11 was run at the
+       eight cold crossings with high passives. The LO feedthrough is
+       reported by its worst seed.
+     - Reading the datasheet against the signoff run of the README and the
+       crossing runs it names.
+   * - B5
+     - The LO leaks to the RF port, and so to the antenna, and was never
+       reported.
+     - major
+     - The mismatch run saves the port's voltage and current and prints
+       the power that leaves the port at 402 and 804 MHz in each mode.
+     - Rows ``lo_leak_402`` and ``lo_leak_804`` over 20 seeds: worst
+       @@LEAK402@@ and @@LEAK804@@ dBm against -57 dBm.
+   * - P1
+     - Sniff power at tt with the generator. Costed only by its external
+       load, the plan left out the buffers' own capacitance, the divider and
+       a squarer at its trip point, and sniff would reach about 1.70 mW
+       against 1.6 mW.
+     - major
+     - The generator is itemised, the Q followers' sink leg is off in
+       sniff, and the sniff stack runs at 3/9 of full.
+     - Rows ``power_sniff`` (@@PSNIFF@@ mW at tt) and ``lo_power``
+       (@@LOPOWER@@ mW at tt).
+   * - P2
+     - Image rejection. Rejection is about 4/(e^2 + p^2), so the plan's
+       0.3 dB and 2 degrees give 32.2 dB, and the I and Q devices of a tail
+       share its X node in weak inversion.
+     - critical
+     - Front-end budget 1 degree and 0.15 dB at every corner, 1.5 degrees
+       and 0.25 dB at every seed. The I and Q devices of each tail are
+       interleaved common-centroid. With the 25 % LO of row Q1 the I/Q gain
+       balance follows the squared 804 MHz duty instead of the devices'
+       thresholds.
+     - Rows ``iq_phase_error`` and ``iq_gain_error`` at every corner, and
+       ``iq_phase_mismatch`` and ``iq_gain_mismatch`` over 20 seeds.
+   * - P3
+     - CI time. About 100 more devices and 60 ps edges push CI toward
+       45 minutes.
+     - major
+     - Every bench is costed before the first whole run. The chain holds
+       the LO and RF off through its ramp and settling at a 2 ns step
+       limit. The generator's fault aims at the short ``lo`` bench.
+     - The bench-cost table of the README, from the clean-clone CI run.
+   * - P4
+     - Noise bench with every gate at LO_BIAS, cold at 1.98 V with high
+       passives. The X target read about 0.35 V there, so the LNA's drain
+       would fall near 0.15 V.
+     - major
+     - The X target is five ninths of Vgs(XMT). LO_BIAS sits 1.5a under the
+       top of the 25 % pulse, and the swing replica tracks a with VDDLO.
+     - Rows ``x_target`` and ``x_midpoint`` at every corner, and the noise
+       bench at the 32 crossings: XR at least 0.438 V and the X node with
+       every gate at LO_BIAS at least 0.268 V.
+   * - Q1
+     - Chain noise with a 50 % square LO, tt, model bench. One I and one Q
+       device of each tail conduct together, so each one's flicker noise
+       steers tail current into the other channel for its whole half
+       period. The chain read 12.1 dB against the 8 dB row.
+     - critical
+     - A 25 % LO: each phase is the AND of a master and a slave output, so
+       one device of a tail conducts at a time and its noise reaches the IF
+       only during the handovers. The gain per channel rises by 3 dB.
+     - Row ``nf_chain`` at every corner, and the conversion gain rows.
+   * - Q2
+     - I/Q gain balance over 20 seeds at tt. Every pulse is a half period of
+       the squared 804 MHz, whose duty spread from 46.2 to 54.3 % with the
+       first squarer, up to 1.24 dB of I/Q gain error against 0.25 dB.
+     - major
+     - @@Q2FIX@@
+     - Row ``iq_gain_mismatch`` and the ``lo`` bench's duty over the
+       samples.
+   * - Q3
+     - Gate swing in the receiver. The first generator assumed 0.17 pF a
+       phase and gave a = 0.114 V on the extracted core, whose LO wiring
+       adds 72 to 74 fF a phase.
+     - major
+     - 74 fF coupling capacitors, with the generator's power cut to fit the
+       larger load.
+     - ``lo.swing_804_v`` at every corner.
+   * - Q4
+     - Drawn core, LO to LO. LIN couples to LQP and LIP to LQN about 13.5 fF
+       against 7.5 fF for the other two pairs, which bends the gate pulses of
+       the two channels differently (1.8 to 2.1 degrees at the LO
+       fundamental, 0.27 degrees between pulse centres).
+     - minor
+     - None in the circuit. The quad switches at its gates' crossings, so
+       the lo bench measures the quadrature between pulse centres, and the
+       IF's own I/Q phase error reads @@IQPH_TT@@ degrees at tt. Trim
+       capacitors that evened the coupling out were dropped, because they
+       would follow every change of the LO routing. The next redraw of the
+       quad's LO tracks should equalise the I-to-Q neighbours.
+     - Rows ``lo_quadrature`` and ``iq_phase_error``.

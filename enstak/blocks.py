@@ -34,6 +34,11 @@ GRID_STEP = 2e-12
 MIN_GATE_STEP = 0.05
 MIN_SINGLE_HIGH = 0.9
 
+# noise states of the lo edges
+EDGE_INSTANTS = 8
+EDGE_TOLERANCE = 0.05
+MIN_CROSSING = 0.1
+
 # latches of the lo generator's divider, net under xdut.xlo and its start level as a fraction of the supply
 DIVIDER_NODESET = {"master_p": 1.0, "master_n": 0.0, "slave_p": 0.0, "slave_n": 1.0}
 
@@ -77,6 +82,16 @@ def run(deck, folder, operating_point=False):
 
 def write_parameters(path, values, keyword=".param"):
     path.write_text("".join(f"{keyword} {name}={value:.12g}\n" for name, value in values.items()))
+
+
+def write_states(path, levels):
+    """Gate levels of the noise states as .csparam lines, gate_state, and their number as states."""
+    counts = {len(values) for values in levels.values()}
+    if set(levels) != set(LO_GATES) or len(counts) != 1 or 0 in counts:
+        raise MeasurementError("the noise states do not give every lo gate one level a state")
+    values = {"states": counts.pop()}
+    values.update({f"{gate}_{state}": level for gate in LO_GATES for state, level in enumerate(levels[gate])})
+    write_parameters(path, values, ".csparam")
 
 
 def write_nodeset(path, levels, supply):
@@ -186,6 +201,110 @@ def lo_states(data, window=TONE_WINDOW):
     levels = {gate: [float(np.median(gates[gate][index == number])) for number in range(4)] for gate in LO_GATES}
     swing = np.mean([high - low for low, high in plateaus.values()]) / 2
     return weights, levels, float(swing)
+
+
+def lo_period(data, window=TONE_WINDOW):
+    """Each quad gate over one lo period, the mean of every period in the window, on a grid of phases."""
+    periods = round(window * LO_HZ)
+    if periods < 1 or abs(window * LO_HZ - periods) > 1e-6:
+        raise MeasurementError(f"the window holds {window * LO_HZ:.4g} lo periods, not a whole number")
+    time = data["time"]
+    if time[0] > START or time[-1] < START + window * (1 - 1e-9):
+        raise MeasurementError("the gate record does not cover the window")
+    steps = round(1 / (LO_HZ * GRID_STEP))
+    phase = (np.arange(steps) + 0.5) / steps
+    grid = START + (phase[None, :] + np.arange(periods)[:, None]) / LO_HZ
+    folded = {}
+    for gate in model.LO_STATES:
+        values = np.interp(grid, time, data[f"v(xdut.{gate})"])
+        if not np.isfinite(values).all():
+            raise MeasurementError("the gate record holds values that are not finite")
+        folded[gate] = values.mean(axis=0)
+    return phase, folded
+
+
+def noise_states(data, instants=EDGE_INSTANTS, tolerance=EDGE_TOLERANCE, window=TONE_WINDOW):
+    """Weights and gate levels of the lo states that the noise runs hold: four plateaus and the edges between.
+
+    The gates are averaged over the lo periods of the window. A handover
+    from one state to the next runs from the last phase, before the two gates
+    cross, at which every gate still lies within tolerance times its step of
+    its level in the state that ends, to the first phase after at which every
+    gate lies that close to its level in the state that begins. Each handover
+    is cut into instants equal parts, each held at the gates' levels at its
+    middle, and each plateau at its gates' mean between the handovers. The
+    weights are the parts' fractions of the period, plateaus first in
+    model.LO_STATES order, then the handovers from each state to the next.
+    """
+    if not isinstance(instants, int) or instants < 1:
+        raise MeasurementError(f"a handover needs a whole number of instants, not {instants!r}")
+    if not 0 < tolerance < 0.5:
+        raise MeasurementError(f"an edge tolerance of {tolerance!r} of the gate step is not a fraction below one half")
+    phase, folded = lo_period(data, window)
+    steps = phase.size
+    gates = np.array([folded[gate] for gate in model.LO_STATES])
+    plateaus = [gate_plateaus(values) for values in gates]
+    step = np.array([[high - low] for low, high in plateaus])
+
+    # where the gate that falls meets the one that rises; a gap leaves both low, so no device carries the tail
+    crossings = []
+    for state in range(4):
+        after = (state + 1) % 4
+        ahead = gates[state] - gates[after]
+        found = np.flatnonzero((ahead > 0) & (np.roll(ahead, -1) <= 0))
+        height = ((gates[state] - plateaus[state][0]) / step[state] + (gates[after] - plateaus[after][0]) / step[after]) / 2
+        if found.size == 0 or height[found].max() < MIN_CROSSING:
+            raise MeasurementError(f"the gates {model.LO_STATES[state]} and {model.LO_STATES[after]} never cross "
+                                   f"above {MIN_CROSSING:.0%} of their step, so no device carries the tail there")
+        crossings.append(int(found[np.argmax(height[found])]))
+    spacing = np.diff(np.array(crossings + [crossings[0]])) % steps
+    if (spacing == 0).any() or spacing.sum() != steps:
+        raise MeasurementError("the lo gates are not high in turn lip, lqp, lin, lqn")
+
+    # each state's levels between its two crossings, as a first guess of its plateau
+    def span(first, last):
+        return np.arange(first + 1, first + 1 + (last - first) % steps) % steps
+
+    middles = [span(crossings[state - 1], crossings[state]) for state in range(4)]
+    guesses = [np.median(gates[:, middle], axis=1) for middle in middles]
+
+    bounds = []
+    for state in range(4):
+        after = (state + 1) % 4
+        settled_before = (np.abs(gates - guesses[state][:, None]) <= tolerance * step).all(axis=0)
+        settled_after = (np.abs(gates - guesses[after][:, None]) <= tolerance * step).all(axis=0)
+        start, end = crossings[state], crossings[state] + 1
+        limit = (crossings[after] - crossings[state - 1]) % steps
+        while not settled_before[start % steps]:
+            start -= 1
+            if crossings[state] - start > limit:
+                raise MeasurementError(f"the gates never settle before the handover from {model.LO_STATES[state]}")
+        while not settled_after[end % steps]:
+            end += 1
+            if end - crossings[state] > limit:
+                raise MeasurementError(f"the gates never settle after the handover from {model.LO_STATES[state]}")
+        bounds.append((start + 1, end))
+    for state in range(4):
+        gap = (bounds[state][0] - bounds[state - 1][1]) % steps
+        if gap == 0 or gap >= spacing[state - 1]:
+            raise MeasurementError(f"the {model.LO_STATES[state]} state has no plateau between its edges")
+
+    weights, levels = [], {gate: [] for gate in LO_GATES}
+    index = {gate: model.LO_STATES.index(gate) for gate in LO_GATES}
+    for state in range(4):
+        plateau = span(bounds[state - 1][1] - 1, bounds[state][0] - 1)
+        weights.append(plateau.size / steps)
+        for gate in LO_GATES:
+            levels[gate].append(float(np.mean(gates[index[gate], plateau])))
+    periodic = np.concatenate([phase - 1, phase, phase + 1])
+    for start, end in bounds:
+        edges = np.linspace(start, end, instants + 1) / steps
+        for part in range(instants):
+            middle = (edges[part] + edges[part + 1]) / 2
+            weights.append(edges[part + 1] - edges[part])
+            for gate in LO_GATES:
+                levels[gate].append(float(np.interp(middle, periodic, np.tile(gates[index[gate]], 3))))
+    return np.array(weights), levels
 
 
 def probe_currents(netlist):
@@ -351,12 +470,12 @@ def main():
     held = read_columns(folder / "held.txt", ["time", "v(xdut.yip)", "v(xdut.yin)"])
     held_sides, _ = intermodulation(held, "v(xdut.yip)", "v(xdut.yin)", (LNA_TONE_V, LNA_TONE_V))
 
-    # if noise in each lo state
-    write_parameters(folder / "model_states.spice",
-                     {f"{gate}_{state}": levels[gate][state] for gate in LO_GATES for state in range(4)}, ".csparam")
+    # if noise in each lo state, plateaus and edges
+    state_weights, state_levels = noise_states(front)
+    write_states(folder / "model_states.spice", state_levels)
     run(DECKS / "quad_noise.sp", folder, operating_point=True)
     netlist = read_netlist(DECKS / "quad_noise.sp", folder / "cells.spice")
-    parts = if_noise_parts(folder, netlist, weights)
+    parts = if_noise_parts(folder, netlist, state_weights)
 
     blocks = model.Blocks(
         kelvin=kelvin, rf_hz=rf_hz, core_admittance=admittance, boost=boost,
@@ -404,6 +523,8 @@ def main():
         "nf_ssb_db": 10 * math.log10(model.noise_factor_ssb(blocks, board, worst_hz)),
         **{f"share_{name}": value for name, value in shares.items()},
         **{f"lo_weight_{state}": weight for state, weight in enumerate(weights)},
+        "lo_edge_weight": float(state_weights[4:].sum()),
+        "noise_states": state_weights.size,
         "compression_26_db": model.compression_db(blocks, board, RF_HZ, -26.0),
         "boost": boost,
         "gin_model_ms": model.input_conductance(blocks) * 1e3,

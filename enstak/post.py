@@ -88,6 +88,9 @@ def conversion():
             show("iq_gain_signed_db", gain_error)
             show("iq_phase_signed_deg", phase_error)
             show("image_rejection_db", image_rejection_db(gain_error, phase_error))
+            clock = read_columns(folder() / "conversion_clock.txt", ["time", *SQUARED_NODES])
+            squared = clock[SQUARED_NODES[0]] - clock[SQUARED_NODES[1]]
+            show("lo_duty_pct", 100 * lo_measure.duty(clock["time"], squared, 0.5e-6, WINDOW, level=0.0))
 
         # least drain-source voltage of the I quad, and of the x nodes
         nodes = window(data)

@@ -151,8 +151,8 @@ def band_rows(run):
 
 def mode_change(run):
     """IF amplitude in windows of one IF period along the whole-circuit run."""
-    data = read_columns(run / "chain.txt", ["time", "v(ifp)", "v(ifn)"])
-    difference = data["v(ifp)"] - data["v(ifn)"]
+    data = read_columns(run / "chain.txt", ["time", "v(ifip)", "v(ifin)"])
+    difference = data["v(ifip)"] - data["v(ifin)"]
     rows = []
     step = IF_PERIOD / 8
 

@@ -55,16 +55,17 @@ XRGP vg GP VSS sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 21 kohm, large against 
 XRGN vg GN VSS sky130_fd_pr__res_high_po w=0.35 l=20.5
 
 * lo bias leg
-* M3r is one on-device of a quad finger at the density of a square lo, where the I and Q
-* on-devices of a tail share its current. its gate is the level that the quad gates must
-* reach at the lo's high phase for the lna drains to sit at XR.
+* M3r is one quad finger on a copy of XR. its gate sets the level that a quad gate reaches
+* while its quarter-period pulse is high, for the lna drains to sit at XR.
 XM1B x_copy vg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of M1r
 XM3R ILOB ILOB x_copy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * swing replica
-* the gates swing a = (VDDLO/2) Cc/(Cc + Cg) about LO_BIAS, so LO_BIAS sits a below the
-* M3r gate. the drop across XRA comes from a current that follows VDDLO - Vgs, which tracks
-* a to within a few mV from 1.62 to 1.98 V. the MIM ratio's corner is not tracked.
+* the gates pulse 2a high for a quarter period about a mean of LO_BIAS, so LO_BIAS sits
+* 1.5a below the pulse's top. a is (VDDLO/2) Cc/(Cc + Cg), and the drop across XRA comes
+* from a current that follows VDDLO - Vgs, so it tracks a from 1.62 to 1.98 V; the MIM
+* ratio's corner is not tracked. the same drop takes up the nVT ln 2 of M3r running at half
+* an on-device's density and the DIBL of its diode drain against a quad drain near 1.3 V.
 XRB VDDLO swing_gate VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ about 250 kohm, 5 uA
 XNS1 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS2 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,7 +73,7 @@ XNS3 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 
 XNS4 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS5 swing_gate swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS lo_target swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:5, 1 uA
-XRA ILOB lo_target VSS sky130_fd_pr__res_high_po w=0.35 l=260 $ about 240 kohm
+XRA ILOB lo_target VSS sky130_fd_pr__res_high_po w=0.35 l=260 $ about 240 kohm, set on the tt stack tracking
 * XRA's current returns to ILOB from a mirror of the same sink, because M1b's drain
 * moves about 0.1 V for 4% of current, and it must carry the replica current exactly
 XNS_RETURN swing_return swing_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

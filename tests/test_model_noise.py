@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from enstak import MeasurementError, model
-from enstak.blocks import START, if_noise_parts, lo_states
+from enstak.blocks import START, if_noise_parts, lo_states, noise_states, write_states
 from enstak.noise import parse_netlist
 
 LO = 402e6
@@ -57,6 +57,27 @@ def test_overcount_of_a_square_pair():
     flicker, _ = model.switch_noise(weights, gains, [FLICKER, 0], [0, 0])
     _, naive = model.switch_noise(weights, gains, [0, 0], [FLICKER, 0])
     assert naive / flicker == pytest.approx(2.0, rel=1e-9)
+
+
+# a tail handed from lip to lqp to lin to lqn, plateaus of 0.2 and handovers of 0.05 with the two devices equal;
+# the lip device's test current reaches the output through R (1 - (g_lip - g_lin) / sum g)
+HANDOVER_WEIGHTS = [0.2] * 4 + [0.05] * 4
+HANDOVER_GAINS = [0.01, 1.0, 2.0, 1.0, 0.5, 1.5, 1.5, 0.5]
+HANDOVER_FLICKER = [1.0, 0, 0, 0, 0.25, 0, 0, 0.25]
+HANDOVER_WHITE = [1.0, 0, 0, 0, 0.5, 0, 0, 0.5]
+
+
+def test_shared_tail_at_the_edges():
+    """Catches an edge's sign, weight or share lost: half the current gives S/4 of flicker and S/2 of white.
+
+    Flicker is (0.2 x 0.01 + 2 x 0.05 x 0.5 x 0.5)^2 = 0.027^2 of g^2 S and
+    white 0.2 x 0.01^2 + 2 x 0.05 x 0.5^2 x 0.5 = 0.01252 of g^2 S.
+    """
+    flicker, white = model.switch_noise(HANDOVER_WEIGHTS, [GAIN * gain for gain in HANDOVER_GAINS],
+                                        [FLICKER * share for share in HANDOVER_FLICKER],
+                                        [WHITE * share for share in HANDOVER_WHITE])
+    assert flicker == pytest.approx(0.027**2 * GAIN**2 * FLICKER, rel=1e-9)
+    assert white == pytest.approx(0.01252 * GAIN**2 * WHITE, rel=1e-9)
 
 
 @pytest.mark.parametrize("weights, gains, flicker, white", [
@@ -226,6 +247,110 @@ def test_lo_states_short_record():
         lo_states({name: values[inside] for name, values in record.items()})
 
 
+# noise states through the lo edges
+
+def ramp_record(edge=100e-12, swing=0.18):
+    """A 25 % lo whose gates ramp linearly over edge, each handover centred on a quarter of the period."""
+    time = np.arange(0, START + 2.1e-6, 5e-12)
+    starts = {"lip": 0.0, "lqp": 0.25, "lin": 0.5, "lqn": 0.75}
+    return {"time": time, **{f"v(xdut.{gate})": pulse(time, start / LO, 0.25, swing, edge=edge)
+                             for gate, start in starts.items()}}
+
+
+def test_noise_states_of_linear_edges():
+    """Catches edges cut at the wrong tolerance, weights that do not add to one or instants out of order.
+
+    A linear ramp of 100 ps lies more than 5 % of its step from both
+    plateaus for 90 ps, so each handover weighs 90 ps of the period and is
+    cut into four parts whose middles sit 5 %, then 11.25 % apart along it.
+    """
+    weights, levels = noise_states(ramp_record(), instants=4, tolerance=0.05)
+    edge = 0.9 * 100e-12 * LO
+    assert weights.size == 4 + 4 * 4
+    assert weights.sum() == pytest.approx(1.0, abs=1e-12)
+    assert weights[:4] == pytest.approx([0.25 - edge] * 4, abs=2e-3)
+    assert weights[4:] == pytest.approx([edge / 4] * 16, abs=5e-4)
+
+    low, step = 1.0 - 0.5 * 0.18, 2 * 0.18
+    assert levels["lip"][:4] == pytest.approx([low + step, low, low, low], abs=1e-3)
+    falling = [low + step * (1 - 0.05 - 0.9 * (part + 0.5) / 4) for part in range(4)]
+    rising = [low + step * (0.05 + 0.9 * (part + 0.5) / 4) for part in range(4)]
+    assert levels["lip"][4:8] == pytest.approx(falling, abs=4e-3)
+    assert levels["lqp"][4:8] == pytest.approx(rising, abs=4e-3)
+    assert levels["lin"][4:8] == pytest.approx([low] * 4, abs=1e-3)
+    assert levels["lqn"][16:20] == pytest.approx(falling, abs=4e-3)
+    assert levels["lip"][16:20] == pytest.approx(rising, abs=4e-3)
+
+
+def test_noise_states_tolerance_widens_edges():
+    """Catches a tolerance read the wrong way round: 2.5 % of the step leaves 95 ps of each 100 ps ramp."""
+    narrow, _ = noise_states(ramp_record(), instants=2, tolerance=0.05)
+    wide, _ = noise_states(ramp_record(), instants=2, tolerance=0.025)
+    assert wide[4:].sum() - narrow[4:].sum() == pytest.approx(4 * 0.05 * 100e-12 * LO, abs=2e-3)
+
+
+@pytest.mark.parametrize("instants, tolerance", [(0, 0.05), (2.5, 0.05), (4, 0.0), (4, 0.5), (4, -0.1)])
+def test_noise_states_garbled_settings(instants, tolerance):
+    with pytest.raises(MeasurementError):
+        noise_states(ramp_record(), instants=instants, tolerance=tolerance)
+
+
+def test_noise_states_with_q_leading():
+    with pytest.raises(MeasurementError):
+        noise_states(gate_record(q_delay=-0.25))
+
+
+def test_noise_states_edges_without_plateau():
+    """An edge of 700 ps is longer than the 622 ps state, so no plateau is left."""
+    with pytest.raises(MeasurementError):
+        noise_states(ramp_record(edge=700e-12))
+
+
+def test_noise_states_stopped_gate():
+    record = ramp_record()
+    record["v(xdut.lqp)"] = np.full(record["time"].size, 1.0)
+    with pytest.raises(MeasurementError):
+        noise_states(record)
+
+
+def test_noise_states_not_finite():
+    record = ramp_record()
+    record["v(xdut.lip)"][record["time"].size // 3] = math.inf
+    with pytest.raises(MeasurementError):
+        noise_states(record)
+
+
+def test_noise_states_short_record():
+    record = ramp_record()
+    inside = record["time"] < START + 1.5e-6
+    with pytest.raises(MeasurementError):
+        noise_states({name: values[inside] for name, values in record.items()})
+
+
+def test_noise_states_partial_period():
+    with pytest.raises(MeasurementError):
+        noise_states(ramp_record(), window=1.5e-6 + 0.5 / LO)
+
+
+def test_write_states(tmp_path):
+    levels = {"lip": [1.25, 0.9], "lin": [0.88, 0.89], "lqp": [0.87, 1.1], "lqn": [0.86, 0.85]}
+    write_states(tmp_path / "states.spice", levels)
+    lines = (tmp_path / "states.spice").read_text().splitlines()
+    assert lines[0] == ".csparam states=2"
+    assert ".csparam lip_1=0.9" in lines and ".csparam lqp_1=1.1" in lines
+    assert len(lines) == 1 + 4 * 2
+
+
+@pytest.mark.parametrize("levels", [
+    {"lip": [1.25, 0.9], "lin": [0.88], "lqp": [0.87, 1.1], "lqn": [0.86, 0.85]},
+    {"lip": [1.25], "lin": [0.88], "lqp": [0.87]},
+    {"lip": [], "lin": [], "lqp": [], "lqn": []},
+])
+def test_write_states_garbled(tmp_path, levels):
+    with pytest.raises(MeasurementError):
+        write_states(tmp_path / "states.spice", levels)
+
+
 # weighting the tables of the quad_noise deck
 
 NOISE_DECK = """\
@@ -300,3 +425,19 @@ def test_if_noise_parts_quarter_lo(tmp_path):
     assert parts["quad_flicker"] == pytest.approx((3e-9 / 4) ** 2, rel=1e-6)
     assert parts["quad_white"] == pytest.approx(1e-18 / 4, rel=1e-6)
     assert parts["loads"] == pytest.approx((1 + 3 * 4) / 4 * 1e-18, rel=1e-6)
+
+
+def test_if_noise_parts_handover(tmp_path):
+    """Catches the edge states dropped or weighted as plateaus: the shared tail of test_shared_tail_at_the_edges.
+
+    The tables hold output densities, so each state's entry is |G| times the
+    device's current noise, which the weighting takes back out.
+    """
+    flicker_current, white_current = 2e-12, 1e-12
+    for state, (gain, flicker, white) in enumerate(zip(HANDOVER_GAINS, HANDOVER_FLICKER, HANDOVER_WHITE)):
+        write_state(tmp_path, state, GAIN * gain * flicker_current * math.sqrt(flicker),
+                    GAIN * gain * white_current * math.sqrt(white), GAIN * gain + 0j)
+    parts = if_noise_parts(tmp_path, parse_netlist(NOISE_DECK), HANDOVER_WEIGHTS)
+    assert parts["quad_flicker"] == pytest.approx((0.027 * GAIN * flicker_current) ** 2, rel=1e-6)
+    assert parts["quad_white"] == pytest.approx(0.01252 * (GAIN * white_current) ** 2, rel=1e-6)
+    assert parts["loads"] == pytest.approx(1e-18, rel=1e-6)

@@ -1,11 +1,12 @@
 enstak model, quasi-static noise of the quad, loads and followers at the i output
 
-* the lo gates are held at the measured plateau levels of one lo state at a time,
-* and .noise runs at the if. each state also gives the small-signal gain to the
-* i output from a test current across each quad device, drain to source.
-* ngspice has no periodic noise analysis, so the states are weighted by their
-* measured durations afterwards. the generator is left out and the gates are
-* driven by sources, so no .nodeset is needed here.
+* the lo gates are held at the measured levels of one lo state at a time, the
+* four plateaus and instants through each edge, and .noise runs at the if. each
+* state also gives the small-signal gain to the i output from a test current
+* across each quad device, drain to source. ngspice has no periodic noise
+* analysis, so the states are weighted by their measured durations afterwards.
+* the generator is left out and the gates are driven by sources, so no .nodeset
+* is needed here.
 .include header.spice
 .include cells.spice
 .include model_bias.spice
@@ -44,20 +45,14 @@ itest_yqn_xn yqn xcore.xn dc 0 ac 0
 
 .control
 set num_threads=1
-compose level_lip values $&lip_0 $&lip_1 $&lip_2 $&lip_3
-compose level_lin values $&lin_0 $&lin_1 $&lin_2 $&lin_3
-compose level_lqp values $&lqp_0 $&lqp_1 $&lqp_2 $&lqp_3
-compose level_lqn values $&lqn_0 $&lqn_1 $&lqn_2 $&lqn_3
 let state = 0
-while state < 4
-  let gate = level_lip[state]
-  alter vlip dc = $&gate
-  let gate = level_lin[state]
-  alter vlin dc = $&gate
-  let gate = level_lqp[state]
-  alter vlqp dc = $&gate
-  let gate = level_lqn[state]
-  alter vlqn dc = $&gate
+let count = states
+while state < count
+  foreach gate lip lin lqp lqn
+    set level = {$gate}_{$&state}
+    let value = $level
+    alter v{$gate} dc = $&value
+  end
   noise v(ifip, ifin) vrfp lin 1 1.5e6 1.5e6 1
   print all > quad_noise_{$&state}.txt
 
