@@ -1,8 +1,8 @@
 .subckt enstak_lo_generator VDDLO VSS LO2P LO2N LO_BIAS LIP LIN LQP LQN
 
 * input coupling
-XCNP gate_np LO2P sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, eight times the n gate
-XCPP gate_pp LO2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF, seven times the p gate
+XCNP gate_np LO2P sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 0.17 pF, many times the 0.6 um2 n gate
+XCPP gate_pp LO2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF against the 1.2 um2 p gate
 XCNN gate_nn LO2N sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCPN gate_pn LO2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRNP bias_n gate_np VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 37 kohm, far above the coupling reactance
@@ -11,26 +11,22 @@ XRNN bias_n gate_nn VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XRPN bias_p gate_pn VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * input bias
-* the n and p gates of each input inverter are coupled and biased apart, each
-* a little above its own threshold from a diode copy. the inverter then switches
-* where the lo crosses its mean, not at a trip point that moves with the corner.
-XRBN VDDLO bias_n VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ sets about 6 uA a leg at tt
-XBN bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBP bias_p bias_p VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRBP bias_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRBN VDDLO bias_n VSS sky130_fd_pr__res_high_po w=0.35 l=320 $ about 4 uA a leg at tt, less starves the edge at the crossing
+XBN bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP bias_p bias_p VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBP bias_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=320
 
-* input inverters and keeper
-X1NP stage1_p gate_np VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 against threshold mismatch, which sets the 804 MHz duty
-X1PP stage1_p gate_pp VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, same reason
-X1NN stage1_n gate_nn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X1PN stage1_n gate_pn VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XKNP stage1_p stage1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only settles the pair while the lo is absent
-XKPP stage1_p stage1_n VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKNN stage1_n stage1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKPN stage1_n stage1_p VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input inverters
+* no keeper on the slow stage-1 nodes, because its hysteresis moved each edge
+* by its own amount. the cross-coupled pair in the second stage holds the
+* clocks complementary, also with the lo absent.
+X1NP stage1_p gate_np VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and wide for a fast edge into the drivers, its own n and p mismatch sets the duty
+X1PP stage1_p gate_pp VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+X1NN stage1_n gate_nn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+X1PN stage1_n gate_pn VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second inverters
-X2NP stage2_p stage1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.3 halves the current that the cross-coupled pair has to overcome
+X2NP stage2_p stage1_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X2PP stage2_p stage1_p VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 X2NN stage2_n stage1_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 X2PN stage2_n stage1_n VDDLO VDDLO sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
