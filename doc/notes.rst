@@ -230,3 +230,115 @@ IF noise before the quad in the phase runs
    found by the same net rule as the LNA's noise figure, and the LNA's
    share comes from its own channel noise at the RF.
 
+
+Quadrature receiver
+-------------------
+
+The notes below were met while the receiver grew an on-die LO generator, a
+Q quad on the same LNA tails and a second IF buffer. The runs named are
+ngspice runs through ``signoff sim`` with the core extracted unless a note
+says schematic.
+
+Chain noise of a shared-tail square LO
+   With a 50 % square LO, one I and one Q device of each tail conduct
+   together and share its current. The model bench read a double-sideband
+   chain noise figure of 12.1 dB at tt (10.8 and 13.2 dB at slow and fast)
+   against the 8 dB row, with F - 1 of 10.7 from the quad's flicker noise.
+   The two on-devices form a balanced pair, so the gate-referred noise of
+   one steers tail current into the other channel for the whole of its
+   half period, and its mean gain to the IF is about half its on-state
+   gain. The LO is now a 25 % LO: each phase is the AND of one master and
+   one slave output, so exactly one device of a tail conducts, the LNA's
+   output impedance holds its current, and its noise reaches the IF only
+   during the handovers. The chain reads 4.2 dB at tt in the plateau states
+   in. The switching gain of a channel rises from (4/pi)/2 to
+   (4/pi) sin(pi/4), and conversion gain from 21.8 to 26.1 dB at tt.
+
+Gate swing low in the receiver
+   The first generator was sized for 0.17 pF a phase and gave a = 0.186 V
+   on its own bench, but 0.114 V in the receiver. The drawn core adds 72 to
+   74 fF of LO wiring a phase, the top level 30 fF between the cells, and
+   the on-device's gate charge more than the estimate, about 0.31 pF in all.
+   The coupling capacitors are now 74 fF (5.95 um square), which gives
+   0.18 V at tt.
+
+Generator over its power budget
+   At 0.31 pF a phase the gate load alone costs 4 x 2a x Cg x VDDLO x f,
+   about 0.32 mW at a = 0.18 V, and the first generator drew 0.72 mW at tt.
+   The latches went from 0.6/1.6 um to 0.42/0.7 um, the clock drivers and
+   predrivers were cut down, the final inverters went from 3/10 to 2.3/7.2
+   um (edges about 130 ps at tt and 185 ps at slow), the second squarer
+   stage was lengthened to 0.3 um, and the predrivers' cross-coupled pairs,
+   which cost up to 48 uW in fight, were removed.
+
+Quadrature error from the drawn LO wiring
+   On the extracted core the gates read 1.8 to 2.1 degrees of I/Q error at
+   the LO fundamental while the buffer outputs were in quadrature within
+   0.02 degrees. The drawn LO tracks couple LIN to LQP and LIP to LQN by
+   about 13.5 fF against 7.5 fF for LIP to LQP and LIN to LQN, which bends
+   the gate pulses differently. The quad switches at its gate's crossings,
+   not at the fundamental's phase, so the lo bench now takes the
+   quadrature from the centres of the gate pulses (0.27 degrees at tt), and
+   the IF's own I/Q phase error reads 0.05 degrees. Two trim capacitors
+   that evened the coupling out were tried and dropped, because they would
+   have to follow any change to the core's LO routing.
+
+Pulse width against the NAND sizes
+   The 25 % pulses came out 24.1 % wide at tt and 21.3 % at slow with
+   1.0/0.8 um NANDs, which leaves gaps where no device of a tail conducts
+   and the X node jumps. The on edge runs through the NAND's series NMOS
+   and the off edge through one PMOS. At 1.4/0.75 um the pulses are 26.4 %
+   and 25.7 % wide, a slight overlap at both corners.
+
+Squarer duty under mismatch
+   Each quarter-period pulse is a half period of the squared 804 MHz, so
+   its duty sets the I/Q balance. The corners read 50.0 %, but 20 mismatch
+   samples at tt spread it from 46.2 to 54.3 %, which gave up to 1.24 dB of
+   I/Q gain error at the IF against the 0.25 dB row (with the 50 % LO the
+   same spread showed as up to 10 degrees of phase error).
+
+Replica drain pulled down by the swing replica
+   The first swing replica drew XRA's 1 uA out of the ILOB node, so M1b
+   carried 4 % less than M1r and its drain sat 0.11 V under XR, and the X
+   nodes followed it down (0.39 V against 0.49 V, stack 3.9 % low). The
+   same current now returns to ILOB from a PMOS mirror of the sink.
+
+LO power sign
+   The generator's power read -0.66 mW: the sense source's current is
+   positive when VDDLO draws from the supply, opposite to the main supply
+   source's. The conversion bench takes it with the sign of the sense.
+
+Gate DC still settling in the lo window
+   The lo bench first opened its window 150 ns after the LO's arrival,
+   while the gates' DC level still relaxed with the feed's 100 ns time
+   constant from the buffers' idle levels, and LIP and LIN differed by
+   35 mV in mean. The window now opens 450 ns after the arrival, and the
+   lock count is taken at the buffer outputs, ahead of the coupling, so
+   that it counts the divider and not the feed's settling.
+
+Leakage read through a reversed port current
+   With the sense current's sign reversed, the wave that leaves the port
+   and the one that enters it swap, and the leakage reads near zero, which
+   would pass its row. The port drives nothing at the LO lines, so the
+   post script fails when the incident wave is the larger one.
+
+Chain bench cost
+   The chain ran at a 40 ps step limit through its ramp and settling, about
+   330,000 steps. The LO and RF now arrive at 7 us, and the step is limited
+   to 2 ns, so the ramp runs coarse and the local truncation error sets the
+   step once the LO runs (84,877 points at tt, 340 s alone). Its gain reads
+   21.85 dB against 21.77 dB from the conversion bench at 40 ps.
+
+Squarer attempts for the duty under mismatch
+   Row ``iq_gain_mismatch`` (0.25 dB at every one of 20 seeds) stays open
+   after three attempts, each run as the mismatch or lo bench with 20 seeds
+   at tt. First, split-gate AC-coupled input inverters with a keeper and a
+   cross-coupled second stage: duty 46.2 to 54.3 %, 1.24 dB. Second, the
+   keeper and the second-stage pair removed: duty sigma 0.51 %, 0.38 dB, but
+   the divider failed in 5 of 20 seeds because both clocks could rest high.
+   Third, no keeper and the second-stage pair kept, input inverters at
+   2/0.3 and 4/0.3 um: the divider works in every seed and the generator
+   draws 0.61 mW at tt, with 0.70 dB at the worst seed (5 of 20 over). A
+   differential pair ahead of the inverters could not edge fast enough
+   within 0.1 mW. The spread left is set by the input inverters against
+   their bias diodes.
