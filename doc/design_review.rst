@@ -32,8 +32,8 @@ it. No limit of the specification was changed.
      - ``tests/test_noise.py`` (known table, reordered table, missing port
        entry, missing device total, unbalanced table) and the ``noise``
        bench at each corner. With both quads and the four loads left out by
-       their nets, the quadrature receiver reads @@NF_TT@@ dB at tt with
-       ``quad_share`` at @@SHARE_TT@@.
+       their nets, the quadrature receiver reads 2.64 dB at tt with
+       ``quad_share`` at 3.21.
    * - R2
      - Noise bench at the fast corner (85 C). A 50 ohm port at 358 K scales
        F - 1 by 290/358, so a true 4.3 dB reads 3.75 dB and passes.
@@ -180,7 +180,7 @@ it. No limit of the specification was changed.
        (8 dB): the followers are low-threshold 100/0.5 um devices (50 um2 of
        gate), the sinks 4 um long, and the LO is the 25 % LO of row Q1.
      - ``model.nf_dsb_db`` of the model bench at every corner (row
-       ``nf_chain``): @@NFCHAIN@@ dB.
+       ``nf_chain``): 4.57, 3.88 and 5.37 at tt, slow and fast dB.
    * - M2
      - Quad conversion factor at tt. The quasi-static switching law of a
        measured quad finger gives 0.96 of 2/pi at the model's LO swing,
@@ -211,7 +211,7 @@ it. No limit of the specification was changed.
        pair and -0.067 fF for the Q pair.
      - The extraction of the drawn core, and the LO feedthrough of the
        mismatch run on the extracted core, reported by its worst seed (row
-       ``lo_feedthrough_worst``): @@FEED_WORST@@ dBV.
+       ``lo_feedthrough_worst``): -70.3 dBV.
    * - L2
      - Drawn core, gates. Each finger had one gate contact, about 36 ohm in
        series with each LNA gate (+0.3 dB of noise figure) and 136 ohm with
@@ -261,7 +261,7 @@ it. No limit of the specification was changed.
      - ``tests/test_model_noise.py`` (a switch at +g and -g over two equal
        states puts no flicker at the IF; a device on in one state of four;
        a tail shared at the handovers; garbled inputs) and the row
-       ``nf_chain`` at every corner: @@NFCHAIN@@ dB.
+       ``nf_chain`` at every corner: 4.57, 3.88 and 5.37 at tt, slow and fast dB.
    * - B3
      - Datasheet traceability. The chain noise figure at slow and fast named
        no run, the S11 claim covered crossings that were not run (sniff S11
@@ -280,7 +280,7 @@ it. No limit of the specification was changed.
      - The mismatch run saves the port's voltage and current and prints
        the power that leaves the port at 402 and 804 MHz in each mode.
      - Rows ``lo_leak_402`` and ``lo_leak_804`` over 20 seeds: worst
-       @@LEAK402@@ and @@LEAK804@@ dBm against -57 dBm.
+       -80.2 and -79.3 dBm against -57 dBm.
    * - P1
      - Sniff power at tt with the generator. Costed only by its external
        load, the plan left out the buffers' own capacitance, the divider and
@@ -289,8 +289,8 @@ it. No limit of the specification was changed.
      - major
      - The generator is itemised, the Q followers' sink leg is off in
        sniff, and the sniff stack runs at 3/9 of full.
-     - Rows ``power_sniff`` (@@PSNIFF@@ mW at tt) and ``lo_power``
-       (@@LOPOWER@@ mW at tt).
+     - Rows ``power_sniff`` (1.32 mW at tt) and ``lo_power``
+       (0.61 mW at tt).
    * - P2
      - Image rejection. Rejection is about 4/(e^2 + p^2), so the plan's
        0.3 dB and 2 degrees give 32.2 dB, and the I and Q devices of a tail
@@ -336,7 +336,7 @@ it. No limit of the specification was changed.
        the squared 804 MHz, whose duty spread from 46.2 to 54.3 % with the
        first squarer, up to 1.24 dB of I/Q gain error against 0.25 dB.
      - major
-     - @@Q2FIX@@
+     - The squarer lost its stage-1 keeper, whose hysteresis moved each edge by its own amount, and its input inverters are 2/0.3 and 4/0.3 um. Three attempts are recorded in the design notes. The worst seed reads 0.70 dB, and the row stays open.
      - Row ``iq_gain_mismatch`` and the ``lo`` bench's duty over the
        samples.
    * - Q3
@@ -355,8 +355,8 @@ it. No limit of the specification was changed.
      - minor
      - None in the circuit. The quad switches at its gates' crossings, so
        the lo bench measures the quadrature between pulse centres, and the
-       IF's own I/Q phase error reads @@IQPH_TT@@ degrees at tt. Trim
+       IF's own I/Q phase error reads 0.03 degrees at tt. Trim
        capacitors that evened the coupling out were dropped, because they
        would follow every change of the LO routing. The next redraw of the
-       quad's LO tracks should equalise the I-to-Q neighbours.
+       quad's LO tracks can equalise the I-to-Q neighbours.
      - Rows ``lo_quadrature`` and ``iq_phase_error``.

@@ -1,24 +1,60 @@
 # Enstak
 
-Enstak is the MICS-band (402 to 405 MHz) receive front end of an implant
-microcontroller, on SKY130 at 1.8 V. A capacitor cross-coupled common-gate LNA
-in moderate inversion carries one bias current, which then flows through a
-double-balanced switching quad held below threshold and into the IF load
-resistors. The quad needs little headroom and a small LO swing, so the stack
-fits in 1.62 V, and the LNA and mixer share 0.9 mA in full receive. It converts
-403.5 MHz to a 1.5 MHz IF with a 402 MHz LO. MODE selects full receive (1) or a
-sniff mode (0) that runs every bias current at 4/9 of its full value.
+Enstak is the quadrature receive front end (402 to 405 MHz, MICS band) of an
+implant microcontroller, on SKY130 at 1.8 V. A capacitor cross-coupled
+common-gate LNA in moderate inversion carries one bias current, which flows
+on through an I quad and a Q quad held below threshold and into four
+2.2 kohm IF loads. An on-die LO generator squares an 804 MHz LO, divides it by
+two in two static latches and gives four 25 % phases, so exactly one quad
+device of each LNA tail conducts at a time. Low-flicker source followers
+(low-threshold 100/0.5 um) drive IFIP/IFIN and IFQP/IFQN. MODE selects full
+receive (1) or sniff (0), where the stack runs at 3/9 of its full current and
+only the I channel is biased.
 
 ```
- port 50 ohm -> balun 1:4 -> RFP/RFN --+--> [LNA M1 M2, Cc1 Cc2] -- XP/XN --> [quad M3..M6] --> [R_L] -- YP/YN --> [C_L, followers] --> IFP/IFN
- (testbench)  (testbench)  L_in, Q=10   |          ^ GP/GN                        ^ QP/QN                                                     2 pF each
-                           to VSS       |          |                              |
-                                        |   [replica bias: M1r, M3r, OTA, X target, feeds] <-- LOP/LON (AC-coupled)
-                                        |          ^ IREP ILOB IOTA IXT
- MODE ------------------------------------> [reference: weak-inversion beta multiplier, start-up, mode legs] --> ISF
+ port -> balun 1:4 -> RFP/RFN -> [LNA M1 M2, Cc] -XP/XN-+-> [I quad M3..M6] -> [R_L I] -> [followers I] -> IFIP/IFIN
+                                  ^ GP/GN               +-> [Q quad M7..M10] -> [R_L Q] -> [followers Q] -> IFQP/IFQN
+                                  |                          ^ LIP LIN LQP LQN
+   [replica bias: M1r, M3r, OTA, X target, swing replica] -LO_BIAS-> [LO generator: squarer, divide-by-two, 25 % buffers] <- LO2P/LO2N, VDDLO
+   MODE -> [reference: beta multiplier, start-up, mode legs] -> follower sinks ISF, ISFQ
 ```
 
-## Results
+## Quadrature receiver figures
+
+These figures come from `signoff sim signoff/enstak.toml BENCH` runs of
+2026-12-23 with the core drawn and extracted (capacitance only) and the other
+cells from their netlists, at tt, slow and fast, and from the model bench
+for the chain noise. The whole of `.ci/run` on a clean clone was not run on
+this state; the table of results further down belongs to the single-channel
+front end and is kept until that run replaces it.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| cg_full (I) | at least 16 dB | 26.58 | 26.8 | 25.41 |
+| cg_q_full | at least 16 dB | 26.61 | | 25.44 |
+| cg_sniff | at least 9 dB | | 21.88 | |
+| iq_gain_error | at most 0.15 dB | 0.031 | | |
+| iq_phase_error | at most 1 deg | | | 0.097 |
+| power_full, power_sniff | 4 and 1.6 mW at tt | 2.75, 1.32 | | |
+| lo_power | at most 0.65 mW at tt | 0.61 | 0.50 | 0.75 |
+| lo_quadrature (gates) | at most 1 deg | 0.26 | 0.28 | 0.26 |
+| lo_quadrature_1005 | at most 3 deg | 0.33 | 0.43 | 0.32 |
+| lo_lock | at most 20 periods | 0.83 | 0.95 | 0.77 |
+| swing a at the gates (V) | reported | 0.181 | 0.174 | 0.177 |
+| nf_chain (model, DSB) | at most 8 dB | 4.57 | 3.88 | 5.37 |
+| iq_phase_mismatch, 20 seeds | at most 1.5 deg | 0.78 worst | | |
+| iq_gain_mismatch, 20 seeds | at most 0.25 dB | 0.70 worst, open | | |
+| lo_leak_402, lo_leak_804, 20 seeds | at most -57 dBm | -80.2, -79.3 worst | | |
+| lo_feedthrough_worst, 20 seeds | reported | -70.3 dBV | | |
+
+Blank cells were not extracted from the runs into this table. Sniff S11 at
+the eight cold crossings with high passives reads -10.2 dB at worst
+(sf, -40 C, 1.98 V), and the noise bench at the 32 crossings gives XR of at
+least 0.438 V and an X node with every gate at LO_BIAS of at least 0.268 V.
+The squarer's duty under mismatch leaves `iq_gain_mismatch` open after three
+attempts (design notes). Only `SIGNOFF PASS` is signed off.
+
+## Results of the single-channel front end
 
 Each figure below comes from one whole run, `signoff run signoff/enstak.toml`
 of 2026-12-23, with the core drawn and extracted (capacitance only) and the
