@@ -24,9 +24,11 @@ only the I channel is biased.
 These figures come from `signoff sim signoff/enstak.toml BENCH` runs of
 2026-12-23 with the core drawn and extracted (capacitance only) and the other
 cells from their netlists, at tt, slow and fast, and from the model bench
-for the chain noise. The whole of `.ci/run` on a clean clone was not run on
-this state; the table of results further down belongs to the single-channel
-front end and is kept until that run replaces it.
+for the chain noise. `.ci/run` on a clean clone of this state (2026-12-23,
+about 30 minutes on 8 cores) gave the same rows: `signoff/enstak.toml` ends
+SIGNOFF OPEN with only `iq_gain_mismatch` failing, its three planted faults
+caught, and `signoff/core.toml` SIGNOFF PASS. The table of results further
+down belongs to the single-channel front end.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
