@@ -60,6 +60,12 @@ def window(data, start=0.5e-6):
     return {name: values[inside] for name, values in data.items()}
 
 
+def squared_duty_pct(data, start, length):
+    """Duty of the squared 804 MHz, clock against clock_b, in per cent."""
+    squared = data[SQUARED_NODES[0]] - data[SQUARED_NODES[1]]
+    return 100 * lo_measure.duty(data["time"], squared, start, length, level=0.0)
+
+
 def iq_errors(data, start=0.5e-6):
     """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
     i = phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, WINDOW, IF_FREQUENCY)
@@ -89,8 +95,7 @@ def conversion():
             show("iq_phase_signed_deg", phase_error)
             show("image_rejection_db", image_rejection_db(gain_error, phase_error))
             clock = read_columns(folder() / "conversion_clock.txt", ["time", *SQUARED_NODES])
-            squared = clock[SQUARED_NODES[0]] - clock[SQUARED_NODES[1]]
-            show("lo_duty_pct", 100 * lo_measure.duty(clock["time"], squared, 0.5e-6, WINDOW, level=0.0))
+            show("lo_duty_pct", squared_duty_pct(clock, 0.5e-6, WINDOW))
 
         # least drain-source voltage of the I quad, and of the x nodes
         nodes = window(data)
@@ -229,8 +234,7 @@ def lo():
         frequency = input_hz / 2
         length = LO_PERIODS / frequency
         first = LO_WINDOW_START
-        squared = data[SQUARED_NODES[0]] - data[SQUARED_NODES[1]]
-        duty_squared = 100 * lo_measure.duty(time, squared, first, length, level=0.0)
+        duty_squared = squared_duty_pct(data, first, length)
         show(f"duty_{label}_pct", duty_squared)
         show(f"duty_error_{label}_pct", abs(duty_squared - 50))
         duties = [100 * lo_measure.duty(time, data[gate], first, length) for gate in gates]
