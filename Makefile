@@ -9,7 +9,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff bench pending layout layout-png iip3 sweeps clean
+.PHONY: sim test pytest signoff bench pending layout layout-png iip3 sweeps mismatch-corners clean
 
 sim: $(VENV)/installed layout
 	signoff sim $(CONFIG) conversion --corner tt
@@ -31,6 +31,9 @@ iip3: $(VENV)/installed layout
 
 sweeps: $(VENV)/installed layout
 	$(PYTHON) -m enstak.records sweeps
+
+mismatch-corners: $(VENV)/installed layout
+	$(PYTHON) -m enstak.records mismatch-corners
 
 pending:
 	@cat signoff/pending

@@ -1,6 +1,6 @@
 enstak whole receiver from a supply ramp, full, sniff and full again
 
-* 2 us supply ramp; rf at -50 dBm and the lo arrive at 7 us, once the bias has settled
+* 2 us supply ramp; rf at -50 dBm and the lo arrive at 7.5 us, once the bias has settled
 * the first window opens at least 1 us after the startup bench's worst settle (6.0 us, slow, sniff, held)
 * windows of 666.67 ns: full from 8.0 us, sniff from 11.0 us, full from 12.5 us
 * mode falls at 8.6667 us and rises at 11.6667 us
@@ -8,7 +8,7 @@ enstak whole receiver from a supply ramp, full, sniff and full again
 * once they arrive the local truncation error sets the step
 .param vdd=1.8 vstart=0 tramp=2u
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
-.param vlo=0.3 flo=804e6 tlo=7u
+.param vlo=0.3 flo=804e6 tlo=7.5u
 .param mode0=1 mode1=0 mode2=1 tsniff=8.6667u tfull=11.6667u
 
 .include ../netlist/enstak.spice

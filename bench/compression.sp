@@ -13,6 +13,7 @@ enstak gain compression at -26 dBm, full
 .include parts/input_inductors.spice
 .include parts/pads.spice
 .include parts/lo.spice
+.include parts/divider_state.spice
 .include parts/mode.spice
 .include parts/if_load.spice
 
@@ -24,12 +25,12 @@ set wr_singlescale
 set wr_vecnames
 
 save v(ifip) v(ifin)
-tran 40p 1.1667u 0 40p
+tran 60p 1.1667u 0 60p
 wrdata compression_small.txt v(ifip) v(ifin)
 
 alterparam va1=15.849m
 reset
 save v(ifip) v(ifin)
-tran 40p 1.1667u 0 40p
+tran 60p 1.1667u 0 60p
 wrdata compression_large.txt v(ifip) v(ifin)
 .endc

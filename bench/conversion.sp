@@ -20,6 +20,7 @@ enstak conversion gain at 403.5 MHz, I and Q in full, then sniff
 .include parts/input_inductors.spice
 .include parts/pads.spice
 .include parts/lo.spice
+.include parts/divider_state.spice
 .include parts/mode.spice
 .include parts/if_load.spice
 
@@ -31,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xr) v(xdut.xlo.clock) v(xdut.xlo.clock_b) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
 
-tran 40p 1.1667u 0 40p
+tran 60p 1.1667u 0 60p
 wrdata conversion_full.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn)
 wrdata conversion_clock.txt v(xdut.xlo.clock) v(xdut.xlo.clock_b)
 meas tran supply_full avg i(vsup) from=0.5u to=1.1667u
@@ -54,7 +55,7 @@ alterparam mode1=0
 alterparam mode2=0
 reset
 save v(ifip) v(ifin) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn) i(vsup) i(vsuplo) lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
-tran 40p 1.1667u 0 40p
+tran 60p 1.1667u 0 60p
 wrdata conversion_sniff.txt v(ifip) v(ifin) v(xdut.yip) v(xdut.yin) v(xdut.xcore.xp) v(xdut.xcore.xn)
 meas tran supply_sniff avg i(vsup) from=0.5u to=1.1667u
 meas tran lo_supply_sniff avg i(vsuplo) from=0.5u to=1.1667u

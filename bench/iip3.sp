@@ -18,6 +18,7 @@ enstak two-tone intermodulation, full
 .include parts/input_inductors.spice
 .include parts/pads.spice
 .include parts/lo.spice
+.include parts/divider_state.spice
 .include parts/mode.spice
 .include parts/if_load.spice
 

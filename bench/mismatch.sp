@@ -2,7 +2,7 @@ enstak untrimmed if offset, lo feedthrough, I/Q error and lo leakage, one mismat
 
 * full: lo running, 403.5 MHz at -50 dBm; window 0.5 us to 1.1667 us
 * the window holds whole periods of the if, so the tone leaves the dc offset and the 402 MHz line alone
-* sniff: rf off; window 0.35 us to 0.4495 us, 40 periods of 402 MHz
+* sniff: rf off; window 0.25 us to 0.3495 us, 40 periods of 402 MHz
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0
@@ -15,6 +15,7 @@ enstak untrimmed if offset, lo feedthrough, I/Q error and lo leakage, one mismat
 .include parts/input_inductors.spice
 .include parts/pads.spice
 .include parts/lo.spice
+.include parts/divider_state.spice
 .include parts/mode.spice
 .include parts/if_load.spice
 
@@ -25,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(port) i(vsense) lin1#branch lin2#branch
-tran 40p 1.1667u 0 40p
+tran 50p 1.1667u 0 50p
 wrdata mismatch_full.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(port) i(vsense)
 let istack = lin1#branch+lin2#branch
 meas tran stack avg istack from=0.5u to=1.1667u
@@ -38,6 +39,6 @@ alterparam mode1=0
 alterparam mode2=0
 reset
 save v(port) i(vsense)
-tran 40p 0.4496u 0 40p
+tran 50p 0.3496u 0 50p
 wrdata mismatch_sniff.txt v(port) i(vsense)
 .endc

@@ -18,6 +18,9 @@ enstak lna noise figure estimate, full
 
 xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 
+* ngspice's klu solver, which the configurations choose, has no .noise, so this deck takes the sparse one
+.option sparse
+
 * the divider's latches are bistable, so the operating point needs a start on each
 .nodeset v(xdut.xlo.stage1_p)=0 v(xdut.xlo.master_p)=0 v(xdut.xlo.slave_p)=0
 

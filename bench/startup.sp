@@ -1,6 +1,6 @@
 enstak start-up from a supply ramp and from a held supply, each mode
 
-* lo and rf off, 2 ns step limit, no operating point
+* lo and rf off, 4 ns step limit, no operating point; the divider's master latch is recorded
 * ramp runs: 0 to vdd in 20 us, end value from the last 5% of 45 us
 * held runs: vdd present from t = 0 with the reference at its zero-current state, 25 us
 * a dead start reports its record after the ramp as its settle time, 25 us either way
@@ -33,33 +33,37 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save lin1#branch lin2#branch
-tran 2n 45u 0 2n uic
+save lin1#branch lin2#branch v(xdut.xlo.master_p) v(vddlo)
+tran 4n 45u 0 4n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_full_ramp.txt stack
+wrdata startup_full_ramp_lo.txt v(xdut.xlo.master_p) v(vddlo)
 
 alterparam mode0=0
 alterparam mode1=0
 alterparam mode2=0
 reset
-save lin1#branch lin2#branch
-tran 2n 45u 0 2n uic
+save lin1#branch lin2#branch v(xdut.xlo.master_p) v(vddlo)
+tran 4n 45u 0 4n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_sniff_ramp.txt stack
+wrdata startup_sniff_ramp_lo.txt v(xdut.xlo.master_p) v(vddlo)
 
 alterparam held=1
 reset
-save lin1#branch lin2#branch
-tran 2n 25u 0 2n uic
+save lin1#branch lin2#branch v(xdut.xlo.master_p) v(vddlo)
+tran 4n 25u 0 4n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_sniff_held.txt stack
+wrdata startup_sniff_held_lo.txt v(xdut.xlo.master_p) v(vddlo)
 
 alterparam mode0=1
 alterparam mode1=1
 alterparam mode2=1
 reset
-save lin1#branch lin2#branch
-tran 2n 25u 0 2n uic
+save lin1#branch lin2#branch v(xdut.xlo.master_p) v(vddlo)
+tran 4n 25u 0 4n uic
 let stack = lin1#branch+lin2#branch
 wrdata startup_full_held.txt stack
+wrdata startup_full_held_lo.txt v(xdut.xlo.master_p) v(vddlo)
 .endc

@@ -299,6 +299,537 @@ S11 from the s11 bench and their noise figure from the noise bench (at
      - 13.0
      - -1.9
 
+LO generator and I/Q balance
+----------------------------
+
+The LO generator squares the 804 MHz input in AC-coupled split-gate
+inverters, divides it in a master and a slave latch, and gives four 25 %
+pulses through NANDs and buffers, coupled onto the quad gates at about
+0.18 V peak about LO_BIAS. The I pulses span the squared input's high time
+and the Q pulses its low time, so the input's duty sets the I/Q gain
+balance. A duty-correction loop takes the mean of the two I buffers and
+of the two Q buffers through 93 kohm taps, integrates their difference
+(2.9 pF, input pair 48/1 um, 1.07 mV of offset at 1 sigma over 30
+samples of the integrator alone) and sinks a steered share of a 1.2 uA
+tail from each squarer side's gates through their 70 kohm feeds. The
+actuator's reference is the integrator's own diode node, which gives the
+loop a proportional path. While the LO is absent a switched-capacitor
+detector on the clocks shorts the taps and holds the integrator at its
+balanced output. The loop draws 39 uW from VDDLO at tt (the generator alone with
+capacitive gate loads, with and without the loop, 2026-12-23), most of it
+in the taps.
+
+The table gives the lo bench at the three corners (extracted core, the
+clean-clone CI run of 2026-12-23). The settle time runs from the LO's
+arrival, with the loop held, until the 804 MHz duty (averaged over eight
+periods) stays within 0.1 % of
+its level in the window; the overshoot follows a 15 fC charge step on the
+integrator after the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+     - unit
+   * - settle from the LO's arrival
+     - 0.027
+     - 0.035
+     - 0.022
+     - us
+   * - overshoot after the charge step
+     - 0.0
+     - 0.0
+     - 0.0
+     - %
+   * - I/Q gate pulse width error
+     - 0.017
+     - 0.066
+     - 0.002
+     - % of period
+   * - gate duty less 25 %, worst gate
+     - 0.15
+     - 0.68
+     - 0.49
+     - points
+   * - quadrature error between pulse centres
+     - 0.20
+     - 0.34
+     - 0.15
+     - deg
+   * - gate swing a
+     - 0.177
+     - 0.163
+     - 0.176
+     - V
+   * - generator power, LO running
+     - 0.622
+     - 0.498
+     - 0.772
+     - mW
+   * - generator power, LO absent
+     - 0.126
+     - 0.068
+     - 0.138
+     - mW
+   * - integrator held against its balance, LO absent
+     - 0.012
+     - -0.014
+     - 0.014
+     - mV
+   * - divider transitions, LO absent
+     - 0
+     - 0
+     - 0
+     - 
+   * - LO periods to lasting quadrature
+     - 0.84
+     - 0.94
+     - 0.79
+     - periods
+
+The lo bench was also run at the 32 crossings of process, temperature,
+supply and passives (``signoff sim`` with a scratch configuration of these
+corners, 2026-12-23, extracted core, with the LO arriving 0.1 us later than
+in the bench as it now stands). Every crossing meets every lo row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - temp (C)
+     - VDD (V)
+     - R and C
+     - gate duty error (%)
+     - I/Q width error (%)
+     - settle (us)
+     - overshoot (%)
+     - quadrature (deg)
+     - swing a (V)
+     - generator power (mW)
+     - transitions, LO absent
+   * - ff
+     - 85
+     - 1.62
+     - high
+     - 0.31
+     - 0.036
+     - 0.035
+     - 0.0
+     - 0.21
+     - 0.174
+     - 0.539
+     - 0
+   * - ff
+     - 85
+     - 1.62
+     - low
+     - 0.67
+     - 0.025
+     - 0.026
+     - 0.0
+     - 0.19
+     - 0.139
+     - 0.487
+     - 0
+   * - ff
+     - 85
+     - 1.98
+     - high
+     - 0.28
+     - 0.007
+     - 0.030
+     - 0.0
+     - 0.14
+     - 0.223
+     - 0.844
+     - 0
+   * - ff
+     - 85
+     - 1.98
+     - low
+     - 0.50
+     - 0.003
+     - 0.021
+     - 0.0
+     - 0.15
+     - 0.176
+     - 0.772
+     - 0
+   * - ff
+     - -40
+     - 1.62
+     - high
+     - 0.11
+     - 0.014
+     - 0.036
+     - 0.0
+     - 0.19
+     - 0.179
+     - 0.507
+     - 0
+   * - ff
+     - -40
+     - 1.62
+     - low
+     - 0.32
+     - 0.015
+     - 0.025
+     - 0.0
+     - 0.20
+     - 0.142
+     - 0.456
+     - 0
+   * - ff
+     - -40
+     - 1.98
+     - high
+     - 0.04
+     - 0.015
+     - 0.030
+     - 0.0
+     - 0.14
+     - 0.228
+     - 0.789
+     - 0
+   * - ff
+     - -40
+     - 1.98
+     - low
+     - 0.15
+     - 0.011
+     - 0.020
+     - 0.0
+     - 0.15
+     - 0.180
+     - 0.715
+     - 0
+   * - fs
+     - 85
+     - 1.62
+     - high
+     - 0.24
+     - 0.039
+     - 0.118
+     - 0.0
+     - 0.21
+     - 0.170
+     - 0.539
+     - 0
+   * - fs
+     - 85
+     - 1.62
+     - low
+     - 0.59
+     - 0.022
+     - 0.027
+     - 0.0
+     - 0.22
+     - 0.136
+     - 0.488
+     - 0
+   * - fs
+     - 85
+     - 1.98
+     - high
+     - 0.01
+     - 0.005
+     - 0.104
+     - 0.0
+     - 0.17
+     - 0.220
+     - 0.845
+     - 0
+   * - fs
+     - 85
+     - 1.98
+     - low
+     - 0.28
+     - 0.006
+     - 0.065
+     - 0.0
+     - 0.18
+     - 0.174
+     - 0.770
+     - 0
+   * - fs
+     - -40
+     - 1.62
+     - high
+     - 0.07
+     - 0.015
+     - 0.035
+     - 0.0
+     - 0.21
+     - 0.175
+     - 0.513
+     - 0
+   * - fs
+     - -40
+     - 1.62
+     - low
+     - 0.29
+     - 0.028
+     - 0.026
+     - 0.0
+     - 0.22
+     - 0.139
+     - 0.461
+     - 0
+   * - fs
+     - -40
+     - 1.98
+     - high
+     - 0.26
+     - 0.013
+     - 0.030
+     - 0.0
+     - 0.17
+     - 0.227
+     - 0.797
+     - 0
+   * - fs
+     - -40
+     - 1.98
+     - low
+     - 0.15
+     - 0.014
+     - 0.021
+     - 0.0
+     - 0.17
+     - 0.178
+     - 0.722
+     - 0
+   * - sf
+     - 85
+     - 1.62
+     - high
+     - 0.20
+     - 0.058
+     - 0.088
+     - 0.0
+     - 0.24
+     - 0.166
+     - 0.521
+     - 0
+   * - sf
+     - 85
+     - 1.62
+     - low
+     - 0.57
+     - 0.043
+     - 0.026
+     - 0.0
+     - 0.25
+     - 0.134
+     - 0.471
+     - 0
+   * - sf
+     - 85
+     - 1.98
+     - high
+     - 0.16
+     - 0.016
+     - 0.079
+     - 0.0
+     - 0.18
+     - 0.218
+     - 0.815
+     - 0
+   * - sf
+     - 85
+     - 1.98
+     - low
+     - 0.48
+     - 0.018
+     - 0.149
+     - 0.0
+     - 0.19
+     - 0.173
+     - 0.744
+     - 0
+   * - sf
+     - -40
+     - 1.62
+     - high
+     - 0.50
+     - 0.058
+     - 0.031
+     - 0.0
+     - 0.30
+     - 0.165
+     - 0.493
+     - 0
+   * - sf
+     - -40
+     - 1.62
+     - low
+     - 0.23
+     - 0.053
+     - 0.023
+     - 0.0
+     - 0.31
+     - 0.134
+     - 0.442
+     - 0
+   * - sf
+     - -40
+     - 1.98
+     - high
+     - 0.42
+     - 0.011
+     - 0.098
+     - 0.0
+     - 0.20
+     - 0.223
+     - 0.768
+     - 0
+   * - sf
+     - -40
+     - 1.98
+     - low
+     - 0.26
+     - 0.011
+     - 0.073
+     - 0.0
+     - 0.21
+     - 0.177
+     - 0.695
+     - 0
+   * - ss
+     - 85
+     - 1.62
+     - high
+     - 0.01
+     - 0.069
+     - 0.094
+     - 0.0
+     - 0.31
+     - 0.161
+     - 0.524
+     - 0
+   * - ss
+     - 85
+     - 1.62
+     - low
+     - 0.49
+     - 0.035
+     - 0.026
+     - 0.0
+     - 0.27
+     - 0.131
+     - 0.474
+     - 0
+   * - ss
+     - 85
+     - 1.98
+     - high
+     - 0.40
+     - 0.034
+     - 0.205
+     - 1.3
+     - 0.26
+     - 0.214
+     - 0.822
+     - 0
+   * - ss
+     - 85
+     - 1.98
+     - low
+     - 0.10
+     - 0.030
+     - 0.103
+     - 0.0
+     - 0.24
+     - 0.170
+     - 0.749
+     - 0
+   * - ss
+     - -40
+     - 1.62
+     - high
+     - 0.71
+     - 0.071
+     - 0.033
+     - 0.0
+     - 0.35
+     - 0.163
+     - 0.498
+     - 0
+   * - ss
+     - -40
+     - 1.62
+     - low
+     - 0.42
+     - 0.061
+     - 0.027
+     - 0.0
+     - 0.33
+     - 0.132
+     - 0.448
+     - 0
+   * - ss
+     - -40
+     - 1.98
+     - high
+     - 1.03
+     - 0.019
+     - 0.078
+     - 0.0
+     - 0.26
+     - 0.222
+     - 0.779
+     - 0
+   * - ss
+     - -40
+     - 1.98
+     - low
+     - 0.84
+     - 0.008
+     - 0.077
+     - 0.0
+     - 0.25
+     - 0.175
+     - 0.706
+     - 0
+
+I/Q balance over 20 mismatch seeds, extracted core: tt from the clean-clone
+CI run of 2026-12-23, slow and fast from ``make mismatch-corners`` of the
+same day (``results/mismatch_corners.csv``), whose run still had a 0.94 pF
+integrator and 40 ps steps. The gain row ``iq_gain_mismatch`` (0.25 dB)
+stays open: in the failing seeds the buffer taps are balanced, and the I/Q
+share of the quad's DC current, which the taps do not see, sets the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst I/Q gain error (dB)
+     - worst I/Q phase error (deg)
+     - seeds over 0.25 dB
+     - image rejection from the worst gain and phase together, front end alone (dB)
+     - source
+   * - tt
+     - 0.320 (sample 6)
+     - 0.435 (sample 6)
+     - 1 of 20
+     - 34.5
+     - clean-clone CI run
+   * - slow
+     - 0.559 (sample 6)
+     - 0.529 (sample 6)
+     - 10 of 20
+     - 29.8
+     - ``make mismatch-corners``
+   * - fast
+     - 0.162 (sample 6)
+     - 0.453 (sample 6)
+     - 0 of 20
+     - 39.9
+     - ``make mismatch-corners``
+
 Typical curves
 --------------
 

@@ -7,7 +7,9 @@ first circuit was then reviewed from its netlists and from runs outside CI
 (rows V1 to V5), and the model's first runs against the transistors added
 rows M1 and M2. The drawn core, the benches and model, and the plan of the
 quadrature receiver were reviewed next (rows L1 to L4, B2 to B5 and P1 to
-P4), and building the receiver added rows Q1 to Q4. Each finding below has
+P4), and building the receiver added rows Q1 to Q4. A review of that
+receiver and of the duty-correction plan added rows H1, H2 and D1 to D4.
+Each finding below has
 its failing case, its severity, the fix and the test or run that now covers
 it. No limit of the specification was changed.
 
@@ -360,3 +362,74 @@ it. No limit of the specification was changed.
        would follow every change of the LO routing. The next redraw of the
        quad's LO tracks can equalise the I-to-Q neighbours.
      - Rows ``lo_quadrature`` and ``iq_phase_error``.
+   * - H1
+     - I/Q gain error over 20 seeds, extracted core: 0.70 dB at tt (5 seeds
+       over 0.25 dB) and 1.10 dB at the slow corner (15 over). The squared
+       804 MHz duty sets the balance, 0.273 dB per 1 % of duty.
+     - critical
+     - A duty-correction loop in the generator: RC taps on the four phase
+       buffers, an integrator on the I taps against the Q taps, and an
+       actuator that moves the two squarer sides' gate biases apart. The
+       worst seed now reads 0.32 dB at tt (1 of 20 over, clean-clone CI
+       run) and read 0.56 dB at the slow corner (10 of 20 over) with the
+       earlier 0.94 pF integrator. The taps are balanced in those seeds; the rest follows the
+       I/Q share of the quad's DC current, which the taps cannot see. The
+       row stays open, with its four attempts in the design notes.
+     - Row ``iq_gain_mismatch`` at tt in CI; ``make mismatch-corners``
+       writes the slow and fast corners to ``results/mismatch_corners.csv``.
+   * - H2
+     - Gate pulses at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V sat 4.2 to 4.3
+       points off 25 %, and 11 of the 32 crossings missed the 2-point row.
+     - major
+     - Cross-coupled pairs hold the latches, so a latch output's rise
+       follows the other's fall at every corner, and the NANDs and final
+       inverters give the on and off edges like shares of NMOS and PMOS
+       delay. The worst crossing reads 1.07 points with the loop in place.
+     - Row ``lo_gate_duty`` at every corner, and the lo bench at the 32
+       crossings (README, crossing table of the generator).
+   * - D1
+     - LO absent: the actuator's range covers the squarer's static
+       decision, so a running integrator flips it, clocks the divider and
+       limit-cycles, kicking the quad gates by 2a.
+     - critical
+     - An LO-present detector (a switched-capacitor pump on the clocks
+       against a pull-up) shorts the taps and holds vc at the integrator's
+       balanced output while the LO is absent. Its first pull-up lost to
+       the switches' leakage at ff, 85 C; it is now about 0.15 uA.
+     - Rows ``lo_absent_transitions`` (lo bench) and ``startup_divider``
+       (startup bench, LO off) at every corner.
+   * - D2
+     - A 1 MHz crossover at 45 degrees leaves 21 % of the starting error at
+       0.5 us, and an .ac loop break cannot show the margin of a loop whose
+       forward gain exists only with the LO running.
+     - major
+     - The loop starts from the integrator's own balanced output, and the
+       actuator's reference is that node, which adds a proportional path.
+       Its margin is shown by a charge step on the integrator with the LO
+       running, after the bench's window.
+     - Rows ``lo_loop_settle``, ``lo_loop_overshoot`` and ``lo_width_error``
+       at every corner, and the lo bench at the 32 crossings.
+   * - D3
+     - A range of +/-3 % of duty is short of the 4 % that the worst
+       slow-corner seed needs, and equal steering of a side's n and p
+       diodes cancels.
+     - major
+     - Each side's n and p gates are sunk together through their feeds,
+       against fixed halves. With 70 kohm feeds the actuator held at its
+       ends gives 43.9 to 56.0 % at ss, -40 C, 1.62 V (generator alone,
+       2026-12-23).
+     - The range run in the design notes, and ``make mismatch-corners``.
+   * - D4
+     - CI time: 157 CPU-minutes on 8 cores before the loop, which makes
+       every whole-circuit step dearer.
+     - minor
+     - KLU in both configurations, a full-mode deck for the core's row, a
+       short stack-tracking bench for the range rows, the s11 leak over
+       40 LO periods, a shorter sniff run in the mismatch bench, and step
+       limits of 50 ps for the whole-circuit transients (40 ps before),
+       30 ps for the lo bench and 4 ns for the startup bench, each checked
+       against the finer step at tt. With the loop in place and the old
+       limits the clean-clone run took 169.5 CPU-minutes.
+     - User plus system time of the clean-clone CI run, in the README's
+       cost table.
+

@@ -290,6 +290,22 @@ Pulse width against the NAND sizes
    and the off edge through one PMOS. At 1.4/0.75 um the pulses are 26.4 %
    and 25.7 % wide, a slight overlap at both corners.
 
+Pulse width at the skewed corners
+   At the 32 crossings of process, temperature, supply and passives, 11
+   read the gate pulses 2.1 to 4.9 points off 25 %: short at sf with -40 C
+   and 1.62 V, long at ss and fs with 85 C. A pulse starts on a latch
+   output's rise and ends on the other latch's fall. Each output rose on
+   its own PMOS stack against the clocked hold stage, and at sf, -40 C and
+   1.62 V that rise trailed the complementary output's fall by 250 ps
+   (35 ps at fs and 85 C). A cross-coupled pair now holds each latch in
+   place of the clocked hold stages, so the rising output follows the
+   falling one through the pair at every corner. The NANDs went from
+   1.4/0.75 to 0.6/0.58 um and the final inverters from 2.3/7.2 to
+   3.0/5.6 um, which gives the on and off edges like shares of NMOS and
+   PMOS delay. The worst crossing now reads 1.11 points (ss, -40 C,
+   1.98 V), tt 0.10, and the generator draws 0.58 mW at tt against
+   0.61 mW.
+
 Squarer duty under mismatch
    Each quarter-period pulse is a half period of the squared 804 MHz, so
    its duty sets the I/Q balance. The corners read 50.0 %, but 20 mismatch
@@ -342,3 +358,133 @@ Squarer attempts for the duty under mismatch
    differential pair ahead of the inverters could not edge fast enough
    within 0.1 mW. The spread left is set by the input inverters against
    their bias diodes.
+
+Duty-correction loop
+--------------------
+
+The notes below were met while the duty-correction loop went into the LO
+generator. The runs named are ngspice runs of the generator alone with
+capacitive gate loads, or ``signoff sim`` runs of the lo, startup and
+mismatch benches with the core extracted, as each note says.
+
+Loop sign
+   The first closed loop drove the duty away from balance: a higher vc
+   lengthens the clock's high time, which widens the I pulses and raises
+   the I taps, and the integrator's non-inverting input sat on the I
+   taps. The integrator's inputs were swapped (generator alone, tt). The
+   planted fault ``duty_taps_swapped.patch`` is the same slip made on the
+   taps.
+
+Common level of the actuator
+   With the actuator's tail currents only sunk from the four squarer gates,
+   every gate sat about 96 mV low at tt and the squarer stopped dividing
+   (generator alone). A fixed half tail is now sourced into each gate from
+   the same bias, so only the difference between the two sides moves. A
+   1 uA common-mode test current left the I/Q balance as it was, so the
+   residual of the fixed halves costs range only.
+
+Tap power
+   The four taps dissipate the buffers' square wave in their resistors,
+   about 0.61 V^2/R each. At 93 kohm the taps took 14.1 uA from VDDLO, at
+   186 kohm 14.7 uA and at 370 kohm 22.5 uA, because a longer res_high_po
+   body switches more capacitance with the buffer (generator alone, tt).
+   They stay at 93 kohm.
+
+Range at the slow corner
+   With the squarer's 37 kohm feeds, the actuator held at either end moved
+   the 804 MHz duty from 46.8 to 53.1 % at ss, -40 C, 1.62 V against the
+   +/-5 % needed. The feeds are now 70 kohm, which gives 43.9 to 56.0 %
+   (generator alone), and the coupling capacitors went from 9 and 12 um to
+   7 and 9 um squares, so the gate node's pole stays near 10 MHz.
+
+Integrator offset
+   A low-threshold input pair (6/4 um) read 3.8 mV of offset (1 sigma, 24
+   samples at tt), over the 1.5 mV budget. A standard-threshold pair has
+   about a third of the mismatch for its area but needs about 1 V of gate
+   drive: at 12/4 um with its body on its source it starved its tail at
+   the slow corner, and its well capacitance on the tail node took about
+   1 us to recover after a step of the taps. The pair is now 48/1 um with
+   its body on VDDLO, which leaves 0.22 V across the tail at ss, -40 C,
+   1.62 V, and reads 1.07 mV (30 samples).
+
+Held level from a replica
+   The first hold tied vc to a replica of the integrator's load. Its
+   current mirror ran at another drain voltage, and vc started 21 to 23 mV
+   away from the integrator's own balance, about 1 % of duty, which the
+   slow corner then took over 0.3 us to remove. vc is now held at the
+   integrator's diode node, and the actuator's reference is that node too,
+   so a held loop starts at zero actuation. The diode node moves with the
+   error, which adds a proportional path and a zero near 4 MHz in place of
+   a resistor in series with the integrating capacitor.
+
+Loop gain at the slow corner
+   A 2 % step of the 804 MHz duty moves the taps' difference by 35 mV at
+   tt but by 15 mV at the slow corner, where the divider's pulse widths
+   follow only 46 % of the duty change. With the integrator's lower
+   transconductance, the loop's gain at the slow corner is about a
+   quarter of that at tt, and the integral part of a step response there
+   takes about 1 us. The duty step in the lo bench therefore comes after
+   the bench's window, and its overshoot is taken against the window's
+   level.
+
+Metastable operating point
+   The lo bench's operating point left all four latch outputs at mid
+   supply, so all four buffers started at one rail, the taps followed,
+   and the integrator's diode node, loaded by the 0.94 pF capacitor through
+   the hold switch, needed about 1 us to recover. The duty then swung to
+   43.6 % after the LO's arrival at tt. Every transient bench that starts
+   from an operating point now includes ``bench/parts/divider_state.spice``,
+   which starts the latches resolved, as after a power-up.
+
+LO-present detector at the fast corner
+   At ff, 85 C the lo bench counted one divider transition with the LO
+   absent. The detector's pull-up, a 0.42/8 um device of a few nA, lost
+   against the off switch's leakage, so the loop ran with the LO absent and
+   flipped the squarer's static state at 131 ns. The pull-up is now 4/1 um
+   (about 0.15 uA) and the switches 0.5 um long.
+
+Loop ringing at the hot crossings with high supply
+   With a 0.94 pF integrating capacitor the lo bench met its rows at tt,
+   slow and fast, but at ss and sf with 85 C and 1.98 V the duty step rang
+   near 7 MHz: 36 to 47 % of overshoot and 0.30 us to settle at ss, 85 C,
+   1.98 V with high passives. The bias currents and the taps' gain are
+   highest there. A 1.8 pF capacitor left 17.6 % at that crossing, and
+   the 2.9 pF one (38 um square) leaves 4.7 % and 0.21 us, with the slow
+   corner still settled in 34 ns by the proportional path.
+
+I/Q gain under mismatch with the loop
+   The duty loop is the fourth attempt on row ``iq_gain_mismatch``. With
+   it the worst of 20 seeds at tt read 0.28 dB (seed 6, 1 of 20 over
+   0.25 dB, against 0.70 dB and 5 over before), and ``make
+   mismatch-corners`` read 0.56 dB at the slow corner (10 of 20 over,
+   against 1.10 dB and 15) and 0.16 dB at the fast corner, all with the
+   0.94 pF integrator. A run of seed 6 at the slow corner that saved the
+   gates and loads shows the gates' pulse widths, taken midway between
+   their plateaus, equal within 0.01 % between I and Q, while the Q loads
+   carry 5.7 % more DC current than the I loads and the IF gain differs by
+   0.56 dB. The quad hands the tail current over where a falling gate
+   crosses the next rising one, so the share of each phase follows the
+   buffers' edge timings and the gates' plateaus, which the taps' mean
+   levels do not measure; by the highest gate the Q phases hold 50.8 % of
+   the period. The integrator also leaves 6 mV between its inputs in that
+   seed, 0.36 % of buffer width. The row stays open. The next step is to
+   sense what the quad does, the I and Q loads' mean levels, in place of
+   the buffers' taps. With the final 2.9 pF integrator, whose integral
+   path is slower, the clean-clone CI run reads 0.32 dB at seed 6 (still 1
+   of 20 over, the next seed 0.23 dB).
+
+CI over its CPU budget with the loop
+   The first clean-clone run with the loop took 169.5 CPU-minutes (27 min
+   52 s on 8 cores) against 130. Each whole-circuit transient with the LO
+   running took exactly its length over the 40 ps step limit in steps, so
+   the limit, not the circuit, set its cost. At tt, 50 ps moved the
+   conversion gain by 0.003 dB and the I/Q errors by at most 0.003 dB, and
+   60 ps moved the conversion's I/Q gain error by 0.01 dB but the mismatch
+   seeds' by up to 0.04 dB. With the whole-circuit transients at 50 ps, the
+   lo bench at 30 ps (20 ps before, with a larger charge step to keep its
+   overshoot clear of the duty's step noise), the tracking bench at 80 ps
+   and the startup bench at 4 ns, the run took 134.4 CPU-minutes. The
+   conversion, s11 and compression benches and the model's two-tone runs
+   now run at 60 ps, the mismatch bench and the model's whole-circuit run
+   stay at 50 ps, and the chain's LO and RF arrive at 7.5 us, 0.5 us before
+   its first window.

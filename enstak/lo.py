@@ -143,3 +143,94 @@ def lock_periods(t, i, q, arrival, stop, frequency, levels=(0.0, 0.0)):
     while first > 0 and good[first - 1]:
         first -= 1
     return (periods[first][0] - arrival) * frequency
+
+
+def cycle_duties(t, x, start, stop, level=0.0):
+    """Each whole period of x between start and stop: (rising crossing, share of the period above level)."""
+    rises = crossings(t, x, level)
+    falls = crossings(t, x, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    cycles = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size == 1:
+            cycles.append((first, (inside[0] - first) / (second - first)))
+    if len(cycles) < 2:
+        raise MeasurementError("fewer than two whole periods between start and stop")
+    return np.asarray(cycles)
+
+
+def settling_time(times, values, start, stop, final, band):
+    """Time from start to the end of the last sample before stop that lies outside final +/- band.
+
+    A record that is still outside the band at stop reports stop - start, a
+    lower bound, so that its row fails with a figure.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (times >= start) & (times < stop)
+    if inside.sum() < 2:
+        raise MeasurementError("fewer than two samples between start and stop")
+    times, values = times[inside], values[inside]
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == times.size - 1:
+        return stop - start
+    return times[outside[-1] + 1] - start
+
+
+def overshoot_pct(times, values, step, baseline):
+    """Largest swing past the baseline after the peak of a step response, in per cent of that peak.
+
+    The step is the excursion from the baseline after time step, in either
+    direction; the swing counts only on the far side of the baseline.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float) - baseline
+    after = times > step
+    if after.sum() < 3:
+        raise MeasurementError("fewer than three samples after the step")
+    response = values[after]
+    peak_index = int(np.argmax(np.abs(response)))
+    peak = response[peak_index]
+    if peak == 0:
+        raise MeasurementError("the record shows no step")
+    beyond = -response[peak_index:] * np.sign(peak)
+    return 100 * max(0.0, float(beyond.max())) / abs(peak)
+
+
+def pulse_width(t, x, start, length):
+    """Mean width of the whole high pulses of x inside the window, from its crossings midway between its plateaus."""
+    t, x = _span(t, x, start, length)
+    level = sum(plateaus(t, x, start, length)) / 2
+    rises = crossings(t, x, level)
+    falls = crossings(t, x, level, rising=False)
+    rises = rises[(rises >= start) & (rises < start + length)]
+    following = np.searchsorted(falls, rises, side="right")
+    widths = [falls[index] - rise for rise, index in zip(rises, following)
+              if index < falls.size and falls[index] <= start + length]
+    if len(widths) < 2:
+        raise MeasurementError("fewer than two whole pulses in the window")
+    return float(np.mean(widths))
+
+
+def transitions(t, x, level, start, stop):
+    """Number of times that x crosses level, either way, between start and stop."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError("fewer than two samples between start and stop")
+    above = x[inside] > level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def running_mean(times, values, count):
+    """Mean of each run of count neighbouring samples, placed at the mean of their times."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if count < 1 or times.size != values.size or values.size < count:
+        raise MeasurementError(f"cannot average {values.size} samples in runs of {count}")
+    kernel = np.ones(count) / count
+    return np.convolve(times, kernel, mode="valid"), np.convolve(values, kernel, mode="valid")

@@ -43,12 +43,15 @@ def waves(v, i, impedance=50.0):
     return incident, reflected
 
 
-def reflection(t, v, i, start, window, frequencies, background=None, impedance=50.0):
+def reflection(t, v, i, start, window, frequencies, background=None, impedance=50.0, leak_window=None,
+               leak_frequencies=None):
     """S11 = b/a at each frequency, i flowing from the port into the device.
 
     background is an optional (t, v, i) run of the same bench without RF.
     Its reflected wave (the LO leaking out of the RF port) is subtracted
-    before the ratio is taken.
+    before the ratio is taken, at leak_frequencies only when they are given,
+    and taken over leak_window from start (the window by default), which
+    must hold whole periods of those frequencies.
     """
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     incident, reflected = waves(
@@ -57,12 +60,19 @@ def reflection(t, v, i, start, window, frequencies, background=None, impedance=5
 
     if background is not None:
         quiet_t, quiet_v, quiet_i = background
+        leaking = np.ones(frequencies.size, dtype=bool)
+        if leak_frequencies is not None:
+            leaking = np.isin(frequencies, np.asarray(leak_frequencies, dtype=float))
+            if not leaking.any():
+                raise MeasurementError("none of the leak frequencies is a measured frequency")
+        length = window if leak_window is None else leak_window
         _, leak = waves(
-            phasor(quiet_t, quiet_v, start, window, frequencies),
-            phasor(quiet_t, quiet_i, start, window, frequencies),
+            phasor(quiet_t, quiet_v, start, length, frequencies[leaking]),
+            phasor(quiet_t, quiet_i, start, length, frequencies[leaking]),
             impedance,
         )
-        reflected = reflected - leak
+        reflected = reflected.copy()
+        reflected[leaking] = reflected[leaking] - leak
 
     if (incident == 0).any():
         raise MeasurementError(f"no incident wave at {frequencies[incident == 0][0]:.6g} Hz")

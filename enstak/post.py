@@ -26,10 +26,15 @@ SMALL_DBM = -50.0
 LARGE_DBM = -26.0
 DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.3e-3}
 Q_LEADS_I_DEG = 90.0
-SNIFF_START = 0.35e-6
-LO_START = 0.2e-6
+SNIFF_START = 0.25e-6
+LO_START = 0.1e-6
 LO_PERIODS = 40
-LO_WINDOW_START = 0.65e-6
+LO_WINDOW_START = {"804": 0.55e-6, "1005": 0.45e-6}
+LO_ABSENT = (0.03e-6, 0.1e-6)
+DUTY_KICK = 0.66e-6
+DUTY_BAND_PCT = 0.1
+DUTY_AVERAGE = 8
+LATCH_SETTLE = 0.5e-6
 GATE_DUTY_PCT = 25.0
 BUFFER_NODES = ("v(xdut.xlo.buffer_ip)", "v(xdut.xlo.buffer_qp)")
 SQUARED_NODES = ("v(xdut.xlo.clock)", "v(xdut.xlo.clock_b)")
@@ -77,8 +82,8 @@ def iq_errors(data, start=0.5e-6):
     return 20 * np.log10(abs(ratio)), phase
 
 
-def conversion():
-    for mode in ("full", "sniff"):
+def conversion(modes=("full", "sniff")):
+    for mode in modes:
         channels = ["v(ifip)", "v(ifin)"] + (["v(ifqp)", "v(ifqn)"] if mode == "full" else [])
         data = read_columns(folder() / f"conversion_{mode}.txt",
                             ["time", *channels, "v(xdut.yip)", "v(xdut.yin)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)"])
@@ -106,12 +111,17 @@ def conversion():
         show(f"x_mean_{mode}_v", np.mean(nodes["v(xdut.xcore.xp)"] + nodes["v(xdut.xcore.xn)"]) / 2)
 
 
+def conversion_full():
+    conversion(("full",))
+
+
 def s11():
     for mode in ("full", "sniff"):
         run = read_columns(folder() / f"s11_{mode}.txt", ["time", "v(port)", "i(vsense)"])
         quiet = read_columns(folder() / f"s11_{mode}_lo.txt", ["time", "v(port)", "i(vsense)"])
         values = reflection(run["time"], run["v(port)"], run["i(vsense)"], 0.5e-6, WINDOW, TONES,
-                            background=(quiet["time"], quiet["v(port)"], quiet["i(vsense)"]))
+                            background=(quiet["time"], quiet["v(port)"], quiet["i(vsense)"]),
+                            leak_window=LO_PERIODS / LO_FREQUENCY, leak_frequencies=(LO_FREQUENCY,))
         write_touchstone(folder() / f"s11_{mode}.s1p", TONES, values)
         db = [(20 * np.log10(abs(value)), f"{frequency / 1e6:g} MHz") for frequency, value in zip(TONES, values)]
         for value, label in db:
@@ -145,6 +155,7 @@ def compression():
 
 def startup():
     times = []
+    transitions = 0
     for mode in ("full", "sniff"):
         for run, start in (("ramp", 20e-6), ("held", 0.0)):
             data = read_columns(folder() / f"startup_{mode}_{run}.txt", ["time", "stack"])
@@ -160,8 +171,21 @@ def startup():
                 settle = (data["time"][-1] - start) * 1e6
             show(f"settle_{mode}_{run}_us", settle)
             times.append((settle, f"{mode} {run}"))
+
+            # the lo is off, so the divider must hold still once its supply is up
+            latch = read_columns(folder() / f"startup_{mode}_{run}_lo.txt", ["time", "v(xdut.xlo.master_p)", "v(vddlo)"])
+            supply = latch["v(vddlo)"]
+            up = np.nonzero(supply >= 0.9 * supply[-1])[0]
+            if up.size == 0:
+                raise MeasurementError(f"VDDLO never comes up in the {mode} {run} run")
+            ready = latch["time"][up[0]] + LATCH_SETTLE
+            count = lo_measure.transitions(latch["time"], latch["v(xdut.xlo.master_p)"], supply[-1] / 2, ready,
+                                           latch["time"][-1])
+            show(f"divider_transitions_{mode}_{run}", count)
+            transitions += count
     show("settle_held_us", worst([pair for pair in times if pair[1].endswith("held")])[0])
     show("settle_us", worst(times)[0])
+    show("divider_transitions", transitions)
 
 
 def stability():
@@ -233,7 +257,7 @@ def lo():
         time = data["time"]
         frequency = input_hz / 2
         length = LO_PERIODS / frequency
-        first = LO_WINDOW_START
+        first = LO_WINDOW_START[label]
         duty_squared = squared_duty_pct(data, first, length)
         show(f"duty_{label}_pct", duty_squared)
         show(f"duty_error_{label}_pct", abs(duty_squared - 50))
@@ -262,6 +286,37 @@ def lo():
         if label == "804":
             show("lock_periods", lo_measure.lock_periods(buffers["time"], *single, LO_START, first + length,
                                                          frequency, levels))
+            widths = [lo_measure.pulse_width(time, data[gate], first, length) for gate in gates]
+            width_error = 100 * frequency * ((widths[0] + widths[1]) - (widths[2] + widths[3])) / 2
+            show("width_error_signed_pct", width_error)
+            show("width_error_pct", abs(width_error))
+            duty_loop(data, first, length)
+
+
+def duty_loop(data, first, length):
+    """Settling of the duty loop from the lo's arrival, its overshoot after the charge step, and its lo-absent state."""
+    squared = data[SQUARED_NODES[0]] - data[SQUARED_NODES[1]]
+    cycles = lo_measure.cycle_duties(data["time"], squared, LO_START, data["time"][-1])
+
+    # eight periods (10 ns) a point, far shorter than the loop's response, take out the few
+    # hundredths of a per cent that the time step leaves in each period's duty
+    times, duties = lo_measure.running_mean(cycles[:, 0], 100 * cycles[:, 1], DUTY_AVERAGE)
+
+    # the window's duty is the final value, and the level that the step returns to
+    final = np.mean(duties[(times >= first) & (times < first + length)])
+    show("settle_us", lo_measure.settling_time(times, duties, LO_START, first + length, final, DUTY_BAND_PCT) * 1e6)
+    show("step_peak_pct", np.max(np.abs(duties[times > DUTY_KICK] - final)))
+    show("overshoot_pct", lo_measure.overshoot_pct(times, duties, DUTY_KICK, final))
+
+    loop = read_columns(folder() / "lo_804_loop.txt", ["time", "v(xdut.xlo.vc)", "v(xdut.xlo.ota_d)",
+                                                       "v(xdut.xlo.master_p)", "v(vddlo)"])
+    absent = (loop["time"] >= LO_ABSENT[0]) & (loop["time"] <= LO_ABSENT[1])
+    if absent.sum() < 2:
+        raise MeasurementError("the record holds too little of the lo-absent interval")
+    show("held_vc_v", np.mean(loop["v(xdut.xlo.vc)"][absent]))
+    show("held_offset_mv", 1e3 * np.mean(loop["v(xdut.xlo.vc)"][absent] - loop["v(xdut.xlo.ota_d)"][absent]))
+    half = np.mean(loop["v(vddlo)"][absent]) / 2
+    show("absent_transitions", lo_measure.transitions(loop["time"], loop["v(xdut.xlo.master_p)"], half, *LO_ABSENT))
 
 
 def iip3():
@@ -284,7 +339,7 @@ def iip3():
 
 
 BENCHES = {function.__name__: function
-           for function in (conversion, s11, noise, compression, startup, stability, chain, mismatch, lo, iip3)}
+           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch, lo, iip3)}
 
 
 def main(arguments):

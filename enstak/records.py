@@ -1,4 +1,4 @@
-"""The long runs behind `make iip3` and `make sweeps`, written to results/ as small CSV files.
+"""The long runs behind `make iip3`, `make sweeps` and `make mismatch-corners`, written to results/ as small CSV files.
 
 Each run goes through `signoff sim`, so it uses the same cells, corners and
 benches as sign-off. A run that fails is written down with its reason.
@@ -34,11 +34,13 @@ TEMPERATURES = (-40, 27, 85)
 IF_PERIOD = 1 / 1.5e6
 
 
-def simulate(config, bench, corners, out, at=()):
+def simulate(config, bench, corners, out, at=(), samples=None, cores=CORES):
     """Run one bench through signoff sim; its runs' folders, by name. at holds NAME=VALUES settings."""
-    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(CORES), "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(cores), "--out", str(out)]
     for setting in [at] if isinstance(at, str) else at:
         command += ["--at", setting]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     print("+ " + " ".join(command), flush=True)
     subprocess.run(command, check=False)
     folder = out / "spec" / bench
@@ -250,8 +252,26 @@ def sweeps():
     write("mode_change.csv", ["time_us", "if_mv", "status"], rows, command)
 
 
+# mismatch at the slow and fast corners
+
+MISMATCH_FIGURES = ("iq_gain_signed_db", "iq_phase_signed_deg", "cg_full_db", "lo_leak_402_dbm", "lo_leak_804_dbm",
+                    "lo_feedthrough_dbv", "if_offset_mv")
+
+
+def mismatch_corners():
+    rows = []
+    for name, run in simulate(CONFIG, "mismatch", ["slow", "fast"], OUT / "mismatch_corners", samples=20,
+                              cores=8).items():
+        values = figures(run)
+        corner, _, sample = name.partition("_sample_")
+        rows.append({"corner": corner, "sample": sample, "status": status(values),
+                     **{figure: values.get(figure, "") for figure in MISMATCH_FIGURES}})
+    rows.sort(key=lambda row: (row["corner"], int(row["sample"]) if row["sample"].isdigit() else 0))
+    write("mismatch_corners.csv", ["corner", "sample", *MISMATCH_FIGURES, "status"], rows, "make mismatch-corners")
+
+
 if __name__ == "__main__":
-    targets = {"iip3": iip3, "sweeps": sweeps}
+    targets = {"iip3": iip3, "sweeps": sweeps, "mismatch-corners": mismatch_corners}
     if len(sys.argv) != 2 or sys.argv[1] not in targets:
         print(f"usage: python -m enstak.records {{{','.join(targets)}}}", file=sys.stderr)
         sys.exit(2)

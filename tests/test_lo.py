@@ -127,3 +127,78 @@ def test_leakage():
     data["i(vsense)"] = -data["i(vsense)"]
     with pytest.raises(MeasurementError):
         leakage_dbm(data, 0.5e-6, 2 / 3e6, LO_HZ)
+
+
+def test_cycle_duties():
+    """Catches a duty read from falling to rising edge, or a cycle that straddles the window counted."""
+    t, x = pulses(0.0, width=0.52)
+    cycles = lo.cycle_duties(t, x, START, START + LENGTH, level=1.0)
+    assert len(cycles) == 39
+    assert cycles[:, 1] == pytest.approx(0.52, abs=1e-3)
+    assert cycles[0, 0] == pytest.approx(START + 5e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        lo.cycle_duties(t, x, START, START + PERIOD / 2, level=1.0)
+
+
+def test_settling_time():
+    """Catches a settle time counted from the record's start, or a record never settled read as settled."""
+    times = np.linspace(0, 1e-6, 1001)
+    values = 50 + 2 * np.exp(-times / 50e-9)
+    expected = 50e-9 * math.log(2 / 0.1)
+    assert lo.settling_time(times, values, 0.0, 0.5e-6, 50.0, 0.1) == pytest.approx(expected, abs=2e-9)
+    assert lo.settling_time(times, values, 0.1e-6, 0.5e-6, 50.0, 0.1) == pytest.approx(expected - 0.1e-6,
+                                                                                        abs=2e-9)
+    slow = 50 + 2 * np.exp(-times / 500e-9)
+    assert lo.settling_time(times, slow, 0.0, 0.5e-6, 50.0, 0.1) == pytest.approx(0.5e-6)
+    assert lo.settling_time(times, np.full(times.size, 50.0), 0.0, 0.5e-6, 50.0, 0.1) == 0.0
+    with pytest.raises(MeasurementError):
+        lo.settling_time(times, values, 2e-6, 3e-6, 50.0, 0.1)
+
+
+def test_overshoot():
+    """Catches an overshoot taken on the step's own side, against the step in place of its peak, or with its sign lost."""
+    times = np.linspace(0, 1e-6, 2001)
+    after = np.clip(times - 0.2e-6, 0, None)
+    ringing = 1.5 * np.exp(-after / 60e-9) * np.cos(2 * np.pi * after / 240e-9) * (times > 0.2e-6)
+    peak = 1.5
+    swing = -np.min(ringing)
+    assert lo.overshoot_pct(times, 50 + ringing, 0.2e-6, 50.0) == pytest.approx(100 * swing / peak, rel=0.02)
+    assert lo.overshoot_pct(times, 50 - ringing, 0.2e-6, 50.0) == pytest.approx(100 * swing / peak, rel=0.02)
+    decay = 1.5 * np.exp(-after / 60e-9) * (times > 0.2e-6)
+    assert lo.overshoot_pct(times, 50 + decay, 0.2e-6, 50.0) == 0.0
+    with pytest.raises(MeasurementError):
+        lo.overshoot_pct(times, np.full(times.size, 50.0), 0.2e-6, 50.0)
+    with pytest.raises(MeasurementError):
+        lo.overshoot_pct(times, 50 + decay, 2e-6, 50.0)
+
+
+def test_pulse_width():
+    """Catches a width read at the mean instead of midway between plateaus, or a pulse cut by the window counted."""
+    t, x = pulses(0.0, width=0.26)
+    assert lo.pulse_width(t, x, START, LENGTH) * LO_HZ == pytest.approx(0.26, abs=1e-3)
+    t, y = pulses(0.3 * PERIOD, width=0.24)
+    assert lo.pulse_width(t, y, START, LENGTH) * LO_HZ == pytest.approx(0.24, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        lo.pulse_width(t, x, START, PERIOD / 2)
+
+
+def test_transitions():
+    """Catches a count of one direction only, or of crossings outside the interval."""
+    t, x = pulses(0.0, width=0.5)
+    assert lo.transitions(t, x, 1.0, START, START + 10 * PERIOD) == 20
+    assert lo.transitions(t, np.full(t.size, 0.8), 1.0, START, START + 10 * PERIOD) == 0
+    with pytest.raises(MeasurementError):
+        lo.transitions(t, x, 1.0, 2 * t[-1], 3 * t[-1])
+
+
+def test_running_mean():
+    """Catches a mean over the wrong count, or one placed at the run's first time."""
+    times = np.arange(10.0)
+    values = np.where(np.arange(10) % 2 == 0, 1.0, -1.0)
+    at, mean = lo.running_mean(times, values, 2)
+    assert mean == pytest.approx(np.zeros(9))
+    assert at == pytest.approx(np.arange(9) + 0.5)
+    at, mean = lo.running_mean(times, times, 4)
+    assert mean[0] == pytest.approx(1.5) and at.size == 7
+    with pytest.raises(MeasurementError):
+        lo.running_mean(times, values, 11)

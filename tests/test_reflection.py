@@ -87,3 +87,14 @@ def test_touchstone_suffix(tmp_path):
     """Catches a one-port file written under a name that Touchstone readers reject."""
     with pytest.raises(MeasurementError, match=".s1p"):
         write_touchstone(tmp_path / "s11.txt", TONES, [0.1, 0.1, 0.1])
+
+
+def test_short_background_at_the_lo_only(runs):
+    """Catches a leak taken over a short window at the tones too, where that window is not coherent."""
+    (t, v, i), background = runs
+    short = 40 / 402e6
+    s11 = reflection(t, v, i, START, WINDOW, TONES, background=background, leak_window=short,
+                     leak_frequencies=(402e6,))
+    assert np.abs(s11 - LOAD_S11).max() < 2e-3
+    with pytest.raises(MeasurementError):
+        reflection(t, v, i, START, WINDOW, TONES, background=background, leak_frequencies=(401e6,))

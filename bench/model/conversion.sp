@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(port) i(vsense)
-tran 40p 1.1667u 0 40p
+tran 50p 1.1667u 0 50p
 wrdata conversion.txt v(ifip) v(ifin) v(port) i(vsense)
 .endc
 .end

@@ -6,6 +6,9 @@ enstak model, one finger of each device at its operating point
 .include model_bias.spice
 .include model_devices.spice
 
+* ngspice's klu solver, which the configurations choose, has no .noise, so this deck takes the sparse one
+.option sparse
+
 * lna finger, drain current sensed across 1 ohm
 vlna_d lna_d_supply 0 {v_xp}
 rlna_sense lna_d_supply lna_d 1

@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
-tran 40p 2.5u 0 40p
+tran 50p 2.5u 0 50p
 wrdata front.txt v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
 .endc
 .end

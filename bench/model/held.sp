@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.yip) v(xdut.yin)
-tran 40p 2.5u 0 40p
+tran 50p 2.5u 0 50p
 wrdata held.txt v(xdut.yip) v(xdut.yin)
 .endc
 .end

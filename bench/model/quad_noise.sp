@@ -18,6 +18,9 @@ enstak model, quasi-static noise of the quad, loads and followers at the i outpu
 .include bench/parts/mode.spice
 .include bench/parts/if_load.spice
 
+* ngspice's klu solver, which the configurations choose, has no .noise, so this deck takes the sparse one
+.option sparse
+
 * cells as in the top level
 xref vdd 0 mode xr ilob iota isf isfq ixt enstak_reference
 xrep vdd vddlo 0 ilob iota ixt xr xr lo_bias lo_bias gp gn enstak_replica_bias

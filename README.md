@@ -6,55 +6,71 @@ common-gate LNA in moderate inversion carries one bias current, which flows
 on through an I quad and a Q quad held below threshold and into four
 2.2 kohm IF loads. An on-die LO generator squares an 804 MHz LO, divides it by
 two in two static latches and gives four 25 % phases, so exactly one quad
-device of each LNA tail conducts at a time. Low-flicker source followers
-(low-threshold 100/0.5 um) drive IFIP/IFIN and IFQP/IFQN. MODE selects full
-receive (1) or sniff (0), where the stack runs at 3/9 of its full current and
-only the I channel is biased.
+device of each LNA tail conducts at a time. A duty-correction loop in the
+generator compares the mean of the I phases with the mean of the Q phases
+and moves the squarer's two input biases apart until they match.
+Low-flicker source followers (low-threshold 100/0.5 um) drive IFIP/IFIN and
+IFQP/IFQN. MODE selects full receive (1) or sniff (0), where the stack runs
+at 3/9 of its full current and only the I channel is biased.
 
 ```
  port -> balun 1:4 -> RFP/RFN -> [LNA M1 M2, Cc] -XP/XN-+-> [I quad M3..M6] -> [R_L I] -> [followers I] -> IFIP/IFIN
                                   ^ GP/GN               +-> [Q quad M7..M10] -> [R_L Q] -> [followers Q] -> IFQP/IFQN
                                   |                          ^ LIP LIN LQP LQN
    [replica bias: M1r, M3r, OTA, X target, swing replica] -LO_BIAS-> [LO generator: squarer, divide-by-two, 25 % buffers] <- LO2P/LO2N, VDDLO
+                                                                      [duty loop: taps, integrator, LO detector, actuator]
    MODE -> [reference: beta multiplier, start-up, mode legs] -> follower sinks ISF, ISFQ
 ```
 
 ## Quadrature receiver figures
 
-These figures come from `signoff sim signoff/enstak.toml BENCH` runs of
-2026-12-23 with the core drawn and extracted (capacitance only) and the other
-cells from their netlists, at tt, slow and fast, and from the model bench
-for the chain noise. `.ci/run` on a clean clone of this state (2026-12-23,
-about 30 minutes on 8 cores) gave the same rows: `signoff/enstak.toml` ends
-SIGNOFF OPEN with only `iq_gain_mismatch` failing, its three planted faults
-caught, and `signoff/core.toml` SIGNOFF PASS. The table of results further
-down belongs to the single-channel front end.
+These figures come from one `.ci/run` in a clean clone of this state on
+2026-12-23 (`signoff run signoff/enstak.toml`), with the core drawn and
+extracted (capacitance only) and the other cells from their netlists, and
+from its model bench for the chain noise. `signoff/enstak.toml` ends SIGNOFF
+OPEN with only `iq_gain_mismatch` failing, its four planted faults caught,
+and `signoff/core.toml` ends SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cg_full (I) | at least 16 dB | 26.58 | 26.8 | 25.41 |
-| cg_q_full | at least 16 dB | 26.61 | | 25.44 |
-| cg_sniff | at least 9 dB | | 21.88 | |
-| iq_gain_error | at most 0.15 dB | 0.031 | | |
-| iq_phase_error | at most 1 deg | | | 0.097 |
-| power_full, power_sniff | 4 and 1.6 mW at tt | 2.75, 1.32 | | |
-| lo_power | at most 0.65 mW at tt | 0.61 | 0.50 | 0.75 |
-| lo_quadrature (gates) | at most 1 deg | 0.26 | 0.28 | 0.26 |
-| lo_quadrature_1005 | at most 3 deg | 0.33 | 0.43 | 0.32 |
-| lo_lock | at most 20 periods | 0.83 | 0.95 | 0.77 |
-| swing a at the gates (V) | reported | 0.181 | 0.174 | 0.177 |
-| nf_chain (model, DSB) | at most 8 dB | 4.57 | 3.88 | 5.37 |
-| iq_phase_mismatch, 20 seeds | at most 1.5 deg | 0.78 worst | | |
-| iq_gain_mismatch, 20 seeds | at most 0.25 dB | 0.70 worst, open | | |
-| lo_leak_402, lo_leak_804, 20 seeds | at most -57 dBm | -80.2, -79.3 worst | | |
-| lo_feedthrough_worst, 20 seeds | reported | -70.3 dBV | | |
+| cg_full (I) | at least 16 dB | 26.12 | 26.56 | 25.36 |
+| cg_q_full | at least 16 dB | 26.15 | 26.59 | 25.40 |
+| cg_sniff | at least 9 dB | 22.11 | 21.95 | 21.91 |
+| s11_full, s11_sniff | at most -9 and -7 dB | full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 | | |
+| nf_full (.noise estimate) | at most 4 dB | 2.64 / 2.22 / 2.89 | | |
+| compression_full | at most 1 dB | 0.039 / 0.040 / 0.037 | | |
+| power_full, power_sniff | 4 and 1.6 mW at tt | 2.76, 1.33 | | |
+| lo_power (VDDLO) | at most 0.65 mW at tt | 0.623 | | |
+| iq_gain_error, iq_phase_error | 0.15 dB, 1 deg | gain 0.031 / 0.026 / 0.036, phase 0.044 / 0.029 / 0.187 | | |
+| lo_gate_duty | at most 2 % | 0.15 / 0.68 / 0.49 | | |
+| lo_loop_settle | at most 0.25 us | 0.027 / 0.035 / 0.022 | | |
+| lo_loop_overshoot | at most 10 % | 0.0 / 0.0 / 0.0 | | |
+| lo_width_error | at most 0.1 % | 0.017 / 0.066 / 0.002 | | |
+| lo_absent_transitions, startup_divider | none | 0, 0 at every corner | | |
+| nf_chain (model, DSB) | at most 8 dB | 4.67 / 3.95 / 5.58 | | |
+| iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.320 worst (tt sample 6), 1 of 20 over | | |
+| iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.43 worst (tt sample 6) | | |
+| lo_leak_402, lo_leak_804, 20 seeds | at most -57 dBm | -81.5, -79.0 worst | | |
 
-Blank cells were not extracted from the runs into this table. Sniff S11 at
-the eight cold crossings with high passives reads -10.2 dB at worst
-(sf, -40 C, 1.98 V), and the noise bench at the 32 crossings gives XR of at
-least 0.438 V and an X node with every gate at LO_BIAS of at least 0.268 V.
-The squarer's duty under mismatch leaves `iq_gain_mismatch` open after three
-attempts (design notes). Only `SIGNOFF PASS` is signed off.
+Where a row has one figure for each corner it is written as tt / slow /
+fast in the tt column. The full table of every row, with the corner of its
+worst figure, is `build/signoff/enstak/spec/table.md` after a run.
+
+The duty-correction loop holds the I and Q pulse widths at the phase
+buffers. It starts from the integrator's balanced output when the LO
+arrives, and while the LO is absent a detector shorts its taps and holds
+it, so the divider never moves (rows `lo_absent_transitions` and
+`startup_divider`). Its margin shows in a 15 fC charge step on its
+integrator with the LO running, after the lo bench's window. The I/Q gain
+error under mismatch fell from 0.70 dB (5 of 20 seeds over 0.25 dB) to
+0.32 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays open: the taps are balanced in
+the failing seeds, and what is left follows the I/Q share of the quad's DC
+current (design notes). `make mismatch-corners` writes the slow and fast
+corners' 20 seeds to `results/mismatch_corners.csv`. Its last run
+(2026-12-23) was made with a 0.94 pF integrator and 40 ps steps, before the
+loop's final sizes: worst 0.56 dB at the slow corner (10 of 20 over) and
+0.16 dB at the fast corner, with the same failing seeds as at tt. It has
+not been repeated on this state.
 
 ## Results of the single-channel front end
 
@@ -106,7 +122,9 @@ which CI prints.
 
 The drawn core alone is judged by `signoff run signoff/core.toml`, whose one
 row holds full-mode conversion gain on the extracted core with the other
-cells from their netlists. Its run of 2026-12-23 reads 22.43, 23.21 and
+cells from their netlists. Its conversion bench runs `bench/conversion_full.sp`,
+the full-mode transient of `bench/conversion.sp` alone, because the row reads
+nothing from the sniff run. Its run of 2026-12-23 reads 22.43, 23.21 and
 21.34 dB at tt, slow and fast (at least 16 dB), and its planted layout fault
 reads -39.5 to -45.8 dB.
 
@@ -176,7 +194,7 @@ and only `SIGNOFF PASS` is signed off. While any row or part stands in
 | `make sim` | the layout, then the conversion bench at the typical corner with the core extracted |
 | `make test` | the Python tests, then `signoff run` whole on `signoff/enstak.toml` and on `signoff/core.toml` |
 | `make bench B=NAME CORNER=tt` | one bench at one corner |
-| `make layout` | the core's GDS under `build/layout/` |
+| `make layout` | the core's 0.15 / 0.68 / 0.49S under `build/layout/` |
 | `make iip3`, `make sweeps` | the long runs of the model and the transistors, outside CI, written to `results/` |
 
 Both `sim` and `test` draw the layout first and fill a virtual environment
@@ -197,6 +215,11 @@ bench on the same patched copy at tt reads a boost of 0.22 (0.86 in the
 design) and an LNA noise figure of 4.19 dB (2.56 dB).
 `quad_lo_rows_swapped.patch` swaps the LO gates of the quad's XP row in the
 layout script and must fail the core's cg_full row.
+`lo_q_nand_polarity.patch` feeds the LQP NAND the slave latch's positive
+output, so LQP lands on LIP's quarter period, and must fail lo_quadrature
+(45.6, 46.2 and 45.4 degrees at tt, slow and fast against 1 degree). `duty_taps_swapped.patch` lands the duty loop's I taps on its
+Q sense node and the reverse, a sign slip that runs the loop to one end of
+its range, and must fail lo_width_error (0.39 and 0.91 % at tt and fast against 0.1 %; at the slow corner the loop pinned at its range end happens to leave 0.003 %).
 
 ## Cells
 
@@ -212,7 +235,7 @@ layout script and must fail the core's cg_full row.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFP, RFN | input | common-gate sources, each with an off-chip inductor to VSS that carries the stack current |
-| LOP, LON | input | 402 MHz LO, AC-coupled on chip |
+| 0.623, LON | input | 402 MHz LO, AC-coupled on chip |
 | MODE | input | CMOS level, 1 for full receive, 0 for sniff |
 | IFP, IFN | output | source-follower outputs, each loaded by a 2 pF next stage |
 
@@ -221,39 +244,59 @@ layout script and must fail the core's cg_full row.
 The decks in `bench/` are plain ngspice decks, and `bench/parts/` holds the
 parts they share: the 50 ohm port, a 1:4 balun (coupled inductors, k = 0.999),
 the input inductors (L with a parallel resistor for Q = 10 at 403.5 MHz and
-1 ohm of series resistance), 0.5 pF pads, the LO (0.2 V peak a side from
-50 ohm), MODE through 1 kohm with 1 ns edges, 2 pF on each IF output and VDD
-through 1 ohm. Each deck writes its waveforms, and `python -m enstak.post
+1 ohm of series resistance), 0.5 pF pads, the LO (804 MHz, 0.3 V peak a
+side from 50 ohm), MODE through 1 kohm with 1 ns edges, 2 pF on each IF
+output, VDD and VDDLO each through its own 1 ohm, and the divider's latches
+started resolved (`divider_state.spice`) in every transient that starts
+from an operating point. Each deck writes its waveforms, and `python -m enstak.post
 BENCH` prints the figures. The `enstak` package holds that measurement code
 and is tested in `tests/` on inputs made by `tests/cases/make_cases.py`.
+Both configurations run ngspice with the KLU solver (`[spice] options`),
+which moved no figure at tt further than a 5 to 10 % change of the time step
+does, in about a tenth less CPU time than the default sparse solver. The decks
+that run .noise (`noise.sp`, `model/devices.sp` and `model/quad_noise.sp`)
+set the sparse solver again, because KLU has no noise analysis.
 
-| bench | what it runs | run time, slowest run | runs in CI |
-|---|---|---|---|
-| conversion | 1.17 us transient in each mode, -50 dBm | 146 s | 9 (three corners, each also at -40 and 85 C) |
-| s11 | four 1.17 us transients: three tones and LO alone, each mode | 206 s | 3 |
-| noise | .noise at 402, 403.5 and 405 MHz | 4 s | 9 (three corners, each also at -40 and 85 C) |
-| compression | 1.17 us transients at -50 and -26 dBm | 118 s | 3 |
-| startup | 45 us ramp runs and 25 us held runs, each mode, 2 ns steps | 110 s | 3 |
-| stability | .ac loop breaks of the OTA and the LO-bias buffer, each mode | 4 s | 3 |
-| chain | 13.2 us from a 2 us supply ramp, full, sniff, full | 658 s | 3 |
-| mismatch | 1.17 us transient with the -50 dBm tone, 20 seeds, tt only | 107 s | 20 |
-| model | command bench: operating point, AC, one finger of each device, two 2.5 us two-tone transients of the core, .noise at eight LO phases, then a 1.17 us whole-circuit transient | 312 s | 3 |
+| bench | what it runs | step limit | steps a run | seconds a corner | runs in CI |
+|---|---|---|---|---|---|
+| conversion | 1.17 us transients, full then sniff, -50 dBm | 60 ps | 40,478 | 126 | 3 |
+| tracking | 0.6 us transients, full then sniff, at -40 and 85 C | 80 ps | 17,391 | 70 | 6 |
+| s11 | 1.17 us with three tones and 0.6 us with the LO alone, each mode | 60 ps | 61,483 | 184 | 3 |
+| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 4 | 3 | 9 |
+| compression | 1.17 us at -50 and -26 dBm | 60 ps | 40,210 | 123 | 3 |
+| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,320 | 58 | 3 |
+| stability | .ac loop breaks of two loops, each mode |  | 564 | 3 | 3 |
+| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 70,143 | 369 | 3 |
+| mismatch | 1.17 us full and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,500 | 102 | 20 |
+| lo | 0.75 us at 804 MHz from an absent LO, 0.53 us at 1005 MHz | 30 ps | 42,691 | 115 | 3 |
+| model | command bench: block runs, two 2.5 us core two-tone runs, .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 126,204 | 473 | 3 |
 
-These times are read from the run folders of `.ci/run` in a clean clone on
-2026-12-23 (from the start of each deck's command to the end of its log),
-with one thread per ngspice run on 8 cores and the core extracted. Eight
-runs share the cores, so each run takes longer than alone. The spec check of
-`signoff/enstak.toml` took 851 s and its two planted faults 74 s, the spec
-check of `signoff/core.toml` 80 s and its layout fault 89 s, DRC 6 s and
-LVS 2 s. The whole of `.ci/run`, with the virtual environment, took
-19 minutes 0 seconds, and both configurations ended `SIGNOFF PASS`. Its
-figures equal those in the table of results.
+The seconds are read from the run folders of the clean-clone `.ci/run` named
+under the figures above (from the start of each deck's command to the end
+of its log), with one thread per ngspice run on 8 cores, so each run takes
+somewhat longer than alone. The steps are the data rows that each run's
+ngspice wrote; every whole-circuit transient with the LO running is held
+by its step limit, so its cost goes with the limit. Each limit was checked
+against the finer one at tt before it was taken. At 60 ps in place of
+40 ps, conversion gain moved by 0.012 dB and the I/Q gain error by 0.01 dB,
+full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 by 0.004 dB and compression by 0.0003 dB. The mismatch bench stays at
+50 ps, because at 60 ps its seeds' I/Q gain errors moved by up to 0.04 dB
+(at 50 ps by 0.003 dB), and so does the model bench's whole-circuit run.
+The lo bench at 30 ps moved the width error by 0.003 % and the gate duty by
+0.05 points, and the startup bench at 4 ns moved the slow corner's settle
+time by 0.2 ns. The clean-clone `.ci/run` of this state took 22 min 14 s on 8 cores and
+136.1 CPU-minutes (user 134 min 57 s, system 1 min 8 s), over the
+130-minute budget; the run before the step limits were changed took
+169.5. The spec check of `signoff/enstak.toml` took 916 s, its four planted
+faults 222 s, and `signoff/core.toml` 71 s and its layout fault 86 s. The
+same deck's run times varied by up to 15 % between two clean-clone runs,
+which is why the budget stays listed in `signoff/pending`.
 
 ## Crossings
 
 The crossings of the specification's ranges were run outside CI on
 2026-12-23, with the core extracted, as
-`signoff sim CONFIG BENCH --corner CROSSINGS -j N`, where CONFIG is a
+`signoff sim CO2.64 / 2.22 / 2.89IG BENCH --corner CROSSINGS -j N`, where CO2.64 / 2.22 / 2.89IG is a
 scratch configuration outside the repository that lists the four cells (the
 core with its layout), the project's benches and the 32 crossings below:
 every process corner at -40 and 85 C, at 1.62 and 1.98 V, with the
@@ -264,11 +307,11 @@ stack current and gm are highest. Every crossing meets every row that its
 bench prints. The worst figures are 20.93 dB of full-mode gain (ff, 85 C,
 1.62 V, low), 3.25 dB of noise figure (ss, 85 C, 1.62 V, high), 61.7 degrees
 of phase margin (ss, -40 C, 1.98 V, low), 6.19 us of settle time (fs,
--40 C, 1.62 V, high) and -13.5 dB of full-mode S11 (ff, 85 C, 1.98 V, low).
+-40 C, 1.62 V, high) and -13.5 dB of full-mode full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 (ff, 85 C, 1.98 V, low).
 The least X voltage falls to 0.276 V when cold with high passives, where
 the LNA's saturation voltage is lowest.
 
-| process | temp (C) | VDD (V) | R and C | cg_full, cg_sniff (dB) | stack error full, sniff (%) | least quad Vds, X (V) | compression (dB) | NF (dB) | PM (deg) | settle (us) | S11 full, sniff (dB) |
+| process | temp (C) | VDD (V) | R and C | cg_full, cg_sniff (dB) | stack error full, sniff (%) | least quad Vds, X (V) | compression (dB) | 2.64 / 2.22 / 2.89 (dB) | PM (deg) | settle (us) | full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 full, sniff (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss | -40 | 1.62 | low | 21.51, 19.13 | 1.57, 0.58 | 0.787, 0.311 | 0.047 | 1.96 | 66.4 | 4.32 |  |
 | ss | -40 | 1.62 | high | 23.21, 20.17 | 1.04, 0.03 | 0.799, 0.302 | 0.069 | 2.18 | 67.8 | 5.98 |  |
@@ -308,6 +351,61 @@ design review): the thin noise-figure margin at the hot end and the stack
 tracking, which missed the project's 3% row when cold. Both are kept as the
 project's rows `nf_full_range`, `stack_tracking_full_range` and
 `stack_tracking_sniff_range`, which run at -40 and 85 C at every corner.
+
+## Crossings of the LO generator
+
+The lo bench ran at the 32 crossings below on 2026-12-23 with this state of
+the generator and the core extracted, as `signoff sim CO2.64 / 2.22 / 2.89IG lo --corner
+CROSSINGS -j 4`, where CO2.64 / 2.22 / 2.89IG is a scratch configuration outside the
+repository with the project's cells and benches and the crossings as
+corners: every process corner at -40 and 85 C, at 1.62 and 1.98 V, with
+the resistors and capacitors at their own low and high corners. Every
+crossing meets every lo row. Before the latches were rebuilt, 11 crossings
+read the gate pulses 2.1 to 4.9 points off 25 %, and with a 0.94 pF
+integrator the duty step rang at ss and sf with 85 C and 1.98 V (design
+notes). The crossing runs had the lo bench's LO arriving at 0.2 us, its window at
+0.65 us and its charge step at 0.76 us; the bench now runs each 0.1 us
+earlier, which changes none of its figures' meaning, and the figures below
+come from the post script of this state run on those run folders. The model bench ran at
+the crossing with the widest gate pulses, ss, -40 C, 1.98 V with high
+passives (same day, 50 ps whole-circuit step): chain noise figure 3.61 dB
+double sideband and 6.62 dB single sideband, model against transistors
+0.26 dB (27.12 against 26.86 dB), IIP3 -2.97 dBm.
+
+| process | temp (C) | VDD (V) | R and C | gate duty error (%) | I/Q width error (%) | settle (us) | overshoot (%) | quadrature (deg) | swing a (V) | generator power (mW) | transitions, LO absent |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 85 | 1.62 | high | 0.31 | 0.036 | 0.035 | 0.0 | 0.21 | 0.174 | 0.539 | 0 |
+| ff | 85 | 1.62 | low | 0.67 | 0.025 | 0.026 | 0.0 | 0.19 | 0.139 | 0.487 | 0 |
+| ff | 85 | 1.98 | high | 0.28 | 0.007 | 0.030 | 0.0 | 0.14 | 0.223 | 0.844 | 0 |
+| ff | 85 | 1.98 | low | 0.50 | 0.003 | 0.021 | 0.0 | 0.15 | 0.176 | 0.772 | 0 |
+| ff | -40 | 1.62 | high | 0.11 | 0.014 | 0.036 | 0.0 | 0.19 | 0.179 | 0.507 | 0 |
+| ff | -40 | 1.62 | low | 0.32 | 0.015 | 0.025 | 0.0 | 0.20 | 0.142 | 0.456 | 0 |
+| ff | -40 | 1.98 | high | 0.04 | 0.015 | 0.030 | 0.0 | 0.14 | 0.228 | 0.789 | 0 |
+| ff | -40 | 1.98 | low | 0.15 | 0.011 | 0.020 | 0.0 | 0.15 | 0.180 | 0.715 | 0 |
+| fs | 85 | 1.62 | high | 0.24 | 0.039 | 0.118 | 0.0 | 0.21 | 0.170 | 0.539 | 0 |
+| fs | 85 | 1.62 | low | 0.59 | 0.022 | 0.027 | 0.0 | 0.22 | 0.136 | 0.488 | 0 |
+| fs | 85 | 1.98 | high | 0.01 | 0.005 | 0.104 | 0.0 | 0.17 | 0.220 | 0.845 | 0 |
+| fs | 85 | 1.98 | low | 0.28 | 0.006 | 0.065 | 0.0 | 0.18 | 0.174 | 0.770 | 0 |
+| fs | -40 | 1.62 | high | 0.07 | 0.015 | 0.035 | 0.0 | 0.21 | 0.175 | 0.513 | 0 |
+| fs | -40 | 1.62 | low | 0.29 | 0.028 | 0.026 | 0.0 | 0.22 | 0.139 | 0.461 | 0 |
+| fs | -40 | 1.98 | high | 0.26 | 0.013 | 0.030 | 0.0 | 0.17 | 0.227 | 0.797 | 0 |
+| fs | -40 | 1.98 | low | 0.15 | 0.014 | 0.021 | 0.0 | 0.17 | 0.178 | 0.722 | 0 |
+| sf | 85 | 1.62 | high | 0.20 | 0.058 | 0.088 | 0.0 | 0.24 | 0.166 | 0.521 | 0 |
+| sf | 85 | 1.62 | low | 0.57 | 0.043 | 0.026 | 0.0 | 0.25 | 0.134 | 0.471 | 0 |
+| sf | 85 | 1.98 | high | 0.16 | 0.016 | 0.079 | 0.0 | 0.18 | 0.218 | 0.815 | 0 |
+| sf | 85 | 1.98 | low | 0.48 | 0.018 | 0.149 | 0.0 | 0.19 | 0.173 | 0.744 | 0 |
+| sf | -40 | 1.62 | high | 0.50 | 0.058 | 0.031 | 0.0 | 0.30 | 0.165 | 0.493 | 0 |
+| sf | -40 | 1.62 | low | 0.23 | 0.053 | 0.023 | 0.0 | 0.31 | 0.134 | 0.442 | 0 |
+| sf | -40 | 1.98 | high | 0.42 | 0.011 | 0.098 | 0.0 | 0.20 | 0.223 | 0.768 | 0 |
+| sf | -40 | 1.98 | low | 0.26 | 0.011 | 0.073 | 0.0 | 0.21 | 0.177 | 0.695 | 0 |
+| ss | 85 | 1.62 | high | 0.01 | 0.069 | 0.094 | 0.0 | 0.31 | 0.161 | 0.524 | 0 |
+| ss | 85 | 1.62 | low | 0.49 | 0.035 | 0.026 | 0.0 | 0.27 | 0.131 | 0.474 | 0 |
+| ss | 85 | 1.98 | high | 0.40 | 0.034 | 0.205 | 1.3 | 0.26 | 0.214 | 0.822 | 0 |
+| ss | 85 | 1.98 | low | 0.10 | 0.030 | 0.103 | 0.0 | 0.24 | 0.170 | 0.749 | 0 |
+| ss | -40 | 1.62 | high | 0.71 | 0.071 | 0.033 | 0.0 | 0.35 | 0.163 | 0.498 | 0 |
+| ss | -40 | 1.62 | low | 0.42 | 0.061 | 0.027 | 0.0 | 0.33 | 0.132 | 0.448 | 0 |
+| ss | -40 | 1.98 | high | 1.03 | 0.019 | 0.078 | 0.0 | 0.26 | 0.222 | 0.779 | 0 |
+| ss | -40 | 1.98 | low | 0.84 | 0.008 | 0.077 | 0.0 | 0.25 | 0.175 | 0.706 | 0 |
 
 ## Documents
 
