@@ -1,9 +1,9 @@
-enstak lo at the quad gates, 804 MHz arriving after the receiver, then 1005 MHz
+enstak lo at the quad gates, 804 MHz arriving after the receiver
 
 * rf off, full; the lo is absent until 0.1 us, when the 804 MHz input arrives
 * lo-absent power, held level and divider transitions from 0.03 to 0.1 us
 * 804 MHz: figures in 40 lo periods from 0.55 us, then a 15 fC charge step on the duty integrator at 0.66 us
-* 1005 MHz: the lo runs from t = 0, figures in 40 lo periods from 0.45 us, after the gates' dc has settled
+* the 1005 MHz input runs in the lo_1005 bench
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0.1u
@@ -42,13 +42,4 @@ meas tran running avg i(vsuplo) from=0.55u to=0.6495u
 let absent_power_mw = absent*vdd*1e3
 let running_power_mw = running*vdd*1e3
 print absent_power_mw running_power_mw > lo_power.txt
-
-alterparam flo=1005e6
-alterparam tlo=0
-alterparam qkick=0
-reset
-save v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(xdut.xlo.clock) v(xdut.xlo.clock_b) v(xdut.xlo.buffer_ip) v(xdut.xlo.buffer_qp)
-tran 30p 0.5297u 0 30p
-wrdata lo_1005.txt v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(xdut.xlo.clock) v(xdut.xlo.clock_b)
-wrdata lo_1005_buffers.txt v(xdut.xlo.buffer_ip) v(xdut.xlo.buffer_qp)
 .endc

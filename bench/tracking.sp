@@ -1,7 +1,7 @@
 enstak stack tracking, full then sniff
 
 * the conversion bench's stimulus, lo running and -50 dBm at 403.5 MHz
-* the stack and replica currents averaged over 40 lo periods from 0.5 us
+* the stack and replica currents averaged over 40 lo periods from 0.4 us
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0
@@ -29,10 +29,10 @@ xdut vdd vddlo 0 rfp rfn lo2p lo2n mode ifip ifin ifqp ifqn enstak
 .control
 set num_threads=1
 save lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
-tran 80p 0.6u 0 80p
+tran 80p 0.5u 0 80p
 let istack = lin1#branch+lin2#branch
-meas tran stack_full avg istack from=0.5u to=0.5995u
-meas tran replica_full avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=0.5995u
+meas tran stack_full avg istack from=0.4u to=0.4995u
+meas tran replica_full avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.4u to=0.4995u
 let stack_error_full_pct = 100*abs(stack_full/(36*replica_full) - 1)
 print stack_error_full_pct
 
@@ -41,10 +41,10 @@ alterparam mode1=0
 alterparam mode2=0
 reset
 save lin1#branch lin2#branch @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id]
-tran 80p 0.6u 0 80p
+tran 80p 0.5u 0 80p
 let istack = lin1#branch+lin2#branch
-meas tran stack_sniff avg istack from=0.5u to=0.5995u
-meas tran replica_sniff avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.5u to=0.5995u
+meas tran stack_sniff avg istack from=0.4u to=0.4995u
+meas tran replica_sniff avg @m.xdut.xrep.xm1r.msky130_fd_pr__nfet_01v8[id] from=0.4u to=0.4995u
 let stack_error_sniff_pct = 100*abs(stack_sniff/(36*replica_sniff) - 1)
 print stack_error_sniff_pct
 .endc

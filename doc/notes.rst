@@ -473,6 +473,39 @@ I/Q gain under mismatch with the loop
    path is slower, the clean-clone CI run reads 0.32 dB at seed 6 (still 1
    of 20 over, the next seed 0.23 dB).
 
+The loop's slow tail under mismatch
+   The lo bench settles within 0.1 % of duty in 22 to 35 ns at every
+   corner, but it runs without mismatch, where the held level lies next to
+   the final one. A 3.17 us copy of the mismatch bench that saved the loop's
+   nodes (outside the repository, seeds 1 to 7 at tt, core extracted, run
+   on 2026-12-23) shows a tail: the proportional path through the
+   integrator's diode node takes up most of a seed's error at once, and the
+   integral path removes the rest with a time constant of about 0.43 us, so
+   in seed 6 the taps' difference comes within 0.1 % of duty of its final
+   value (1.75 mV, from the 35 mV that a 2 % step gives at tt) only about
+   1.05 us after the LO arrives. The mismatch bench's window
+   (0.5 to 1.17 us) therefore reads the I/Q gain error of seed 6 as
+   0.320 dB where it settles to 0.276 dB (windows from 2.5 us); seed 4
+   reads -0.226 dB against -0.201 dB. The tail leaves the row open either
+   way, since the settled seed 6 is still over 0.25 dB. The loop's
+   settling under mismatch stands as a pending item.
+
+Fifth attempt on the I/Q gain row: a faster integral path
+   Halving the integrating capacitor to 1.45 pF (27 um square) halved the
+   tail's time constant to about 0.2 us and brought seed 6 to 0.283 dB in
+   the mismatch bench's window (same copy of the bench, seeds 1 to 6), with
+   the same settled value. At the 32 crossings the lo bench's duty step
+   then overshot by 19.4 % at ss, 85 C, 1.98 V with low passives and by
+   15.4 % at sf with the same conditions, against the 10 % row, as the
+   1.8 pF capacitor did before. The capacitor stays at 2.9 pF. Two
+   further readings from those runs: in the settled state the integrator
+   leaves 0.1 to 3.0 mV between its inputs (seeds 1 to 7), where the taps
+   move by about 17.5 mV for 1 % of duty, so the offset accounts for up to
+   0.05 dB; and 3 um by 4 um integrator loads in place of 3 um by 8 um,
+   tried with the halved capacitor, raised seed 6's offset to 4.0 mV.
+   With the taps balanced exactly, seed 6 would still read about 0.23 dB: most of its error is the quad's I/Q
+   share of the tail current, which the taps do not see.
+
 CI over its CPU budget with the loop
    The first clean-clone run with the loop took 169.5 CPU-minutes (27 min
    52 s on 8 cores) against 130. Each whole-circuit transient with the LO
@@ -484,7 +517,35 @@ CI over its CPU budget with the loop
    lo bench at 30 ps (20 ps before, with a larger charge step to keep its
    overshoot clear of the duty's step noise), the tracking bench at 80 ps
    and the startup bench at 4 ns, the run took 134.4 CPU-minutes. The
-   conversion, s11 and compression benches and the model's two-tone runs
-   now run at 60 ps, the mismatch bench and the model's whole-circuit run
-   stay at 50 ps, and the chain's LO and RF arrive at 7.5 us, 0.5 us before
-   its first window.
+   conversion, s11 and compression benches now run at 60 ps, the mismatch
+   bench and all three of the model's whole-circuit runs stay at 50 ps,
+   and the chain's LO and RF arrive at 7.5 us, 0.5 us before its first
+   window. The model's two-tone runs at 60 ps took 7 % less time at tt and
+   moved its IIP3 from -0.99 to -2.42 dBm and its chain noise figure by
+   0.016 dB (``signoff sim`` of the model bench at tt, 2026-12-23), so they
+   stay at 50 ps.
+
+CI cost with the lo bench split and shorter lead-ins
+   The clean-clone run of the loop's landing took 136.1 CPU-minutes. Its
+   whole-circuit transients are held by the local truncation error, not
+   by their step limits: at tt, s11 and compression at 80 ps in place of
+   60 ps took 140 and 98 s against 147 and 100 s, and the model's two-tone
+   runs at 60 ps 7 % less than at 50 ps, so only the simulated time could
+   be cut. The lo bench's 1005 MHz run became the bench ``lo_1005``, so
+   that the planted faults rerun only what their rows need, and the LQP
+   NAND fault now aims at ``lo_quadrature_1005`` in that shorter bench
+   (45.4 to 46.3 degrees at the three corners). The coherent windows kept
+   their lengths and open earlier where a run at tt showed the figure
+   settled (``signoff sim`` at tt, 2026-12-23, one run read at several
+   window starts): the conversion bench at 0.4 us (its I/Q gain error moved
+   0.004 dB and its gain 0.001 dB against 0.5 us; at 0.3 us the I/Q gain
+   error moved 0.011 dB), the reflection and compression at 0.3 us (0.006
+   and 0.0006 dB), the tracking average at 0.4 us (0.003 and 0.01 points of
+   stack error in full and sniff), the 1005 MHz window at 0.3 us (0.05
+   degrees of quadrature, within the 30 ps step's scatter of 0.16 to 0.25
+   degrees between windows) and the model's two-tone windows at 0.3 us
+   (model gain 0.0003 dB, chain noise figure 0.0001 dB, IIP3 0.03 dB).
+   The mismatch bench keeps 0.5 us for the duty loop's tail, and the
+   startup bench its 4 ns limit: at 8 ns it took 27 s in place of 46 s but
+   moved the fast corner's sniff settle from 1.59 to 1.68 us.
+

@@ -26,7 +26,10 @@ from enstak.twotone import TWO_TONES as TONES
 from enstak.twotone import if_frequencies
 
 DECKS = Path("bench/model")
-START = 0.5e-6
+# the two-tone records (front.sp, held.sp) open their 2 us window at 0.3 us, which moved the model's figures
+# at tt by at most 0.03 dB against 0.5 us; the whole circuit keeps the conversion bench's 0.5 us
+TONE_START = 0.3e-6
+WHOLE_START = 0.5e-6
 RF_HZ = 403.5e6
 LNA_TONE_V = 5e-3
 LO_GATES = ("lip", "lin", "lqp", "lqn")
@@ -126,8 +129,8 @@ def fixtures(found):
     return "\n".join(lines) + "\n"
 
 
-def difference(data, positive, negative, frequency, window=WINDOW):
-    return phasor(data["time"], data[positive] - data[negative], START, window, frequency)
+def difference(data, positive, negative, frequency, window=TONE_WINDOW):
+    return phasor(data["time"], data[positive] - data[negative], TONE_START, window, frequency)
 
 
 def intermodulation(data, positive, negative, inputs):
@@ -173,9 +176,9 @@ def lo_states(data, window=TONE_WINDOW):
     step between its plateaus.
     """
     time = data["time"]
-    if time[0] > START or time[-1] < START + window * (1 - 1e-9):
+    if time[0] > TONE_START or time[-1] < TONE_START + window * (1 - 1e-9):
         raise MeasurementError("the gate record does not cover the window")
-    grid = np.arange(START, START + window, GRID_STEP)
+    grid = np.arange(TONE_START, TONE_START + window, GRID_STEP)
     gates = {gate: np.interp(grid, time, data[f"v(xdut.{gate})"]) for gate in model.LO_STATES}
     plateaus = {gate: gate_plateaus(values) for gate, values in gates.items()}
     raised = np.array([gates[gate] > sum(plateaus[gate]) / 2 for gate in model.LO_STATES])
@@ -209,11 +212,11 @@ def lo_period(data, window=TONE_WINDOW):
     if periods < 1 or abs(window * LO_HZ - periods) > 1e-6:
         raise MeasurementError(f"the window holds {window * LO_HZ:.4g} lo periods, not a whole number")
     time = data["time"]
-    if time[0] > START or time[-1] < START + window * (1 - 1e-9):
+    if time[0] > TONE_START or time[-1] < TONE_START + window * (1 - 1e-9):
         raise MeasurementError("the gate record does not cover the window")
     steps = round(1 / (LO_HZ * GRID_STEP))
     phase = (np.arange(steps) + 0.5) / steps
-    grid = START + (phase[None, :] + np.arange(periods)[:, None]) / LO_HZ
+    grid = TONE_START + (phase[None, :] + np.arange(periods)[:, None]) / LO_HZ
     folded = {}
     for gate in model.LO_STATES:
         values = np.interp(grid, time, data[f"v(xdut.{gate})"])
@@ -502,7 +505,7 @@ def main():
     # whole circuit
     run(DECKS / "conversion.sp", folder)
     whole = read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"])
-    transistors = conversion_gain_db(whole["time"], whole["v(ifip)"], whole["v(ifin)"], START, WINDOW, IF_HZ,
+    transistors = conversion_gain_db(whole["time"], whole["v(ifip)"], whole["v(ifin)"], WHOLE_START, WINDOW, IF_HZ,
                                      available_voltage(SMALL_DBM))
 
     # figures; the shares of F - 1 are taken where the chain is noisiest

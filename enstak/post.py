@@ -19,6 +19,14 @@ from .spectrum import phasor
 from .twotone import TWO_TONE_WINDOW, TWO_TONES, run_parameter, single_tone, two_tone
 
 WINDOW = 2 / 3e6
+
+# where each bench's coherent window opens, after the LO has started at t = 0: the conversion's I/Q
+# figures moved 0.004 dB from 0.4 to 0.5 us at tt and the reflection and compression 0.006 dB from 0.3
+# to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes)
+CONVERSION_START = 0.4e-6
+S11_START = 0.3e-6
+COMPRESSION_START = 0.3e-6
+MISMATCH_START = 0.5e-6
 IF_FREQUENCY = 1.5e6
 LO_FREQUENCY = 402e6
 TONES = (402e6, 403.5e6, 405e6)
@@ -29,13 +37,14 @@ Q_LEADS_I_DEG = 90.0
 SNIFF_START = 0.25e-6
 LO_START = 0.1e-6
 LO_PERIODS = 40
-LO_WINDOW_START = {"804": 0.55e-6, "1005": 0.45e-6}
+LO_WINDOW_START = {"804": 0.55e-6, "1005": 0.3e-6}
 LO_ABSENT = (0.03e-6, 0.1e-6)
 DUTY_KICK = 0.66e-6
 DUTY_BAND_PCT = 0.1
 DUTY_AVERAGE = 8
 LATCH_SETTLE = 0.5e-6
 GATE_DUTY_PCT = 25.0
+GATES = ("v(xdut.lip)", "v(xdut.lin)", "v(xdut.lqp)", "v(xdut.lqn)")
 BUFFER_NODES = ("v(xdut.xlo.buffer_ip)", "v(xdut.xlo.buffer_qp)")
 SQUARED_NODES = ("v(xdut.xlo.clock)", "v(xdut.xlo.clock_b)")
 SNIFF_WINDOW = 40 / LO_FREQUENCY
@@ -57,7 +66,7 @@ def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifip)", "v(ifin)")):
                               available_voltage(power_dbm))
 
 
-def window(data, start=0.5e-6):
+def window(data, start):
     """The samples of the coherent window that opens at start."""
     inside = (data["time"] >= start) & (data["time"] <= start + WINDOW)
     if inside.sum() < 100:
@@ -71,7 +80,7 @@ def squared_duty_pct(data, start, length):
     return 100 * lo_measure.duty(data["time"], squared, start, length, level=0.0)
 
 
-def iq_errors(data, start=0.5e-6):
+def iq_errors(data, start):
     """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
     i = phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, WINDOW, IF_FREQUENCY)
     q = phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, WINDOW, IF_FREQUENCY)
@@ -87,23 +96,23 @@ def conversion(modes=("full", "sniff")):
         channels = ["v(ifip)", "v(ifin)"] + (["v(ifqp)", "v(ifqn)"] if mode == "full" else [])
         data = read_columns(folder() / f"conversion_{mode}.txt",
                             ["time", *channels, "v(xdut.yip)", "v(xdut.yin)", "v(xdut.xcore.xp)", "v(xdut.xcore.xn)"])
-        output = gain(data, 0.5e-6)
-        load = gain(data, 0.5e-6, outputs=("v(xdut.yip)", "v(xdut.yin)"))
+        output = gain(data, CONVERSION_START)
+        load = gain(data, CONVERSION_START, outputs=("v(xdut.yip)", "v(xdut.yin)"))
         show(f"cg_{mode}_db", output)
         show(f"follower_{mode}_db", output - load)
         if mode == "full":
-            show("cg_q_full_db", gain(data, 0.5e-6, outputs=("v(ifqp)", "v(ifqn)")))
-            gain_error, phase_error = iq_errors(data)
+            show("cg_q_full_db", gain(data, CONVERSION_START, outputs=("v(ifqp)", "v(ifqn)")))
+            gain_error, phase_error = iq_errors(data, CONVERSION_START)
             show("iq_gain_error_db", abs(gain_error))
             show("iq_phase_error_deg", abs(phase_error))
             show("iq_gain_signed_db", gain_error)
             show("iq_phase_signed_deg", phase_error)
             show("image_rejection_db", image_rejection_db(gain_error, phase_error))
             clock = read_columns(folder() / "conversion_clock.txt", ["time", *SQUARED_NODES])
-            show("lo_duty_pct", squared_duty_pct(clock, 0.5e-6, WINDOW))
+            show("lo_duty_pct", squared_duty_pct(clock, CONVERSION_START, WINDOW))
 
         # least drain-source voltage of the I quad, and of the x nodes
-        nodes = window(data)
+        nodes = window(data, CONVERSION_START)
         drains = np.minimum(nodes["v(xdut.yip)"], nodes["v(xdut.yin)"])
         sources = np.maximum(nodes["v(xdut.xcore.xp)"], nodes["v(xdut.xcore.xn)"])
         show(f"quad_vds_{mode}_v", np.min(drains - sources))
@@ -119,7 +128,7 @@ def s11():
     for mode in ("full", "sniff"):
         run = read_columns(folder() / f"s11_{mode}.txt", ["time", "v(port)", "i(vsense)"])
         quiet = read_columns(folder() / f"s11_{mode}_lo.txt", ["time", "v(port)", "i(vsense)"])
-        values = reflection(run["time"], run["v(port)"], run["i(vsense)"], 0.5e-6, WINDOW, TONES,
+        values = reflection(run["time"], run["v(port)"], run["i(vsense)"], S11_START, WINDOW, TONES,
                             background=(quiet["time"], quiet["v(port)"], quiet["i(vsense)"]),
                             leak_window=LO_PERIODS / LO_FREQUENCY, leak_frequencies=(LO_FREQUENCY,))
         write_touchstone(folder() / f"s11_{mode}.s1p", TONES, values)
@@ -146,8 +155,10 @@ def noise():
 
 
 def compression():
-    small = gain(read_columns(folder() / "compression_small.txt", ["time", "v(ifip)", "v(ifin)"]), 0.5e-6, SMALL_DBM)
-    large = gain(read_columns(folder() / "compression_large.txt", ["time", "v(ifip)", "v(ifin)"]), 0.5e-6, LARGE_DBM)
+    small = gain(read_columns(folder() / "compression_small.txt", ["time", "v(ifip)", "v(ifin)"]), COMPRESSION_START,
+                 SMALL_DBM)
+    large = gain(read_columns(folder() / "compression_large.txt", ["time", "v(ifip)", "v(ifin)"]), COMPRESSION_START,
+                 LARGE_DBM)
     show("cg_small_db", small)
     show("cg_large_db", large)
     show("full_db", compression_db(small, large))
@@ -223,13 +234,13 @@ def mismatch():
     data = read_columns(folder() / "mismatch_full.txt",
                         ["time", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)", "v(port)", "i(vsense)"])
     time, difference = data["time"], data["v(ifip)"] - data["v(ifin)"]
-    inside = window(data)
+    inside = window(data, MISMATCH_START)
     offset = inside["v(ifip)"] - inside["v(ifin)"]
     show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
-    feedthrough = abs(phasor(time, difference, 0.5e-6, WINDOW, LO_FREQUENCY))
+    feedthrough = abs(phasor(time, difference, MISMATCH_START, WINDOW, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
-    show("cg_full_db", gain(data, 0.5e-6))
-    gain_error, phase_error = iq_errors(data)
+    show("cg_full_db", gain(data, MISMATCH_START))
+    gain_error, phase_error = iq_errors(data, MISMATCH_START)
     show("iq_gain_error_db", abs(gain_error))
     show("iq_phase_error_deg", abs(phase_error))
     show("iq_gain_signed_db", gain_error)
@@ -238,7 +249,7 @@ def mismatch():
     # lo power back at the rf port, each mode
     sniff = read_columns(folder() / "mismatch_sniff.txt", ["time", "v(port)", "i(vsense)"])
     for line, frequency in (("402", LO_FREQUENCY), ("804", 2 * LO_FREQUENCY)):
-        modes = [(leakage_dbm(data, 0.5e-6, WINDOW, frequency), "full"),
+        modes = [(leakage_dbm(data, MISMATCH_START, WINDOW, frequency), "full"),
                  (leakage_dbm(sniff, SNIFF_START, SNIFF_WINDOW, frequency), "sniff")]
         for value, mode in modes:
             show(f"lo_leak_{line}_{mode}_dbm", value)
@@ -246,51 +257,58 @@ def mismatch():
 
 
 def lo():
-    gates = ["v(xdut.lip)", "v(xdut.lin)", "v(xdut.lqp)", "v(xdut.lqn)"]
+    """The 804 MHz input arriving after the receiver: power, gate pulses, lock, I/Q widths and the duty loop."""
     power = read_values(folder() / "lo_power.txt")
     running = power["running_power_mw"]
     show("absent_power_mw", power["absent_power_mw"])
     show("running_power_mw", running)
     show("absent_to_running", power["absent_power_mw"] / running)
-    for label, input_hz in (("804", 2 * LO_FREQUENCY), ("1005", 1.25 * 2 * LO_FREQUENCY)):
-        data = read_columns(folder() / f"lo_{label}.txt", ["time", *gates, *SQUARED_NODES])
-        time = data["time"]
-        frequency = input_hz / 2
-        length = LO_PERIODS / frequency
-        first = LO_WINDOW_START[label]
-        duty_squared = squared_duty_pct(data, first, length)
-        show(f"duty_{label}_pct", duty_squared)
-        show(f"duty_error_{label}_pct", abs(duty_squared - 50))
-        duties = [100 * lo_measure.duty(time, data[gate], first, length) for gate in gates]
-        show(f"gate_duty_error_{label}_pct", max(abs(value - GATE_DUTY_PCT) for value in duties))
-        swings = [lo_measure.swing(time, data[gate], first, length) for gate in gates]
-        show(f"swing_{label}_v", float(np.mean(swings)))
-        show(f"swing_spread_{label}_v", max(swings) - min(swings))
-        i = data["v(xdut.lip)"] - data["v(xdut.lin)"]
-        q = data["v(xdut.lqp)"] - data["v(xdut.lqn)"]
-        show(f"quadrature_fundamental_{label}_deg", lo_measure.quadrature_error_deg(time, i, q, first, length,
-                                                                                  frequency))
-        waves = [data[gate] for gate in gates]
-        show(f"quadrature_{label}_deg", abs(lo_measure.pulse_quadrature_error_deg(time, waves, first, length,
-                                                                                   frequency)))
+    data, buffers, single, levels, first, length = lo_input("804", 2 * LO_FREQUENCY)
+    frequency = LO_FREQUENCY
+    show("lock_periods", lo_measure.lock_periods(buffers["time"], *single, LO_START, first + length, frequency, levels))
+    widths = [lo_measure.pulse_width(data["time"], data[gate], first, length) for gate in GATES]
+    width_error = 100 * frequency * ((widths[0] + widths[1]) - (widths[2] + widths[3])) / 2
+    show("width_error_signed_pct", width_error)
+    show("width_error_pct", abs(width_error))
+    duty_loop(data, first, length)
 
-        # periods from one I and one Q buffer output, ahead of the coupling, so the gates' dc settling
-        # after the lo's arrival does not count against the divider
-        buffers = read_columns(folder() / f"lo_{label}_buffers.txt", ["time", *BUFFER_NODES])
-        single = [buffers[node] for node in BUFFER_NODES]
-        levels = [sum(lo_measure.plateaus(buffers["time"], wave, first, length)) / 2 for wave in single]
-        periods = lo_measure.period_phases(buffers["time"], *single, first, first + length, frequency, levels)
-        good = sum(lo_measure.good_period(lag, size) for _, lag, size in periods)
-        show(f"good_periods_{label}", good)
-        show(f"divides_{label}", int(good == len(periods) and len(periods) >= LO_PERIODS - 2))
-        if label == "804":
-            show("lock_periods", lo_measure.lock_periods(buffers["time"], *single, LO_START, first + length,
-                                                         frequency, levels))
-            widths = [lo_measure.pulse_width(time, data[gate], first, length) for gate in gates]
-            width_error = 100 * frequency * ((widths[0] + widths[1]) - (widths[2] + widths[3])) / 2
-            show("width_error_signed_pct", width_error)
-            show("width_error_pct", abs(width_error))
-            duty_loop(data, first, length)
+
+def lo_1005():
+    """The 1005 MHz input, the divider's margin."""
+    lo_input("1005", 1.25 * 2 * LO_FREQUENCY)
+
+
+def lo_input(label, input_hz):
+    """Duty, gate pulses, swing, quadrature and good periods in the window of one input frequency."""
+    data = read_columns(folder() / f"lo_{label}.txt", ["time", *GATES, *SQUARED_NODES])
+    time = data["time"]
+    frequency = input_hz / 2
+    length = LO_PERIODS / frequency
+    first = LO_WINDOW_START[label]
+    duty_squared = squared_duty_pct(data, first, length)
+    show(f"duty_{label}_pct", duty_squared)
+    show(f"duty_error_{label}_pct", abs(duty_squared - 50))
+    duties = [100 * lo_measure.duty(time, data[gate], first, length) for gate in GATES]
+    show(f"gate_duty_error_{label}_pct", max(abs(value - GATE_DUTY_PCT) for value in duties))
+    swings = [lo_measure.swing(time, data[gate], first, length) for gate in GATES]
+    show(f"swing_{label}_v", float(np.mean(swings)))
+    show(f"swing_spread_{label}_v", max(swings) - min(swings))
+    i = data["v(xdut.lip)"] - data["v(xdut.lin)"]
+    q = data["v(xdut.lqp)"] - data["v(xdut.lqn)"]
+    show(f"quadrature_fundamental_{label}_deg", lo_measure.quadrature_error_deg(time, i, q, first, length, frequency))
+    waves = [data[gate] for gate in GATES]
+    show(f"quadrature_{label}_deg", abs(lo_measure.pulse_quadrature_error_deg(time, waves, first, length, frequency)))
+
+    # periods from one I and one Q buffer output, ahead of the coupling, so the gates' dc settling
+    # after the lo's arrival does not count against the divider
+    buffers = read_columns(folder() / f"lo_{label}_buffers.txt", ["time", *BUFFER_NODES])
+    single = [buffers[node] for node in BUFFER_NODES]
+    levels = [sum(lo_measure.plateaus(buffers["time"], wave, first, length)) / 2 for wave in single]
+    periods = lo_measure.period_phases(buffers["time"], *single, first, first + length, frequency, levels)
+    good = sum(lo_measure.good_period(lag, size) for _, lag, size in periods)
+    show(f"good_periods_{label}", good)
+    show(f"divides_{label}", int(good == len(periods) and len(periods) >= LO_PERIODS - 2))
+    return data, buffers, single, levels, first, length
 
 
 def duty_loop(data, first, length):
@@ -339,7 +357,7 @@ def iip3():
 
 
 BENCHES = {function.__name__: function
-           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch, lo, iip3)}
+           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch, lo, lo_1005, iip3)}
 
 
 def main(arguments):

@@ -110,11 +110,11 @@ def test_iq_errors():
     t = np.arange(0, 1.2e-6, 20e-12)
     data = {"time": t, "v(ifip)": sine(t, 0.1, 1.5e6, 10), "v(ifin)": -sine(t, 0.1, 1.5e6, 10),
             "v(ifqp)": sine(t, 0.11, 1.5e6, 100.5), "v(ifqn)": -sine(t, 0.11, 1.5e6, 100.5)}
-    gain, phase = iq_errors(data)
+    gain, phase = iq_errors(data, 0.5e-6)
     assert gain == pytest.approx(20 * math.log10(1.1), abs=1e-3)
     assert phase == pytest.approx(0.5, abs=0.01)
     data["v(ifqp)"], data["v(ifqn)"] = data["v(ifqn)"], data["v(ifqp)"]
-    assert abs(iq_errors(data)[1]) == pytest.approx(179.5, abs=0.01)
+    assert abs(iq_errors(data, 0.5e-6)[1]) == pytest.approx(179.5, abs=0.01)
 
 
 def test_leakage():

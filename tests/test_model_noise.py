@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from enstak import MeasurementError, model
-from enstak.blocks import START, if_noise_parts, lo_states, noise_states, write_states
+from enstak.blocks import TONE_START, if_noise_parts, lo_states, noise_states, write_states
 from enstak.noise import parse_netlist
 
 LO = 402e6
@@ -182,7 +182,7 @@ def pulse(time, start, width, swing=0.18, bias=1.0, edge=20e-12):
 
 def gate_record(widths=(0.25, 0.25, 0.25, 0.25), q_delay=0.25, swing=0.18):
     """Gates lip, lqp, lin, lqn high in turn; q_delay sets where lqp begins, in periods after lip."""
-    time = np.arange(0, START + 2.1e-6, 5e-12)
+    time = np.arange(0, TONE_START + 2.1e-6, 5e-12)
     ip, qp, in_, qn = widths
     starts = {"lip": 0.0, "lqp": q_delay, "lin": 0.5, "lqn": q_delay + 0.5}
     spans = {"lip": ip, "lqp": qp, "lin": in_, "lqn": qn}
@@ -242,7 +242,7 @@ def test_lo_states_not_finite():
 
 def test_lo_states_short_record():
     record = gate_record()
-    inside = record["time"] < START + 1e-6
+    inside = record["time"] < TONE_START + 1e-6
     with pytest.raises(MeasurementError):
         lo_states({name: values[inside] for name, values in record.items()})
 
@@ -251,7 +251,7 @@ def test_lo_states_short_record():
 
 def ramp_record(edge=100e-12, swing=0.18):
     """A 25 % lo whose gates ramp linearly over edge, each handover centred on a quarter of the period."""
-    time = np.arange(0, START + 2.1e-6, 5e-12)
+    time = np.arange(0, TONE_START + 2.1e-6, 5e-12)
     starts = {"lip": 0.0, "lqp": 0.25, "lin": 0.5, "lqn": 0.75}
     return {"time": time, **{f"v(xdut.{gate})": pulse(time, start / LO, 0.25, swing, edge=edge)
                              for gate, start in starts.items()}}
@@ -322,7 +322,7 @@ def test_noise_states_not_finite():
 
 def test_noise_states_short_record():
     record = ramp_record()
-    inside = record["time"] < START + 1.5e-6
+    inside = record["time"] < TONE_START + 1.5e-6
     with pytest.raises(MeasurementError):
         noise_states({name: values[inside] for name, values in record.items()})
 

@@ -2,7 +2,7 @@ enstak model, the core with its pads and input inductors driven with rf current,
 
 * two 60 uA tones a side at 403 and 404.5 MHz from ideal current sources,
 * with no port behind them. the inductors carry the stack current.
-* window 0.5 us to 2.5 us, one period of 0.5 MHz
+* window 0.3 us to 2.3 us, one period of 0.5 MHz
 .include header.spice
 .include cells.spice
 .include model_nodeset.spice
@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
-tran 50p 2.5u 0 50p
+tran 50p 2.3u 0 50p
 wrdata front.txt v(xdut.yip) v(xdut.yin) v(xdut.lip) v(xdut.lin) v(xdut.lqp) v(xdut.lqn) v(rfp) v(rfn)
 .endc
 .end

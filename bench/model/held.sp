@@ -2,7 +2,7 @@ enstak model, the core with its rf pins held by voltage sources, full mode
 
 * ideal sources hold the rf pins at their dc level plus two 5 mV tones a side
 * at 403 and 404.5 MHz, so the pins stay clean whatever current the core draws.
-* window 0.5 us to 2.5 us, one period of 0.5 MHz
+* window 0.3 us to 2.3 us, one period of 0.5 MHz
 .include header.spice
 .include cells.spice
 .include model_nodeset.spice
@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.yip) v(xdut.yin)
-tran 50p 2.5u 0 50p
+tran 50p 2.3u 0 50p
 wrdata held.txt v(xdut.yip) v(xdut.yin)
 .endc
 .end

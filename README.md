@@ -194,7 +194,7 @@ and only `SIGNOFF PASS` is signed off. While any row or part stands in
 | `make sim` | the layout, then the conversion bench at the typical corner with the core extracted |
 | `make test` | the Python tests, then `signoff run` whole on `signoff/enstak.toml` and on `signoff/core.toml` |
 | `make bench B=NAME CORNER=tt` | one bench at one corner |
-| `make layout` | the core's 0.15 / 0.68 / 0.49S under `build/layout/` |
+| `make layout` | the core's GDS under `build/layout/` |
 | `make iip3`, `make sweeps` | the long runs of the model and the transistors, outside CI, written to `results/` |
 
 Both `sim` and `test` draw the layout first and fill a virtual environment
@@ -216,28 +216,36 @@ design) and an LNA noise figure of 4.19 dB (2.56 dB).
 `quad_lo_rows_swapped.patch` swaps the LO gates of the quad's XP row in the
 layout script and must fail the core's cg_full row.
 `lo_q_nand_polarity.patch` feeds the LQP NAND the slave latch's positive
-output, so LQP lands on LIP's quarter period, and must fail lo_quadrature
-(45.6, 46.2 and 45.4 degrees at tt, slow and fast against 1 degree). `duty_taps_swapped.patch` lands the duty loop's I taps on its
-Q sense node and the reverse, a sign slip that runs the loop to one end of
-its range, and must fail lo_width_error (0.39 and 0.91 % at tt and fast against 0.1 %; at the slow corner the loop pinned at its range end happens to leave 0.003 %).
+output, so LQP lands on LIP's quarter period. It is aimed at
+lo_quadrature_1005, in the shortest bench that shows it, and reads 45.7,
+46.3 and 45.4 degrees at tt, slow and fast against 3 degrees (`signoff sim`
+of the patched copy, 2026-12-23); the lo bench's lo_quadrature reads
+45.6, 46.2 and 45.4 degrees with it. `duty_taps_swapped.patch` lands the
+duty loop's I taps on its Q sense node and the reverse, a sign slip that
+runs the loop to one end of its range, and must fail lo_width_error (0.39
+and 0.91 % at tt and fast against 0.1 %; at the slow corner the loop
+pinned at its range end happens to leave 0.003 %).
 
 ## Cells
 
 | cell | netlist | contents |
 |---|---|---|
-| enstak_reference | `netlist/reference.spice` | beta multiplier in weak inversion (K = 8, 5 uA a branch at tt), static start-up with a clamp, MODE inverter and switched mirror legs |
-| enstak_replica_bias | `netlist/replica_bias.spice` | replica M1r on XR, OTA setting the LNA gate bias VG, X target (4/9 of a Vgs), gate feed resistors, LO bias leg M3r (eight quad fingers) with its unity-gain buffer, LO coupling capacitors and bias resistors |
-| enstak_core | `netlist/core.spice` | LNA pair M1 M2 (18 fingers of 4/0.25 each), cross-coupling capacitors (1.8 pF), quad M3 to M6 (9 fingers of 10/0.15 each), load resistors (two 2.85/3.54 segments, 1.1 kohm a side); drawn in `layout/core.tcl` |
-| enstak_if_buffer | `netlist/if_buffer.spice` | load capacitors (6 pF a side), source followers in isolated p-wells with their bodies on their sources, mode-scaled sinks |
+| enstak_reference | `netlist/reference.spice` | beta multiplier in weak inversion (K = 8, 5 uA a branch at tt), static start-up with a clamp, MODE inverter and switched mirror legs, follower sinks for I (ISF) and Q (ISFQ, off in sniff) |
+| enstak_replica_bias | `netlist/replica_bias.spice` | replica M1r on XR, OTA setting the LNA gate bias, X target (5/9 of a Vgs), gate feeds, LO bias leg M3r (one quad finger) with the swing replica that sets LO_BIAS for the square LO |
+| enstak_lo_generator | `netlist/lo_generator.spice` | on VDDLO: AC-coupled squarer of LO2P/LO2N, divide-by-two of two static latches, four NAND phase buffers for 25 % pulses, coupling capacitors and LO_BIAS feeds onto the quad gates, and the duty-correction loop (RC taps, integrator, LO-present detector, actuator on the squarer's input biases) |
+| enstak_core | `netlist/core.spice` | LNA pair (18 fingers of 4/0.25 um a side), cross-coupling capacitors (1.8 pF), I quad and Q quad (9 single fingers of 10/0.15 um a device) on the same X nodes, four 2.2 kohm loads of two res_high_po segments each; drawn in `layout/core.tcl` |
+| enstak_if_buffer | `netlist/if_buffer.spice` | load capacitors, lvt source followers of 100/0.5 um in isolated p-wells with their bodies on their sources, mode-scaled sinks; instanced for I and for Q |
 | enstak | `netlist/enstak.spice` | top level, with the estimated wire loads between the cells |
 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDLO | supply | the LO generator's own supply, from the same rail through its own pin |
 | RFP, RFN | input | common-gate sources, each with an off-chip inductor to VSS that carries the stack current |
-| 0.623, LON | input | 402 MHz LO, AC-coupled on chip |
+| LO2P, LO2N | input | 804 MHz LO, twice the 402 MHz that the quads switch at, AC-coupled on chip |
 | MODE | input | CMOS level, 1 for full receive, 0 for sniff |
-| IFP, IFN | output | source-follower outputs, each loaded by a 2 pF next stage |
+| IFIP, IFIN | output | I channel, source-follower outputs, each loaded by a 2 pF next stage |
+| IFQP, IFQN | output | Q channel, the same; its followers' sinks are off in sniff |
 
 ## Testbenches
 
@@ -279,7 +287,7 @@ ngspice wrote; every whole-circuit transient with the LO running is held
 by its step limit, so its cost goes with the limit. Each limit was checked
 against the finer one at tt before it was taken. At 60 ps in place of
 40 ps, conversion gain moved by 0.012 dB and the I/Q gain error by 0.01 dB,
-full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 by 0.004 dB and compression by 0.0003 dB. The mismatch bench stays at
+S11 by 0.004 dB and compression by 0.0003 dB. The mismatch bench stays at
 50 ps, because at 60 ps its seeds' I/Q gain errors moved by up to 0.04 dB
 (at 50 ps by 0.003 dB), and so does the model bench's whole-circuit run.
 The lo bench at 30 ps moved the width error by 0.003 % and the gate duty by
@@ -296,7 +304,7 @@ which is why the budget stays listed in `signoff/pending`.
 
 The crossings of the specification's ranges were run outside CI on
 2026-12-23, with the core extracted, as
-`signoff sim CO2.64 / 2.22 / 2.89IG BENCH --corner CROSSINGS -j N`, where CO2.64 / 2.22 / 2.89IG is a
+`signoff sim CONFIG BENCH --corner CROSSINGS -j N`, where CONFIG is a
 scratch configuration outside the repository that lists the four cells (the
 core with its layout), the project's benches and the 32 crossings below:
 every process corner at -40 and 85 C, at 1.62 and 1.98 V, with the
@@ -307,11 +315,11 @@ stack current and gm are highest. Every crossing meets every row that its
 bench prints. The worst figures are 20.93 dB of full-mode gain (ff, 85 C,
 1.62 V, low), 3.25 dB of noise figure (ss, 85 C, 1.62 V, high), 61.7 degrees
 of phase margin (ss, -40 C, 1.98 V, low), 6.19 us of settle time (fs,
--40 C, 1.62 V, high) and -13.5 dB of full-mode full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 (ff, 85 C, 1.98 V, low).
+-40 C, 1.62 V, high) and -13.5 dB of full-mode S11 (ff, 85 C, 1.98 V, low).
 The least X voltage falls to 0.276 V when cold with high passives, where
 the LNA's saturation voltage is lowest.
 
-| process | temp (C) | VDD (V) | R and C | cg_full, cg_sniff (dB) | stack error full, sniff (%) | least quad Vds, X (V) | compression (dB) | 2.64 / 2.22 / 2.89 (dB) | PM (deg) | settle (us) | full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 full, sniff (dB) |
+| process | temp (C) | VDD (V) | R and C | cg_full, cg_sniff (dB) | stack error full, sniff (%) | least quad Vds, X (V) | compression (dB) | NF (dB) | PM (deg) | settle (us) | S11 full, sniff (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss | -40 | 1.62 | low | 21.51, 19.13 | 1.57, 0.58 | 0.787, 0.311 | 0.047 | 1.96 | 66.4 | 4.32 |  |
 | ss | -40 | 1.62 | high | 23.21, 20.17 | 1.04, 0.03 | 0.799, 0.302 | 0.069 | 2.18 | 67.8 | 5.98 |  |
@@ -355,8 +363,8 @@ project's rows `nf_full_range`, `stack_tracking_full_range` and
 ## Crossings of the LO generator
 
 The lo bench ran at the 32 crossings below on 2026-12-23 with this state of
-the generator and the core extracted, as `signoff sim CO2.64 / 2.22 / 2.89IG lo --corner
-CROSSINGS -j 4`, where CO2.64 / 2.22 / 2.89IG is a scratch configuration outside the
+the generator and the core extracted, as `signoff sim CONFIG lo --corner
+CROSSINGS -j 4`, where CONFIG is a scratch configuration outside the
 repository with the project's cells and benches and the crossings as
 corners: every process corner at -40 and 85 C, at 1.62 and 1.98 V, with
 the resistors and capacitors at their own low and high corners. Every
