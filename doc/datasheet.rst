@@ -1,32 +1,38 @@
 Enstak datasheet
 ================
 
-Enstak is the receive front end of an implant microcontroller for the MICS
-band (402 to 405 MHz), on SKY130 at 1.8 V. A capacitor cross-coupled
-common-gate LNA in moderate inversion and a double-balanced switching quad
-held below threshold are stacked on one bias current, so the LNA and the
-mixer share 0.9 mA in full receive. It converts 403.5 MHz to a 1.5 MHz IF
-with a 402 MHz LO and drives a 2 pF next stage through source followers.
-MODE selects full receive or a sniff mode that runs every bias current at
-4/9 of its full value.
+Enstak is the quadrature receive front end of an implant microcontroller
+for the MICS band (402 to 405 MHz), on SKY130 at 1.8 V. A capacitor
+cross-coupled common-gate LNA in moderate inversion carries one bias
+current, which flows on through an I quad and a Q quad held below
+threshold and into four 2.2 kohm IF loads, so the LNA and both mixers share
+0.9 mA in full receive. An on-die LO generator squares an 804 MHz LO,
+divides it by two and gives four 25 % phases, so exactly one quad device of
+each LNA tail conducts at a time, and a duty-correction loop holds the I
+and Q pulse widths equal. The receiver converts 403.5 MHz to a 1.5 MHz IF
+on I and Q and drives a 2 pF next stage on each output through
+low-flicker source followers. MODE selects full receive or a sniff mode
+that runs the stack at 3/9 of its full current with only the I channel
+biased.
 
 Block diagram
 -------------
 
 ::
 
-   port 50 ohm -> balun 1:4 -> RFP/RFN --> [LNA M1 M2, Cc1 Cc2] -- XP/XN --> [quad M3..M6] --> [R_L] -- YP/YN --> [C_L, followers] --> IFP/IFN
-                             L_in, Q=10          ^ GP/GN                       ^ QP/QN
-                             to VSS              |                             |
-                                   [replica bias: M1r, M3r, OTA, X target] <-- LOP/LON (AC-coupled on chip)
-                                                 ^
-   MODE ---------------------------> [reference: beta multiplier, start-up, mode legs] --> follower sinks
+   port 50 ohm -> balun 1:4 -> RFP/RFN -> [LNA M1 M2, Cc] -XP/XN-+-> [I quad M3..M6] -> [R_L I] -> [followers I] -> IFIP/IFIN
+                             L_in, Q=10   ^ GP/GN               +-> [Q quad M7..M10] -> [R_L Q] -> [followers Q] -> IFQP/IFQN
+                             to VSS       |                          ^ LIP LIN LQP LQN
+      [replica bias: M1r, M3r, OTA, X target, swing replica] -LO_BIAS-> [LO generator: squarer, divide-by-two, 25 % buffers] <- LO2P/LO2N, VDDLO
+                                                                         [duty loop: taps, integrator, LO detector, actuator]
+      MODE -> [reference: beta multiplier, start-up, mode legs] -> follower sinks ISF, ISFQ
 
 The replica bias copies one LNA finger (M1r) and sets the LNA gate bias with
-an OTA that holds the replica's drain at the X target (4/9 of a Vgs), so the
-stack current tracks 36 times the replica current. A second leg of eight
-quad fingers (M3r) sets the LO bias below threshold. The balun, the input
-inductors and the 2 pF loads are off chip.
+an OTA that holds the replica's drain at the X target (5/9 of a Vgs), so the
+stack current tracks 36 times the replica current. A one-finger quad leg
+(M3r) and a swing replica set LO_BIAS, the level about which the coupled
+square LO pulses, so that the LNA drains sit at the X target in operation.
+The balun, the input inductors and the 2 pF loads are off chip.
 
 Pins
 ----
@@ -41,19 +47,25 @@ Pins
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
+   * - VDDLO
+     - supply
+     - the LO generator's own supply pin, from the same rail
    * - RFP, RFN
      - RF input
      - common-gate sources, each with an off-chip inductor to VSS that
        carries the stack current (222 nH, Q = 10 at 403.5 MHz, 1 ohm DC)
-   * - LOP, LON
+   * - LO2P, LO2N
      - LO input
-     - 402 MHz, antiphase, AC-coupled on chip through 3 pF a side
+     - 804 MHz, antiphase, AC-coupled on chip into the generator's squarer
    * - MODE
      - CMOS input
      - 1 for full receive, 0 for sniff
-   * - IFP, IFN
+   * - IFIP, IFIN
      - IF output
-     - source followers, each loaded by a 2 pF next stage
+     - I channel, source followers, each loaded by a 2 pF next stage
+   * - IFQP, IFQN
+     - IF output
+     - Q channel, the same; the Q followers' sinks are off in sniff
 
 Operating conditions
 --------------------
@@ -66,7 +78,7 @@ Operating conditions
      - min
      - typical
      - max
-   * - supply VDD (V)
+   * - supply VDD and VDDLO (V)
      - 1.62
      - 1.8
      - 1.98
@@ -78,9 +90,9 @@ Operating conditions
      - 402
      - 403.5
      - 405
-   * - LO, sine from 50 ohm a side (V peak a side)
+   * - LO at LO2P/LO2N, sine from 50 ohm a side (MHz; V peak a side)
      -
-     - 0.2
+     - 804; 0.3
      -
    * - IF load capacitance, each output (pF)
      -
@@ -95,20 +107,18 @@ Electrical characteristics
 --------------------------
 
 Conversion gain is the differential IF amplitude over the available port
-voltage. Typical figures are at tt, 1.8 V and 27 C, and min and max cover the
-three corners (tt; ss, 1.62 V, -40 C, passives high; ff, 1.98 V, 85 C,
-passives low) and the 32 crossings of process, temperature, supply and
-passives listed in the README. The source column says where each figure
-comes from:
+voltage, on the I channel unless a row says otherwise. Typical figures are
+at tt, 1.8 V and 27 C, and min and max cover the three corners (tt; ss,
+1.62 V, -40 C, passives high; ff, 1.98 V, 85 C, passives low); the LO
+generator's crossings are in the next section. The source column says
+where each figure comes from:
 
-- extracted: ``signoff run signoff/enstak.toml`` of 2026-12-23 at the three
-  corners and the crossing runs of 2026-12-23 (README, section Crossings),
-  with the core drawn and extracted and the other cells from their netlists.
-  The IIP3 on the transistors comes from the two-tone bench of ``make iip3``
-  of 2026-12-23 at the three corners, on the same netlists;
-- model: the model bench of ``make iip3`` and ``make sweeps`` of
-  2026-12-23 (``results/``), its parameters from block simulations of the
-  same netlists.
+- extracted: the clean-clone CI run of this state on 2026-12-23
+  (``signoff run signoff/enstak.toml``, named in the README), with the core
+  drawn and extracted (capacitance only) and the other cells from their
+  netlists;
+- model: the model bench of the same run, its parameters from block
+  simulations of the same netlists at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,133 +131,168 @@ comes from:
      - max
      - unit
      - source
-   * - conversion gain, full
+   * - conversion gain, full, I channel
      - -50 dBm, 403.5 MHz
-     - 20.93
-     - 22.43
-     - 23.62
+     - 25.37
+     - 26.12
+     - 26.56
      - dB
      - extracted
-   * - conversion gain, sniff
+   * - conversion gain, full, Q channel
      - -50 dBm, 403.5 MHz
-     - 19.09
-     - 20.09
-     - 20.85
+     - 25.39
+     - 26.15
+     - 26.59
      - dB
+     - extracted
+   * - conversion gain, sniff, I channel
+     - -50 dBm, 403.5 MHz
+     - 21.91
+     - 22.11
+     - 22.11
+     - dB
+     - extracted
+   * - I/Q gain error, Q against I
+     - same coherent window, full
+     -
+     - 0.034
+     - 0.034
+     - dB
+     - extracted
+   * - I/Q phase error, Q against I less 90 degrees
+     - same coherent window, full
+     -
+     - 0.039
+     - 0.131
+     - deg
      - extracted
    * - S11, full
-     - worst of 402, 403.5, 405 MHz
+     - worst of 402, 403.5, 405 MHz, LO running
      -
-     - -16.0
-     - -13.5
+     - -16.07
+     - -13.66
      - dB
      - extracted
    * - S11, sniff
-     - worst of 402, 403.5, 405 MHz
+     - worst of 402, 403.5, 405 MHz, LO running
      -
-     - -18.0
-     - -14.3
+     - -12.60
+     - -10.51
      - dB
      - extracted
    * - LNA noise figure
      - .noise estimate, full, worst of the band
-     - 1.87
-     - 2.59
-     - 3.25
+     - 2.22
+     - 2.64
+     - 2.89
+     - dB
+     - extracted
+   * - LNA noise figure, -40 and 85 C
+     - each corner's process, supply and passives
+     - 1.92
+     - 3.10 (85 C)
+     - 3.29
      - dB
      - extracted
    * - chain noise figure, double sideband
-     - estimate at 1.5 MHz IF, full
-     - 11.6
-     - 13.0
-     - 14.0
+     - estimate at the 1.5 MHz IF, full
+     - 3.95
+     - 4.67
+     - 5.58
      - dB
      - model (three corners)
    * - gain compression
      - -26 dBm, full
-     - 0.031
-     - 0.050
-     - 0.079
+     - 0.038
+     - 0.039
+     - 0.041
      - dB
      - extracted
    * - IIP3, two tones 403 and 404.5 MHz
      - full
-     - -3.1
-     - -2.3
-     - -1.9
+     - -5.27
+     - -0.97
+     -
      - dBm
      - model (three corners)
-   * - IIP3, two tones 403 and 404.5 MHz
-     - full, -40 to -30 dBm a tone
-     - -5.3
-     - -3.8
-     - -2.8
-     - dBm
-     - extracted, two-tone (three corners)
    * - supply power, full
-     - tt
+     - tt, VDD and VDDLO
      -
-     - 1.95
+     - 2.76
      -
      - mW
      - extracted
    * - supply power, sniff
-     - tt
+     - tt, VDD and VDDLO
      -
-     - 0.90
+     - 1.33
+     -
+     - mW
+     - extracted
+   * - LO generator power
+     - tt, VDDLO, full
+     -
+     - 0.623
      -
      - mW
      - extracted
    * - stack current against 36 replica currents
-     - full, sniff
+     - full, sniff; also at -40 and 85 C
      -
-     - 1.22, 0.06
-     - 2.53, 1.61
+     - 1.26, 0.31
+     - 2.05, 0.74
      - %
      - extracted
-   * - start-up to 2% of the stack current
+   * - start-up to 2 % of the stack current
      - from the end of a 20 us supply ramp or VDD held, worse mode
-     - 1.94
-     - 2.81
-     - 6.19
+     - 1.59
+     - 2.62
+     - 5.39
      - us
      - extracted
    * - phase margin, OTA and LO-bias buffer loops
      - worst of the four loops
-     - 61.7
-     - 71.4
-     -
+     - 60.9
+     - 60.9
+     - 63.2
      - deg
      - extracted
    * - IF DC offset, untrimmed
      - 20 seeds at tt, mean +- 3 sigma
-     - -22.2
+     - -7.6
      -
-     - 16.9
+     - 10.5
      - mV
      - extracted
    * - LO feedthrough at the IF outputs
-     - 20 seeds at tt, mean +- 3 sigma
-     - -101.7
+     - 20 seeds at tt, worst seed
      -
-     - -65.6
+     -
+     - -69.1
      - dBV
+     - extracted
+   * - LO power out of the RF port, 402 and 804 MHz
+     - 20 seeds at tt, worse mode, worst seed
+     -
+     -
+     - -81.5, -79.0
+     - dBm
      - extracted
    * - core area
      - enstak_core alone, reported
      -
-     - 5241
+     - 6062
      -
      - um2
      - layout
 
 The chain's noise figure is an estimate. ngspice has no periodic noise
-analysis, so the quad's, the loads' and the followers' noise at the IF is
-averaged over .noise runs at eight LO phases, and the LNA's noise figure is
-the .noise figure of the LNA with the quad's LO gates at their midpoint. The
-chain's figure counts the port's noise in both sidebands, and flicker noise
-of the quad and the followers at the 1.5 MHz IF sets most of it (design
-review, row M1).
+analysis, so the model bench weights the quad's noise over the square LO's
+states, from .noise runs with the gates held at 36 states of the LO
+period: flicker through the square of each switch's phase-averaged gain to
+the IF and white through the mean of its squared gain. The LNA's noise
+figure is the .noise figure of the LNA with the quad's gates at their DC
+midpoint. The chain's figure counts the port's noise in both sidebands.
 
 Over supply and temperature
 ---------------------------
@@ -359,6 +404,11 @@ integrator after the window.
      - 0.34
      - 0.15
      - deg
+   * - quadrature error with a 1005 MHz input (lo_1005 bench)
+     - 0.21
+     - 0.25
+     - 0.17
+     - deg
    * - gate swing a
      - 0.177
      - 0.163
@@ -383,7 +433,7 @@ integrator after the window.
      - 0
      - 0
      - 0
-     - 
+     -
    * - LO periods to lasting quadrature
      - 0.84
      - 0.94
@@ -796,11 +846,16 @@ in the bench as it now stands). Every crossing meets every lo row.
      - 0
 
 I/Q balance over 20 mismatch seeds, extracted core: tt from the clean-clone
-CI run of 2026-12-23, slow and fast from ``make mismatch-corners`` of the
-same day (``results/mismatch_corners.csv``), whose run still had a 0.94 pF
-integrator and 40 ps steps. The gain row ``iq_gain_mismatch`` (0.25 dB)
-stays open: in the failing seeds the buffer taps are balanced, and the I/Q
-share of the quad's DC current, which the taps do not see, sets the rest.
+CI run named in the README, slow and fast from ``make mismatch-corners`` of
+2026-12-23 on the same state (``results/mismatch_corners.csv``). Each
+figure is read in the mismatch bench's window, 0.5 to 1.17 us after the
+LO starts. The gain row ``iq_gain_mismatch`` (0.25 dB) stays open. Under
+mismatch the duty loop's integral path leaves a tail of about 0.43 us at
+tt and slower at the slow corner, so the window reads each seed before
+it has settled: seed 6 at tt reads 0.320 dB in the window and 0.276 dB
+from 2.5 us (a longer copy of the bench outside CI). Of the settled
+figure, about 0.23 dB is the I/Q share of the quad's DC current, which
+the buffer taps do not see.
 
 .. list-table::
    :header-rows: 1
@@ -810,24 +865,28 @@ share of the quad's DC current, which the taps do not see, sets the rest.
      - worst I/Q phase error (deg)
      - seeds over 0.25 dB
      - image rejection from the worst gain and phase together, front end alone (dB)
+     - worst LO leakage at the port, 402 and 804 MHz (dBm)
      - source
    * - tt
      - 0.320 (sample 6)
      - 0.435 (sample 6)
      - 1 of 20
      - 34.5
+     - -81.5, -79.0
      - clean-clone CI run
    * - slow
-     - 0.559 (sample 6)
-     - 0.529 (sample 6)
+     - 0.736 (sample 6)
+     - 0.700 (sample 5)
      - 10 of 20
-     - 29.8
+     - 27.4
+     - -81.8, -79.1
      - ``make mismatch-corners``
    * - fast
-     - 0.162 (sample 6)
-     - 0.453 (sample 6)
+     - 0.172 (sample 6)
+     - 0.462 (sample 6)
      - 0 of 20
-     - 39.9
+     - 39.4
+     - -80.8, -79.3
      - ``make mismatch-corners``
 
 Typical curves

@@ -371,10 +371,14 @@ it. No limit of the specification was changed.
        buffers, an integrator on the I taps against the Q taps, and an
        actuator that moves the two squarer sides' gate biases apart. The
        worst seed now reads 0.32 dB at tt (1 of 20 over, clean-clone CI
-       run) and read 0.56 dB at the slow corner (10 of 20 over) with the
-       earlier 0.94 pF integrator. The taps are balanced in those seeds; the rest follows the
-       I/Q share of the quad's DC current, which the taps cannot see. The
-       row stays open, with its four attempts in the design notes.
+       run), 0.74 dB at the slow corner (10 of 20 over) and 0.17 dB at the
+       fast corner (``make mismatch-corners``, 2026-12-23). Under mismatch
+       the loop's integral path leaves a tail of about 0.43 us at tt, so
+       the window reads seed 6 at 0.32 dB where it settles to 0.28 dB; of
+       that, about 0.23 dB follows the I/Q share of the quad's DC current,
+       which the taps cannot see. A faster integral path rang at the hot
+       crossings with high supply. The row stays open, with its five
+       attempts in the design notes, and the tail as a pending item.
      - Row ``iq_gain_mismatch`` at tt in CI; ``make mismatch-corners``
        writes the slow and fast corners to ``results/mismatch_corners.csv``.
    * - H2
@@ -384,7 +388,8 @@ it. No limit of the specification was changed.
      - Cross-coupled pairs hold the latches, so a latch output's rise
        follows the other's fall at every corner, and the NANDs and final
        inverters give the on and off edges like shares of NMOS and PMOS
-       delay. The worst crossing reads 1.07 points with the loop in place.
+       delay. The worst crossing reads 1.03 points with the loop in place
+       (ss, -40 C, 1.98 V, high passives).
      - Row ``lo_gate_duty`` at every corner, and the lo bench at the 32
        crossings (README, crossing table of the generator).
    * - D1
@@ -406,7 +411,10 @@ it. No limit of the specification was changed.
      - The loop starts from the integrator's own balanced output, and the
        actuator's reference is that node, which adds a proportional path.
        Its margin is shown by a charge step on the integrator with the LO
-       running, after the bench's window.
+       running, after the bench's window. Without mismatch it settles in
+       22 to 35 ns at the corners and at most 0.205 us at the crossings;
+       under mismatch the integral path's tail of about 0.43 us is still
+       open (design notes, pending item ``loop_settle_mismatch``).
      - Rows ``lo_loop_settle``, ``lo_loop_overshoot`` and ``lo_width_error``
        at every corner, and the lo bench at the 32 crossings.
    * - D3
@@ -429,7 +437,12 @@ it. No limit of the specification was changed.
        limits of 50 ps for the whole-circuit transients (40 ps before),
        30 ps for the lo bench and 4 ns for the startup bench, each checked
        against the finer step at tt. With the loop in place and the old
-       limits the clean-clone run took 169.5 CPU-minutes.
+       limits the clean-clone run took 169.5 CPU-minutes, and 136.1 with
+       the new limits. The whole-circuit transients are held by the
+       truncation error, not by their limits, so the next cuts were in
+       simulated time: the 1005 MHz run as its own bench, so that the
+       planted faults rerun less, and coherent windows that open earlier
+       where a run at tt showed the figures settled (design notes).
      - User plus system time of the clean-clone CI run, in the README's
        cost table.
 

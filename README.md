@@ -25,35 +25,51 @@ at 3/9 of its full current and only the I channel is biased.
 ## Quadrature receiver figures
 
 These figures come from one `.ci/run` in a clean clone of this state on
-2026-12-23 (`signoff run signoff/enstak.toml`), with the core drawn and
-extracted (capacitance only) and the other cells from their netlists, and
-from its model bench for the chain noise. `signoff/enstak.toml` ends SIGNOFF
-OPEN with only `iq_gain_mismatch` failing, its four planted faults caught,
-and `signoff/core.toml` ends SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
+2026-12-23 (`signoff run signoff/enstak.toml`, 18 min 55 s on 8 cores),
+with the core drawn and extracted (capacitance only) and the other cells
+from their netlists, and from its model bench for the chain noise.
+`signoff/enstak.toml` ends SIGNOFF OPEN with only `iq_gain_mismatch`
+failing and its four planted faults caught, and `signoff/core.toml` ends
+SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| cg_full (I) | at least 16 dB | 26.12 | 26.56 | 25.36 |
-| cg_q_full | at least 16 dB | 26.15 | 26.59 | 25.40 |
-| cg_sniff | at least 9 dB | 22.11 | 21.95 | 21.91 |
-| s11_full, s11_sniff | at most -9 and -7 dB | full -16.07 / -19.69 / -13.66, sniff -12.61 / -10.52 / -15.17 | | |
-| nf_full (.noise estimate) | at most 4 dB | 2.64 / 2.22 / 2.89 | | |
-| compression_full | at most 1 dB | 0.039 / 0.040 / 0.037 | | |
-| power_full, power_sniff | 4 and 1.6 mW at tt | 2.76, 1.33 | | |
-| lo_power (VDDLO) | at most 0.65 mW at tt | 0.623 | | |
-| iq_gain_error, iq_phase_error | 0.15 dB, 1 deg | gain 0.031 / 0.026 / 0.036, phase 0.044 / 0.029 / 0.187 | | |
-| lo_gate_duty | at most 2 % | 0.15 / 0.68 / 0.49 | | |
-| lo_loop_settle | at most 0.25 us | 0.027 / 0.035 / 0.022 | | |
-| lo_loop_overshoot | at most 10 % | 0.0 / 0.0 / 0.0 | | |
-| lo_width_error | at most 0.1 % | 0.017 / 0.066 / 0.002 | | |
-| lo_absent_transitions, startup_divider | none | 0, 0 at every corner | | |
-| nf_chain (model, DSB) | at most 8 dB | 4.67 / 3.95 / 5.58 | | |
-| iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.320 worst (tt sample 6), 1 of 20 over | | |
-| iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.43 worst (tt sample 6) | | |
-| lo_leak_402, lo_leak_804, 20 seeds | at most -57 dBm | -81.5, -79.0 worst | | |
+| row | limit | tt / slow / fast |
+|---|---|---|
+| cg_full (I) | at least 16 dB | 26.12 / 26.56 / 25.37 |
+| cg_q_full | at least 16 dB | 26.15 / 26.59 / 25.39 |
+| cg_sniff | at least 9 dB | 22.11 / 21.95 / 21.91 |
+| s11_full | at most -9 dB | -16.07 / -19.68 / -13.66 |
+| s11_sniff | at most -7 dB | -12.60 / -10.51 / -15.17 |
+| nf_full (.noise estimate) | at most 4 dB | 2.64 / 2.22 / 2.89 |
+| compression_full | at most 1 dB | 0.039 / 0.041 / 0.038 |
+| power_full, power_sniff, at tt | at most 4 and 1.6 mW | 2.76, 1.33 |
+| lo_power (VDDLO), at tt | at most 0.65 mW | 0.623 |
+| function_corners (chain) | at least 16 dB | 26.11 / 26.50 / 25.33 |
+| startup | at most 20 us | 2.62 / 5.39 / 1.59 |
+| stability | at least 45 deg | 60.9 / 63.2 / 62.1 |
+| model_agreement | at most 1 dB | 0.13 / 0.16 / 0.11 |
+| iip3_model (stretch) | at least -12 dBm | -0.97 / -5.27 / -2.38 |
+| stack_tracking_full, stack_tracking_sniff | at most 3 % | 1.26 / 0.77 / 2.00, 0.31 / 0.51 / 0.49 |
+| the same at -40 and 85 C, worse | at most 3 % | 1.69 / 1.68 / 2.05 (85 C), 0.74 / 0.55 / 0.51 |
+| nf_full_range, worse of -40 and 85 C | at most 4 dB | 3.10 / 3.29 / 2.89 (85 C) |
+| x_target, x_operation, x_midpoint | at least 0.4, 0.4, 0.2 V | 0.487 / 0.479 / 0.503, 0.474 / 0.478 / 0.467, 0.331 / 0.331 / 0.335 |
+| iq_gain_error, iq_phase_error | at most 0.15 dB, 1 deg | 0.034 / 0.026 / 0.029, 0.039 / 0.025 / 0.131 |
+| lo_duty | at most 0.5 % | 0.000 / 0.024 / 0.000 |
+| lo_gate_duty | at most 2 % | 0.15 / 0.68 / 0.49 |
+| lo_loop_settle | at most 0.25 us | 0.027 / 0.035 / 0.022 |
+| lo_loop_overshoot | at most 10 % | 0.0 / 0.0 / 0.0 |
+| lo_width_error | at most 0.1 % | 0.017 / 0.066 / 0.002 |
+| lo_quadrature, lo_quadrature_1005 | at most 1 and 3 deg | 0.20 / 0.34 / 0.15, 0.21 / 0.25 / 0.17 |
+| lo_lock | at most 20 periods | 0.84 / 0.94 / 0.79 |
+| lo_absent_power (over running) | at most 1 | 0.20 / 0.14 / 0.18 |
+| lo_absent_transitions, startup_divider | none | 0 at every corner |
+| nf_chain (model, DSB) | at most 8 dB | 4.67 / 3.95 / 5.58 |
+| mismatch_gain, 20 seeds at tt | at least 16 dB | 25.66 least |
+| iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.320 worst (sample 6), 1 of 20 over |
+| iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.43 worst (sample 6) |
+| lo_leak_402, lo_leak_804, 20 seeds, worse mode | at most -57 dBm | -81.5, -79.0 worst |
+| lo_feedthrough_worst (stretch), 20 seeds | at most -40 dBV | -69.1 worst |
 
-Where a row has one figure for each corner it is written as tt / slow /
-fast in the tt column. The full table of every row, with the corner of its
+The full table of every row, with the corner of its
 worst figure, is `build/signoff/enstak/spec/table.md` after a run.
 
 The duty-correction loop holds the I and Q pulse widths at the phase
@@ -63,14 +79,23 @@ it, so the divider never moves (rows `lo_absent_transitions` and
 `startup_divider`). Its margin shows in a 15 fC charge step on its
 integrator with the LO running, after the lo bench's window. The I/Q gain
 error under mismatch fell from 0.70 dB (5 of 20 seeds over 0.25 dB) to
-0.32 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays open: the taps are balanced in
-the failing seeds, and what is left follows the I/Q share of the quad's DC
-current (design notes). `make mismatch-corners` writes the slow and fast
-corners' 20 seeds to `results/mismatch_corners.csv`. Its last run
-(2026-12-23) was made with a 0.94 pF integrator and 40 ps steps, before the
-loop's final sizes: worst 0.56 dB at the slow corner (10 of 20 over) and
-0.16 dB at the fast corner, with the same failing seeds as at tt. It has
-not been repeated on this state.
+0.32 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays
+open. Two things are left (design notes). Without mismatch the loop
+settles in 22 to 35 ns, but a seed's error leaves a tail of about 0.43 us
+in its integral path, so the mismatch bench's window, 0.5 us after the
+LO's arrival, reads seed 6 at 0.32 dB where it settles to 0.28 dB; and of
+that, about 0.23 dB is the quad's I/Q share of the tail current, which the
+buffer taps do not see.
+
+`make mismatch-corners` writes the slow and fast corners' 20 seeds to
+`results/mismatch_corners.csv`. Its run of 2026-12-23 on this state reads
+a worst I/Q gain error of 0.74 dB at the slow corner (seed 6, 10 of 20
+over 0.25 dB) and 0.17 dB at the fast corner (seed 6, none over), worst
+phase errors of 0.70 and 0.46 degrees, and LO leakage at the port of
+-81.8 and -79.1 dBm (402 and 804 MHz) at the slow corner and -80.8 and
+-79.3 dBm at the fast corner. At the slow corner the loop's integral path
+is slowest, so the window reads the seeds less settled than at tt; the
+same run with the earlier 0.94 pF integrator read 0.56 dB there.
 
 ## Results of the single-channel front end
 
@@ -164,23 +189,36 @@ fast, and -3.8, -5.3 and -2.8 dBm on the transistors.
 ![enstak_core](doc/core_layout.png)
 
 `layout/core.tcl` draws enstak_core in Magic from the kit's device
-generators, and `make layout` writes `build/layout/enstak_core.gds`. The RF
-inputs enter at the bottom edge through the two cross-coupling capacitors,
-whose bottom plates carry RFP and RFN and whose top plates take GP and GN
-on metal4 down the sides. Above them is the LNA row, 36 single fingers in
-ABBA order with a dummy at each end. The quad has one row for each tail
-(XP below, XN above), each ABBA with end dummies, and the LO lines QP and QN
-run as matched metal2 tracks and enter from the left and right edges. The
-load resistors sit at the top in the order D A B B A D, with the IF outputs
-YP and YN and the VDD bus on the top edge. Each array has its own p+ tap
-ring on VSS. Every port, and the inner nets XP and XN, is labelled on metal
-in the top cell.
+generators, and `make layout` writes `build/layout/enstak_core.gds`. From
+the bottom: the RF inputs enter through the two cross-coupling capacitors,
+whose bottom plates carry RFP and RFN and whose top plates run straight up
+to the middle of the LNA row, where GP and GN feed both gate tracks through
+via arrays. The LNA row holds 36 single fingers in ABBA order with a dummy
+at each end. The I and Q quads have one row for each tail (XP below, XN
+above), mirrored about the block centre with the LO phases swapped, so
+every LO phase sees the P and N drains of its channel alike; in each row
+the I and Q devices of a tail are interleaved about one centroid. The four
+LO phases come in from the left edge as one group of equal lines, each
+with VSS on one side and its partner on the other, up risers outside the
+quad's ring. The loads sit at the top in the order D I1 Q1 Q2 I2 D, two
+segments a load with the same one-pitch metal1 link at every bottom head,
+and VDD and the IF outputs on the top heads. Every LNA and quad finger has
+gate contacts at both ends, each array has its own p+ tap ring, and VSS
+comes in on both sides. Every port, and the inner nets XP and XN, is
+labelled on metal in the top cell.
 
-The core is 5241 um2 (signoff's enstak_core.area_um2, reported only) and carries
-485 fF of extracted wiring capacitance (enstak_core.wiring_fF). It has
-zero errors in the kit's KLayout deck and in Magic's full rules, and Netgen
-matches it to `netlist/core.spice`. `make layout-png` redraws the picture
-with KLayout's Python module.
+Extraction is capacitance only, so the series resistance is estimated by
+hand from the kit's sheet and contact resistances (design review, row L2):
+the LNA gate path is about 11 ohm a device (153 ohm to the worst single
+finger) and each LO phase about 48 ohm a device (364 ohm to the worst
+finger, mostly its contact and poly).
+
+The core is 6062 um2 (signoff's enstak_core.area_um2, reported only) and
+carries 826 fF of extracted wiring capacitance (enstak_core.wiring_fF),
+both from the clean-clone CI run named above. `signoff/core.toml` passes its
+DRC (Magic's full rules), LVS (Netgen against `netlist/core.spice`) and
+extraction checks in that run. `make layout-png` redraws the picture with
+KLayout's Python module.
 
 ## Sign-off
 
@@ -265,40 +303,52 @@ does, in about a tenth less CPU time than the default sparse solver. The decks
 that run .noise (`noise.sp`, `model/devices.sp` and `model/quad_noise.sp`)
 set the sparse solver again, because KLU has no noise analysis.
 
-| bench | what it runs | step limit | steps a run | seconds a corner | runs in CI |
-|---|---|---|---|---|---|
-| conversion | 1.17 us transients, full then sniff, -50 dBm | 60 ps | 40,478 | 126 | 3 |
-| tracking | 0.6 us transients, full then sniff, at -40 and 85 C | 80 ps | 17,391 | 70 | 6 |
-| s11 | 1.17 us with three tones and 0.6 us with the LO alone, each mode | 60 ps | 61,483 | 184 | 3 |
-| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 4 | 3 | 9 |
-| compression | 1.17 us at -50 and -26 dBm | 60 ps | 40,210 | 123 | 3 |
-| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,320 | 58 | 3 |
-| stability | .ac loop breaks of two loops, each mode |  | 564 | 3 | 3 |
-| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 70,143 | 369 | 3 |
-| mismatch | 1.17 us full and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,500 | 102 | 20 |
-| lo | 0.75 us at 804 MHz from an absent LO, 0.53 us at 1005 MHz | 30 ps | 42,691 | 115 | 3 |
-| model | command bench: block runs, two 2.5 us core two-tone runs, .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 126,204 | 473 | 3 |
+| bench | what it runs | step limit | steps a run | seconds a run | runs in CI | CPU-minutes |
+|---|---|---|---|---|---|---|
+| conversion | 1.07 us transients, full then sniff, -50 dBm, window from 0.4 us | 60 ps | 36,060 | 132 | 3 | 6.6 |
+| conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 18,035 | 62 | 3 + 3 fault | 6.2 |
+| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | not written | 60 | 6 | 6.0 |
+| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 46,282 | 166 | 3 | 8.3 |
+| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 3 points of 4,208 | 3.5 | 9 + 3 fault | 0.7 |
+| compression | 0.97 us at -50 and -26 dBm, window from 0.3 us | 60 ps | 32,698 | 117 | 3 | 5.9 |
+| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,324 | 51 | 3 + 3 fault | 5.1 |
+| stability | .ac loop breaks of two loops, each mode |  | 564 | 2.4 | 3 | 0.1 |
+| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 65,738 | 342 | 3 | 17.1 |
+| mismatch | 1.17 us full (window from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,354 | 97 | 20 | 32.3 |
+| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 25,024 | 70 | 3 + 3 fault | 6.7 |
+| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 12,669 | 40 | 3 + 3 fault | 3.8 |
+| model | command bench: block runs, two 2.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 115,370 in its three transients | 425 | 3 | 21.3 |
 
-The seconds are read from the run folders of the clean-clone `.ci/run` named
-under the figures above (from the start of each deck's command to the end
-of its log), with one thread per ngspice run on 8 cores, so each run takes
-somewhat longer than alone. The steps are the data rows that each run's
-ngspice wrote; every whole-circuit transient with the LO running is held
-by its step limit, so its cost goes with the limit. Each limit was checked
-against the finer one at tt before it was taken. At 60 ps in place of
-40 ps, conversion gain moved by 0.012 dB and the I/Q gain error by 0.01 dB,
-S11 by 0.004 dB and compression by 0.0003 dB. The mismatch bench stays at
-50 ps, because at 60 ps its seeds' I/Q gain errors moved by up to 0.04 dB
-(at 50 ps by 0.003 dB), and so does the model bench's whole-circuit run.
-The lo bench at 30 ps moved the width error by 0.003 % and the gate duty by
-0.05 points, and the startup bench at 4 ns moved the slow corner's settle
-time by 0.2 ns. The clean-clone `.ci/run` of this state took 22 min 14 s on 8 cores and
-136.1 CPU-minutes (user 134 min 57 s, system 1 min 8 s), over the
-130-minute budget; the run before the step limits were changed took
-169.5. The spec check of `signoff/enstak.toml` took 916 s, its four planted
-faults 222 s, and `signoff/core.toml` 71 s and its layout fault 86 s. The
-same deck's run times varied by up to 15 % between two clean-clone runs,
-which is why the budget stays listed in `signoff/pending`.
+The seconds are read from the run folders of the clean-clone `.ci/run`
+named under the figures above (from the start of each deck's command to the
+end of its log), with one thread per ngspice run on 8 cores, so each run
+takes somewhat longer than alone; a fault's reruns are taken at the same
+cost as the bench's own runs. The steps are the data rows that each run's
+ngspice wrote (the tracking bench writes no waveform). That run took
+18 min 55 s on 8 cores and 122.1 CPU-minutes (user 120 min 54 s, system
+1 min 11 s) against the budget of 130: the spec check of
+`signoff/enstak.toml` took 819 s and its four planted faults 134 s, and
+`signoff/core.toml` 70 s and its layout fault 71 s. The benches above add
+up to 120.1 CPU-minutes; the rest is the layout, the Python tests and
+the virtual environment. The run before took 136.1 CPU-minutes. The
+whole-circuit transients are held mostly by their truncation error: at tt
+s11 and compression at 80 ps in place of 60 ps saved 5 and 2 %, and the
+model's two-tone runs at 60 ps 7 %, so the cut came from simulated time
+(design notes). The 1005 MHz run left the lo bench for `lo_1005`, so that
+each planted LO fault reruns only the run its row needs, and the coherent
+windows keep their lengths but open earlier where a run at tt read the
+same figure: at 60 ps in place of 40 ps, conversion gain moved by 0.012 dB
+and the I/Q gain error by 0.01 dB, S11 by 0.004 dB and compression by
+0.0003 dB; opening the windows earlier moved the conversion's I/Q gain
+error by 0.004 dB, S11 by 0.006 dB, compression by 0.0006 dB and the
+model's gain by 0.0003 dB. The mismatch bench stays at 50 ps, because at
+60 ps its seeds' I/Q gain errors moved by up to 0.04 dB (at 50 ps by
+0.003 dB), and keeps its window at 0.5 us for the duty loop's tail under
+mismatch; so does the model bench's whole-circuit run. The lo bench at
+30 ps moved the width error by 0.003 % and the gate duty by 0.05 points,
+and the startup bench at 4 ns moved the slow corner's settle time by
+0.2 ns. The same deck's run times varied by up to 15 % between two
+clean-clone runs.
 
 ## Crossings
 
