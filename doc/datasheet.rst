@@ -215,6 +215,13 @@ where each figure comes from:
      -
      - dBm
      - model (three corners)
+   * - IIP3, two tones 403 and 404.5 MHz
+     - full, -35 dBm a tone
+     - -7.0
+     - -3.8
+     - -2.9
+     - dBm
+     - extracted, two-tone (``make iip3``, 2026-12-23)
    * - supply power, full
      - tt, VDD and VDDLO
      -
@@ -298,10 +305,13 @@ Over supply and temperature
 ---------------------------
 
 The table gives the model beside the transistors at the tt process, from
-``make sweeps`` of 2026-12-23 (``results/conditions.csv``). The
-transistors' gain comes from the whole-circuit run of the model bench, their
-S11 from the s11 bench and their noise figure from the noise bench (at
-1.8 V and 27 C from the signoff run), all with the core extracted.
+``make sweeps`` of 2026-12-23 on this state (``results/conditions.csv``).
+The transistors' gain comes from the whole-circuit run of the model bench,
+their S11 from the s11 bench and their noise figure from the noise bench,
+all with the core extracted. The model's IIP3 sums a core term and a
+follower term of opposite signs, so it moves far between neighbouring
+conditions where they come close (1.98 V); its transistor check is the
+two-tone bench of ``make iip3`` at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -314,35 +324,35 @@ S11 from the s11 bench and their noise figure from the noise bench (at
      - chain noise figure, DSB (dB), model
      - IIP3 (dBm), model
    * - 1.8 V, -40 C
-     - 22.57, 22.59
-     - -15.8, -15.7
-     - 2.00, 2.03
-     - 12.0
-     - -2.1
+     - 26.22, 26.04
+     - -16.5, -15.8
+     - 2.04, 2.07
+     - 3.74
+     - -2.0
    * - 1.8 V, 27 C
-     - 22.40, 22.43
-     - -15.9, -16.0
-     - 2.56, 2.59
-     - 13.0
-     - -2.3
+     - 26.25, 26.13
+     - -16.4, -16.1
+     - 2.60, 2.64
+     - 4.67
+     - -1.0
    * - 1.8 V, 85 C
-     - 22.25, 22.30
-     - -16.2, -16.4
-     - 3.01, 3.05
-     - 13.7
-     - -2.3
+     - 26.27, 26.18
+     - -16.6, -16.4
+     - 3.05, 3.10
+     - 5.51
+     - -1.8
    * - 1.62 V, 27 C
-     - 22.25, 22.28
+     - 25.95, 25.87
      -
-     - 2.59, 2.62
-     - 13.0
-     - -2.7
+     - 2.62, 2.66
+     - 5.11
+     - -3.6
    * - 1.98 V, 27 C
-     - 22.52, 22.56
+     - 26.37, 26.28
      -
-     - 2.53, 2.57
-     - 13.0
-     - -1.9
+     - 2.58, 2.62
+     - 4.46
+     - -10.7
 
 LO generator and I/Q balance
 ----------------------------
@@ -893,8 +903,9 @@ Typical curves
 --------------
 
 Each curve below is drawn by ``doc/plots.py`` from ``results/``, with the
-model as a line and transistor runs as points. The conditions are tt, full
-mode, unless a curve says otherwise.
+model as a line and transistor runs as points, all from ``make sweeps`` of
+2026-12-23 on this state with the core extracted. The conditions are tt,
+full mode, I channel, unless a curve says otherwise.
 
 .. figure:: band.png
 
@@ -904,15 +915,17 @@ mode, unless a curve says otherwise.
 .. figure:: noise_temperature.png
 
    LNA noise figure (.noise estimate) and the chain's double-sideband
-   estimate over temperature at 1.8 V (``make sweeps``).
+   estimate over temperature at 1.8 V (``make sweeps``). The dotted line
+   marks the 4 dB of row nf_full and the dashed line the 8 dB of row
+   nf_chain.
 
 .. figure:: compression.png
 
    Gain compression against the available power of one tone
    (``make sweeps``). The dotted line marks the -26 dBm of the compression
-   row. The model keeps the third-order term alone and reads 0.036 dB there
-   against 0.050 dB on the transistors, and above -20 dBm the higher orders
-   that it leaves out take over.
+   row. The model keeps the third-order term alone and reads 0.022 dB there
+   against 0.039 dB on the transistors, and above -20 dBm the higher orders
+   that it leaves out take over (2.3 dB on the transistors at -12 dBm).
 
 .. figure:: mode_change.png
 
@@ -922,7 +935,7 @@ mode, unless a curve says otherwise.
 
 .. figure:: core_layout.png
 
-   The drawn core, 5241 um2 (``make layout-png``).
+   The drawn core, 6062 um2 (``make layout-png``).
 
 Model
 -----
@@ -944,7 +957,9 @@ The conversion gain is::
    CG = |V_pins / V_avail| G c_q |Z_L(f_IF)| A_f
 
 where V_pins is the differential pin voltage that the input network gives,
-c_q the quad's conversion factor (2/pi for hard switching), Z_L the load
+c_q the quad's conversion factor on one channel ((2/pi) sin(pi/4) for hard
+switching under the 25 % LO, since each tail flows through the I quad for
+half of the period), Z_L the load
 resistor against the IF capacitor and A_f = gm / (gm + gds + gds_sink + jwC_next)
 the follower. The product G c_q is the core's transconductance from pin
 voltage to IF current, measured on a two-tone transient of the core driven
@@ -974,7 +989,7 @@ core's term is k_t - k_i Y_core / (Y_s + Y_core). The follower's term comes
 from a DC sweep. Both terms are referred to the available port voltage and
 added with their signs, and IIP3 lies where their sum reaches 1.
 
-.. list-table:: Model figures at the three corners (``make iip3``, 2026-12-23)
+.. list-table:: Model figures at the three corners (model bench of the clean-clone CI run named in the README; the transistors' IIP3 from ``make iip3``, 2026-12-23)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -983,62 +998,68 @@ added with their signs, and IIP3 lies where their sum reaches 1.
      - slow
      - fast
    * - conversion gain, model (dB)
-     - 22.40
-     - 23.21
-     - 21.27
+     - 26.25
+     - 26.73
+     - 25.48
    * - conversion gain, whole circuit (dB)
-     - 22.43
-     - 23.21
-     - 21.34
+     - 26.13
+     - 26.57
+     - 25.38
    * - model error (dB), row model_agreement, at most 1
-     - 0.036
-     - 0.002
-     - 0.067
+     - 0.128
+     - 0.162
+     - 0.106
    * - S11, worst of the band, model (dB)
-     - -15.9
-     - -19.8
-     - -13.3
+     - -16.4
+     - -20.6
+     - -13.8
    * - LNA noise figure, model (dB)
-     - 2.56
-     - 2.15
-     - 2.79
+     - 2.60
+     - 2.19
+     - 2.84
+   * - chain noise figure, DSB and SSB (dB)
+     - 4.67, 7.68
+     - 3.95, 6.96
+     - 5.58, 8.59
    * - boost A
-     - 0.857
-     - 0.870
-     - 0.840
+     - 0.851
+     - 0.865
+     - 0.834
    * - G from the operating point, from the AC run (mS)
-     - 13.56, 13.21
-     - 12.04, 11.78
-     - 15.25, 14.79
-   * - quad factor over 2/pi, measured and quasi-static
-     - 0.866, 0.960
-     - 0.903, 0.973
-     - 0.829, 0.945
-   * - LO swing at the quad gates, differential (V peak)
-     - 0.370
-     - 0.373
-     - 0.366
+     - 13.31, 13.03
+     - 11.82, 11.62
+     - 14.92, 14.54
+   * - quad factor times pi, measured and quasi-static (hard switching 1.414)
+     - 1.323, 1.413
+     - 1.338, 1.416
+     - 1.305, 1.409
+   * - LO swing a at the quad gates (V peak)
+     - 0.179
+     - 0.170
+     - 0.176
    * - load resistor (ohm)
-     - 1093
-     - 1209
-     - 965
+     - 2187
+     - 2414
+     - 1932
    * - IIP3 of the core as the board drives it, of the follower (dBm)
-     - -2.2, 15.4
-     - -3.0, 14.6
-     - -1.8, 14.9
+     - -1.5, 7.4
+     - -5.3, 19.8
+     - -1.9, 6.7
    * - IIP3 of the chain (dBm), row iip3_model, at least -12
-     - -2.3
-     - -3.1
-     - -1.9
+     - -0.97
+     - -5.27
+     - -2.38
    * - IIP3 on the transistors (dBm)
      - -3.8
-     - -5.3
-     - -2.8
+     - -7.0
+     - -2.9
 
 Note that the gain agreement checks the input network, the boost, the load
 and the follower, because the core's transconductance is measured on the
-core. The model's IIP3 lies 1.5, 2.2 and 0.9 dB above the transistors' at
-tt, slow and fast, whose IM3 grows at 3.0 dB per dB from -40 to -30 dBm a
-tone (``results/iip3.csv``). The model holds the source's admittance at the
-tones only, and the source's impedance at twice the RF frequency also
-moves the product (design notes, section Model).
+core. The transistors' IIP3 is taken at -35 dBm a tone; from -40 to
+-30 dBm it reads -3.7 to -3.8, -6.9 to -7.2 and -2.8 to -3.0 dBm at tt,
+slow and fast, and their IM3 grows at 3.0 dB per dB (``results/iip3.csv``).
+The model's IIP3 lies 2.8, 1.7 and 0.5 dB above the transistors'. The
+model holds the source's admittance at the tones only, and the source's
+impedance at twice the RF frequency also moves the product (design notes,
+section Model).

@@ -550,3 +550,26 @@ CI cost with the lo bench split and shorter lead-ins
    moved the fast corner's sniff settle from 1.59 to 1.68 us. The
    clean-clone run of this state took 122.1 CPU-minutes and 18 min 55 s on
    8 cores.
+
+Crossings of the quadrature receiver
+   The noise, stability, startup and conversion benches at the 32 crossings
+   (README) met every row but three figures. Stack tracking reads 3.21 % in
+   full mode at ss, 85 C, 1.62 V with low passives and 3.39 % in sniff at
+   ff, -40 C, 1.98 V with high passives, against 3 %; the single-channel
+   front end read at most 2.53 and 1.61 % at its crossings, and the cause
+   at these two has not been traced yet. The startup bench counts one
+   divider transition at fs, -40 C, 1.98 V with high passives, in the
+   full-mode run with VDD held, where the generator's nodes start at 0 V. A
+   3 us copy of that run that saved the generator's nodes (outside the
+   repository, the same crossing and ff, -40 C, 1.98 V, high) shows the
+   cause: the LO-present detector's node starts at 0 V, which reads as an
+   LO present, so the loop runs on the static taps (I taps at 0 V, Q taps
+   near 1 V) until the 0.15 uA pull-up has charged it, 1.1 to 1.3 us later.
+   When the hold then engages, the actuator steps (its two sides from 0.63
+   and 0.46 V to 0.60 V each at fs) and the squarer's gates move by up to
+   20 mV, which can flip the squarer's static decision once. In that copy,
+   at a 2 ns step, the divider held through the same step, so the flip is
+   marginal. The same delay would follow an LO that stops while the
+   receiver runs. Not mended yet: the detector would have to start in its
+   LO-absent state and see an LO stop faster, or the hold engage without a
+   step; it stands in the pending list.
