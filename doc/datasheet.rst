@@ -308,10 +308,13 @@ The table gives the model beside the transistors at the tt process, from
 ``make sweeps`` of 2026-12-23 on this state (``results/conditions.csv``).
 The transistors' gain comes from the whole-circuit run of the model bench,
 their S11 from the s11 bench and their noise figure from the noise bench,
-all with the core extracted. The model's IIP3 sums a core term and a
-follower term of opposite signs, so it moves far between neighbouring
-conditions where they come close (1.98 V); its transistor check is the
-two-tone bench of ``make iip3`` at the three corners.
+all with the core extracted. At 1.98 V the core's third-order term from
+the model's two-tone runs turns expansive (a 0.22 dB gain rise at
+-26 dBm) and the model's IIP3 falls to -10.7 dBm; the model bench with its
+two-tone windows from 0.5 us, as before this state, read -10.0 dBm there
+(``signoff sim`` at tt and 1.98 V, 2026-12-23). The transistors were not
+run two-tone at 1.98 V; their check is the two-tone bench of ``make iip3``
+at the three corners.
 
 .. list-table::
    :header-rows: 1
