@@ -109,8 +109,12 @@ Electrical characteristics
 Conversion gain is the differential IF amplitude over the available port
 voltage, on the I channel unless a row says otherwise. Typical figures are
 at tt, 1.8 V and 27 C, and min and max cover the three corners (tt; ss,
-1.62 V, -40 C, passives high; ff, 1.98 V, 85 C, passives low); the LO
-generator's crossings are in the next section. The source column says
+1.62 V, -40 C, passives high; ff, 1.98 V, 85 C, passives low). The
+crossings of the receiver's benches are in the README (section Crossings
+of the quadrature receiver: gain, noise, phase margin, start-up and
+stack tracking at all 32, and S11 at the sixteen cold-high and hot-low
+ones, where S11 reaches -13.66 dB in full and -10.51 dB in sniff), and the
+LO generator's in the next section. The source column says
 where each figure comes from:
 
 - extracted: the clean-clone CI run of this state on 2026-12-23
@@ -292,6 +296,66 @@ where each figure comes from:
      -
      - um2
      - layout
+
+Power by block at tt, 1.8 V, in the conversion bench's window (a copy of
+the conversion bench outside the repository with a 0 V meter in each
+cell's supply and in each section of the LO generator's supply, core
+extracted, 2026-12-23; the totals equal the CI run's power rows). The
+duty loop's taps draw their power through the phase buffers, so it is
+counted there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - block (supply)
+     - full (mW)
+     - sniff (mW)
+     - budget, full (mW)
+   * - LNA and quads, stack current through the loads (VDD)
+     - 1.597
+     - 0.543
+     -
+   * - reference (VDD)
+     - 0.137
+     - 0.063
+     -
+   * - replica bias (VDD and VDDLO)
+     - 0.049
+     - 0.027
+     -
+   * - I followers and sinks (VDD)
+     - 0.179
+     - 0.081
+     -
+   * - Q followers and sinks (VDD), off in sniff
+     - 0.179
+     - 0.000
+     - 0.18
+   * - LO generator: squarer and clock drivers (VDDLO)
+     - 0.108
+     - 0.107
+     - 0.1
+   * - LO generator: divider latches (VDDLO)
+     - 0.059
+     - 0.059
+     - 0.15
+   * - LO generator: phase buffers into the coupling and the taps (VDDLO)
+     - 0.443
+     - 0.440
+     - 0.36
+   * - LO generator: duty loop's integrator, detector and actuator (VDDLO)
+     - 0.006
+     - 0.006
+     -
+   * - LO generator, all; row lo_power (0.623, at most 0.65) counts all of VDDLO, with the replica's 0.007
+     - 0.616
+     - 0.612
+     - 0.65
+   * - total, rows power_full and power_sniff (at most 4 and 1.6)
+     - 2.757
+     - 1.327
+     - 3.2
 
 The chain's noise figure is an estimate. ngspice has no periodic noise
 analysis, so the model bench weights the quad's noise over the square LO's

@@ -270,9 +270,12 @@ it. No limit of the specification was changed.
        is worst cold with high passives), R1's figures were stale, and the
        LO feedthrough was given as mean and 3 sigma of a dBV figure.
      - minor
-     - Every figure of the datasheet names its run. Sniff S11 was run at the
-       eight cold crossings with high passives. The LO feedthrough is
-       reported by its worst seed.
+     - Every figure of the datasheet names its run. On the quadrature
+       receiver the s11 bench ran at the eight cold crossings with high
+       passives and the eight hot ones with low passives (2026-12-23, core
+       extracted): sniff S11 is worst at -10.51 dB (ss, -40 C, 1.62 V,
+       high) and full S11 at -13.66 dB (ff, 85 C, 1.98 V, low). The LO
+       feedthrough is reported by its worst seed.
      - Reading the datasheet against the signoff run of the README and the
        crossing runs it names.
    * - B5
@@ -282,7 +285,9 @@ it. No limit of the specification was changed.
      - The mismatch run saves the port's voltage and current and prints
        the power that leaves the port at 402 and 804 MHz in each mode.
      - Rows ``lo_leak_402`` and ``lo_leak_804`` over 20 seeds: worst
-       -80.2 and -79.3 dBm against -57 dBm.
+       -81.5 and -79.0 dBm against -57 dBm at tt (clean-clone CI run),
+       -81.8 and -79.1 dBm at the slow corner and -80.8 and -79.3 dBm at
+       the fast corner (``make mismatch-corners``).
    * - P1
      - Sniff power at tt with the generator. Costed only by its external
        load, the plan left out the buffers' own capacitance, the divider and

@@ -432,8 +432,12 @@ their rows at every crossing: the least full-mode gain is 24.26 dB (ff,
 85 C, 1.62 V, low), the greatest I/Q errors 0.036 dB and 0.35 degrees, the
 least X target 0.438 V (sf, -40 C, 1.98 V, high), the least X in the noise
 bench's state 0.268 V (ff, -40 C, 1.98 V, high), the noise figure at most
-3.29 dB and the phase margin at least 54.3 degrees. Three figures miss,
-and stand in `signoff/pending`:
+3.29 dB and the phase margin at least 54.3 degrees. The s11 bench ran
+the same way at the sixteen crossings where the match is at its ends,
+every process cold with high passives and hot with low passives, each at
+both supplies: the worst full-mode S11 is -13.66 dB (ff, 85 C, 1.98 V,
+low) and the worst sniff-mode S11 -10.51 dB (ss, -40 C, 1.62 V, high),
+against -9 and -7 dB. Three figures miss, and stand in `signoff/pending`:
 
 - full-mode stack tracking reads 3.21 % at ss, 85 C, 1.62 V with low
   passives, and sniff-mode stack tracking 3.39 % at ff, -40 C, 1.98 V with
