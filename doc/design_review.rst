@@ -447,9 +447,10 @@ it. No limit of the specification was changed.
        truncation error, not by their limits, so the next cuts were in
        simulated time: the 1005 MHz run as its own bench, so that the
        planted faults rerun less, and coherent windows that open earlier
-       where a run at tt showed the figures settled (design notes). The
-       clean-clone run of that state took 122.1 CPU-minutes and 18 min
-       55 s on 8 cores.
+       where a run at tt showed the figures settled (design notes). Three
+       clean-clone runs of that state took 122.1, 134.6 (with other
+       simulations beside it) and 114.6 CPU-minutes, 17 min 48 s to
+       20 min 52 s on 8 cores.
      - User plus system time of the clean-clone CI run, in the README's
        cost table.
 

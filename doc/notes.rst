@@ -547,9 +547,10 @@ CI cost with the lo bench split and shorter lead-ins
    (model gain 0.0003 dB, chain noise figure 0.0001 dB, IIP3 0.03 dB).
    The mismatch bench keeps 0.5 us for the duty loop's tail, and the
    startup bench its 4 ns limit: at 8 ns it took 27 s in place of 46 s but
-   moved the fast corner's sniff settle from 1.59 to 1.68 us. The
-   clean-clone run of this state took 122.1 CPU-minutes and 18 min 55 s on
-   8 cores.
+   moved the fast corner's sniff settle from 1.59 to 1.68 us. Three
+   clean-clone runs of this state took 122.1, 134.6 and 114.6 CPU-minutes
+   (18 min 55 s, 20 min 52 s and 17 min 48 s on 8 cores) with identical
+   figures; the second had other simulations running beside it.
 
 Crossings of the quadrature receiver
    The noise, stability, startup and conversion benches at the 32 crossings

@@ -25,7 +25,8 @@ at 3/9 of its full current and only the I channel is biased.
 ## Quadrature receiver figures
 
 These figures come from one `.ci/run` in a clean clone of this state on
-2026-12-23 (`signoff run signoff/enstak.toml`, 18 min 55 s on 8 cores),
+2026-12-23 (`signoff run signoff/enstak.toml`, 18 min 55 s on 8 cores;
+two later clean-clone runs gave identical figures),
 with the core drawn and extracted (capacitance only) and the other cells
 from their netlists, and from its model bench for the chain noise.
 `signoff/enstak.toml` ends SIGNOFF OPEN with only `iq_gain_mismatch`
@@ -332,7 +333,11 @@ takes somewhat longer than alone; a fault's reruns are taken at the same
 cost as the bench's own runs. The steps are the data rows that each run's
 ngspice wrote (the tracking bench writes no waveform). That run took
 18 min 55 s on 8 cores and 122.1 CPU-minutes (user 120 min 54 s, system
-1 min 11 s) against the budget of 130: the spec check of
+1 min 11 s) against the budget of 130. Two more clean-clone runs of the
+same benches and cells gave identical figures: one with other simulations
+running beside it on the machine took 134.6 CPU-minutes and 20 min 52 s,
+and the last, on an idle machine, 114.6 CPU-minutes (user 113 min 39 s,
+system 59 s) and 17 min 48 s. In the first run the spec check of
 `signoff/enstak.toml` took 819 s and its four planted faults 134 s, and
 `signoff/core.toml` 70 s and its layout fault 71 s. The benches above add
 up to 120.1 CPU-minutes; the rest is the layout, the Python tests and
