@@ -182,7 +182,8 @@ it. No limit of the specification was changed.
        (8 dB): the followers are low-threshold 100/0.5 um devices (50 um2 of
        gate), the sinks 4 um long, and the LO is the 25 % LO of row Q1.
      - ``model.nf_dsb_db`` of the model bench at every corner (row
-       ``nf_chain``): 4.57, 3.88 and 5.37 at tt, slow and fast dB.
+       ``nf_chain``): 4.67, 3.95 and 5.58 dB at tt, slow and fast
+       (clean-clone CI run named in the README).
    * - M2
      - Quad conversion factor at tt. The quasi-static switching law of a
        measured quad finger gives 0.96 of 2/pi at the model's LO swing,
@@ -263,7 +264,8 @@ it. No limit of the specification was changed.
      - ``tests/test_model_noise.py`` (a switch at +g and -g over two equal
        states puts no flicker at the IF; a device on in one state of four;
        a tail shared at the handovers; garbled inputs) and the row
-       ``nf_chain`` at every corner: 4.57, 3.88 and 5.37 at tt, slow and fast dB.
+       ``nf_chain`` at every corner: 4.67, 3.95 and 5.58 dB at tt, slow and
+       fast (clean-clone CI run named in the README).
    * - B3
      - Datasheet traceability. The chain noise figure at slow and fast named
        no run, the S11 claim covered crossings that were not run (sniff S11
@@ -296,8 +298,8 @@ it. No limit of the specification was changed.
      - major
      - The generator is itemised, the Q followers' sink leg is off in
        sniff, and the sniff stack runs at 3/9 of full.
-     - Rows ``power_sniff`` (1.32 mW at tt) and ``lo_power``
-       (0.61 mW at tt).
+     - Rows ``power_sniff`` (1.33 mW at tt) and ``lo_power``
+       (0.623 mW at tt), and the datasheet's power by block.
    * - P2
      - Image rejection. Rejection is about 4/(e^2 + p^2), so the plan's
        0.3 dB and 2 degrees give 32.2 dB, and the I and Q devices of a tail
@@ -343,7 +345,7 @@ it. No limit of the specification was changed.
        the squared 804 MHz, whose duty spread from 46.2 to 54.3 % with the
        first squarer, up to 1.24 dB of I/Q gain error against 0.25 dB.
      - major
-     - The squarer lost its stage-1 keeper, whose hysteresis moved each edge by its own amount, and its input inverters are 2/0.3 and 4/0.3 um. Three attempts are recorded in the design notes. The worst seed reads 0.70 dB, and the row stays open.
+     - The squarer lost its stage-1 keeper, whose hysteresis moved each edge by its own amount, and its input inverters are 2/0.3 and 4/0.3 um. Three attempts are recorded in the design notes, and the duty-correction loop (row H1) is the fourth. With the squarer alone the worst seed read 0.70 dB; with the loop it reads 0.32 dB, and the row stays open.
      - Row ``iq_gain_mismatch`` and the ``lo`` bench's duty over the
        samples.
    * - Q3
