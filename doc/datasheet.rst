@@ -966,6 +966,14 @@ the buffer taps do not see.
      - -80.8, -79.3
      - ``make mismatch-corners``
 
+The stack current over the same 20 seeds at tt (the CI run's mismatch
+bench, full mode) spreads from 0.747 to 0.965 mA, mean 0.878 mA and
+sigma 0.048 mA (5.5 %), against 0.9 mA by design. The spread follows the
+replica M1r, one finger against the LNA's 18 a side. A two-finger M1r
+would take the variance to about half for about 0.04 mW more in full
+and 0.02 mW in sniff (replica current 23 and 11 uA, of 0.27 mW of margin
+on the sniff power row); it has not been tried.
+
 Typical curves
 --------------
 
