@@ -1,6 +1,6 @@
 enstak input match at 402, 403.5 and 405 MHz, full and sniff
 
-* three tones at -50 dBm each with the lo running; a run without rf to 0.6 us gives the lo's own
+* three tones at -50 dBm each with the lo running; a run without rf to 0.4 us gives the lo's own
 * leakage at 402 MHz over 40 lo periods from 0.3 us
 * window 0.3 us to 0.9667 us, coherent for every tone
 .param vdd=1.8 vstart={vdd} tramp=1n

@@ -27,7 +27,7 @@ from enstak.twotone import if_frequencies
 
 DECKS = Path("bench/model")
 # the two-tone records (front.sp, held.sp) open their 2 us window at 0.3 us, which moved the model's figures
-# at tt by at most 0.03 dB against 0.5 us; the whole circuit keeps the conversion bench's 0.5 us
+# at tt by at most 0.03 dB against 0.5 us; the whole-circuit run keeps its window at 0.5 us
 TONE_START = 0.3e-6
 WHOLE_START = 0.5e-6
 RF_HZ = 403.5e6

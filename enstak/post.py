@@ -357,7 +357,8 @@ def iip3():
 
 
 BENCHES = {function.__name__: function
-           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch, lo, lo_1005, iip3)}
+           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch,
+                            lo, lo_1005, iip3)}
 
 
 def main(arguments):
