@@ -28,7 +28,8 @@ These figures come from one `.ci/run` in a clean clone of this state on
 2026-12-23 (`signoff run signoff/enstak.toml`, 18 min 55 s on 8 cores;
 two later clean-clone runs gave identical figures),
 with the core drawn and extracted (capacitance only) and the other cells
-from their netlists, and from its model bench for the chain noise.
+from their netlists. The rows marked model come from that run's model
+bench; every other figure is the extracted core's.
 `signoff/enstak.toml` ends SIGNOFF OPEN with only `iq_gain_mismatch`
 failing and its four planted faults caught, and `signoff/core.toml` ends
 SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
@@ -47,8 +48,8 @@ SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 | function_corners (chain) | at least 16 dB | 26.11 / 26.50 / 25.33 |
 | startup | at most 20 us | 2.62 / 5.39 / 1.59 |
 | stability | at least 45 deg | 60.9 / 63.2 / 62.1 |
-| model_agreement | at most 1 dB | 0.13 / 0.16 / 0.11 |
-| iip3_model (stretch) | at least -12 dBm | -0.97 / -5.27 / -2.38 |
+| model_agreement (model against the extracted core) | at most 1 dB | 0.13 / 0.16 / 0.11 |
+| iip3_model (model, stretch) | at least -12 dBm | -0.97 / -5.27 / -2.38 |
 | stack_tracking_full, stack_tracking_sniff | at most 3 % | 1.26 / 0.77 / 2.00, 0.31 / 0.51 / 0.49 |
 | the same at -40 and 85 C, worse | at most 3 % | 1.69 / 1.68 / 2.05 (85 C), 0.74 / 0.55 / 0.51 |
 | nf_full_range, worse of -40 and 85 C | at most 4 dB | 3.10 / 3.29 / 2.89 (85 C) |
