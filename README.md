@@ -313,37 +313,36 @@ set the sparse solver again, because KLU has no noise analysis.
 
 | bench | what it runs | step limit | steps a run | seconds a run | runs in CI | CPU-minutes |
 |---|---|---|---|---|---|---|
-| conversion | 1.07 us transients, full then sniff, -50 dBm, window from 0.4 us | 60 ps | 36,060 | 132 | 3 | 6.6 |
+| conversion | 1.07 us transients, full then sniff, -50 dBm, window from 0.4 us | 60 ps | 36,060 | 127 | 3 | 6.4 |
 | conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 18,035 | 62 | 3 + 3 fault | 6.2 |
-| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | not written | 60 | 6 | 6.0 |
-| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 46,282 | 166 | 3 | 8.3 |
-| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 3 points of 4,208 | 3.5 | 9 + 3 fault | 0.7 |
-| compression | 0.97 us at -50 and -26 dBm, window from 0.3 us | 60 ps | 32,698 | 117 | 3 | 5.9 |
-| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,324 | 51 | 3 + 3 fault | 5.1 |
+| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | not written | 49 | 6 | 4.9 |
+| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 46,282 | 156 | 3 | 7.8 |
+| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 3 points of 4,208 | 3.0 | 9 + 3 fault | 0.6 |
+| compression | 0.97 us at -50 and -26 dBm, window from 0.3 us | 60 ps | 32,698 | 109 | 3 | 5.5 |
+| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,324 | 47 | 3 + 3 fault | 4.7 |
 | stability | .ac loop breaks of two loops, each mode |  | 564 | 2.4 | 3 | 0.1 |
-| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 65,738 | 342 | 3 | 17.1 |
-| mismatch | 1.17 us full (window from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,354 | 97 | 20 | 32.3 |
-| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 25,024 | 70 | 3 + 3 fault | 6.7 |
-| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 12,669 | 40 | 3 + 3 fault | 3.8 |
-| model | command bench: block runs, two 2.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 115,370 in its three transients | 425 | 3 | 21.3 |
+| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 65,738 | 330 | 3 | 16.5 |
+| mismatch | 1.17 us full (window from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,354 | 91 | 20 | 30.3 |
+| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 25,024 | 59 | 3 + 3 fault | 5.9 |
+| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 12,669 | 34 | 3 + 3 fault | 3.4 |
+| model | command bench: block runs, two 2.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 115,370 in its three transients | 412 | 3 | 20.6 |
 
-The seconds are read from the run folders of the clean-clone `.ci/run`
-named under the figures above (from the start of each deck's command to the
-end of its log), with one thread per ngspice run on 8 cores, so each run
+The seconds are read from the run folders of the last clean-clone
+`.ci/run` of this state (from the start of each deck's command to the end
+of its log), with one thread per ngspice run on 8 cores, so each run
 takes somewhat longer than alone; a fault's reruns are taken at the same
 cost as the bench's own runs. The steps are the data rows that each run's
 ngspice wrote (the tracking bench writes no waveform). That run took
-18 min 55 s on 8 cores and 122.1 CPU-minutes (user 120 min 54 s, system
-1 min 11 s) against the budget of 130. Two more clean-clone runs of the
-same benches and cells gave identical figures: one with other simulations
-running beside it on the machine took 134.6 CPU-minutes and 20 min 52 s,
-and the last, on an idle machine, 114.6 CPU-minutes (user 113 min 39 s,
-system 59 s) and 17 min 48 s. In the first run the spec check of
-`signoff/enstak.toml` took 819 s and its four planted faults 134 s, and
-`signoff/core.toml` 70 s and its layout fault 71 s. The benches above add
-up to 120.1 CPU-minutes; the rest is the layout, the Python tests and
-the virtual environment. The run before took 136.1 CPU-minutes. The
-whole-circuit transients are held mostly by their truncation error: at tt
+17 min 48 s on 8 cores and 114.6 CPU-minutes (user 113 min 39 s, system
+59 s) against the budget of 130: the spec check of `signoff/enstak.toml`
+took 764 s and its four planted faults 123 s, and `signoff/core.toml`
+74 s and its layout fault 67 s. The benches above add up to 112.9
+CPU-minutes; the rest is the layout, the Python tests and the virtual
+environment. Two earlier clean-clone runs of the same benches and cells
+gave identical figures: the one named under the figures above took
+122.1 CPU-minutes and 18 min 55 s, and one with other simulations
+running beside it on the machine 134.6 CPU-minutes and 20 min 52 s.
+The state before took 136.1 CPU-minutes. The whole-circuit transients are held mostly by their truncation error: at tt
 s11 and compression at 80 ps in place of 60 ps saved 5 and 2 %, and the
 model's two-tone runs at 60 ps 7 %, so the cut came from simulated time
 (design notes). The 1005 MHz run left the lo bench for `lo_1005`, so that
