@@ -342,7 +342,9 @@ environment. Two earlier clean-clone runs of the same benches and cells
 gave identical figures: the one named under the figures above took
 122.1 CPU-minutes and 18 min 55 s, and one with other simulations
 running beside it on the machine 134.6 CPU-minutes and 20 min 52 s.
-The state before took 136.1 CPU-minutes. The whole-circuit transients are held mostly by their truncation error: at tt
+A later run, after only comments and documents had changed, took 117.0
+CPU-minutes (user 116 min 0 s, system 59 s) and 18 min 5 s, again with
+identical figures. The state before took 136.1 CPU-minutes. The whole-circuit transients are held mostly by their truncation error: at tt
 s11 and compression at 80 ps in place of 60 ps saved 5 and 2 %, and the
 model's two-tone runs at 60 ps 7 %, so the cut came from simulated time
 (design notes). The 1005 MHz run left the lo bench for `lo_1005`, so that
