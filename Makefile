@@ -9,7 +9,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff bench pending layout layout-png iip3 sweeps mismatch-corners clean
+.PHONY: sim test pytest signoff bench pending layout layout-png iip3 sweeps mismatch-corners filter receiver clean
 
 sim: $(VENV)/installed layout
 	signoff sim $(CONFIG) conversion --corner tt
@@ -34,6 +34,12 @@ sweeps: $(VENV)/installed layout
 
 mismatch-corners: $(VENV)/installed layout
 	$(PYTHON) -m enstak.records mismatch-corners
+
+filter: $(VENV)/installed layout
+	$(PYTHON) -m enstak.records filter
+
+receiver: $(VENV)/installed layout
+	$(PYTHON) -m enstak.records receiver
 
 pending:
 	@cat signoff/pending

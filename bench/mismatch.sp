@@ -1,7 +1,7 @@
 enstak untrimmed if offset, lo feedthrough, I/Q error and lo leakage, one mismatch sample
 
-* full: lo running, 403.5 MHz at -50 dBm; window 0.5 us to 1.1667 us
-* the window holds whole periods of the if, so the tone leaves the dc offset and the 402 MHz line alone
+* full: lo running, 403.5 MHz at -50 dBm; window 0.5 us to 0.8333 us, half a period of the if
+* and 134 of the lo, fitted with a dc level and slope beside the if tone
 * sniff: rf off; window 0.25 us to 0.3495 us, 40 periods of 402 MHz
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
@@ -26,10 +26,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(port) i(vsense) lin1#branch lin2#branch
-tran 50p 1.1667u 0 50p
+tran 50p 0.8334u 0 50p
 wrdata mismatch_full.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(port) i(vsense)
 let istack = lin1#branch+lin2#branch
-meas tran stack avg istack from=0.5u to=1.1667u
+meas tran stack avg istack from=0.5u to=0.8333u
 let stack_full_ma = stack*1e3
 print stack_full_ma
 

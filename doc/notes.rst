@@ -574,3 +574,69 @@ Crossings of the quadrature receiver
    receiver runs. Not mended yet: the detector would have to start in its
    LO-absent state and see an LO stop faster, or the hold engage without a
    step; it stands in the pending list.
+
+Channel filter, trim and the receiver's model
+---------------------------------------------
+
+The notes below were met while the channel filter, its trim bench and the
+model of the whole receiver went in. Runs are ``signoff sim`` runs of the
+bench named, core extracted, other cells from their netlists, on
+2026-12-24, unless a note says otherwise.
+
+Model gain from block figures
+   The model took the quad's conversion from a transient of the core and
+   then applied the same load and follower, so a fault in gm, the boost,
+   the quad, the LO swing or R_L moved the model and the transistors alike
+   (design review, B1). The gain is now built from block runs only: the
+   LNA's conductance and the pin voltage as before, the X node's
+   admittance with the quad gates held at each LO state's levels
+   (``xnode.sp``, .ac), one quad finger's current over gate and source
+   (``quad_finger.sp``, .dc), and the gate waveform of the front-end
+   transient folded over one LO period. The RF current divides among the
+   four quad devices by their source conductances at each instant, with the
+   X node's 0.50 to 0.56 pF and 0.16 to 0.26 mS acting at the RF and at
+   every LO harmonic. The X node's capacitance is three times the 0.17 pF
+   of the review's row M2, because the .ac takes in the extracted wiring
+   from X to the IF nodes, the quad's junctions and overlaps and the LNA's
+   drain. The model now reads 0.28, 0.21 and 0.34 dB above the whole
+   circuit at tt, slow and fast (0.13, 0.16 and 0.11 dB with the
+   transient-built factor); the quasi-static law alone read 0.7 to 0.77 dB
+   high, the finite edges take 0.06 to 0.10 dB of that and the X node 0.33
+   to 0.39 dB. The core's transient factor is printed beside it as
+   ``quad_transient``. The X node's run must hold the IF loads at their
+   running level: with the loads free, the one device held on pulled its
+   load to 0.83 V and the X node read 30 mV low.
+
+Shorter two-tone records in the model
+   The model's two-tone runs moved from 403 and 404.5 MHz (IF tones and
+   products on a 0.5 MHz grid, a 2 us window) to 404 and 405 MHz (2, 3, 1
+   and 4 MHz, all above the LO), so a 1 us window holds whole periods of
+   each and the runs stop at 1.3 us in place of 2.3 us. At tt the model's
+   gain moved by 0.001 dB, its chain noise figure by less than 0.001 dB and
+   its IIP3 from -0.95 to -0.99 dBm; the model bench took 297 s in place of
+   412 s with other runs beside it. The transistors' two-tone bench
+   (``make iip3``) keeps its tones.
+
+Half-period windows with a fitted drift
+   The mismatch bench and the model's whole-circuit run now read half an IF
+   period (0.5 to 0.8333 us, 134 LO periods) and fit a DC level and a slope
+   beside the IF tone, in place of a whole period's DFT. A whole period's
+   DFT takes part of a drifting offset into the tone, which the fit
+   removes. At tt without mismatch the two readings of the I/Q balance
+   agree within 0.005 dB and 0.02 degrees. At seeds 1 to 7 (the bench's
+   old 1.1667 us record, read both ways) the gain error moved by at most
+   0.013 dB (seed 6: 0.320 to 0.331 dB) and the phase error by up to 0.24
+   degrees (seed 6: 0.435 to 0.670 degrees), both against the rows. The RF
+   tone at 403.5 MHz holds 134.5 periods of that window, so the LO
+   leakage at 402 MHz is fitted with the tone beside it; a plain DFT let
+   the tone into the 402 MHz line and read an incident wave larger than
+   the reflected one. The whole-circuit run of the model moved by 0.002 dB.
+   Each seed's run fell from about 91 s to about 70 s.
+
+Chain windows
+   The chain bench's sniff window and its return to full moved 1 us
+   earlier (sniff from 10.0 us, full again from 11.5 us, MODE rising at
+   10.6667 us). At tt the sniff IF settles within 0.1 % about 0.6 us after
+   MODE falls and the full IF 0.1 us after it rises (``make sweeps``,
+   ``results/mode_change.csv``), so both windows keep 0.8 us or more. The
+   row's figure read 26.09 dB at tt against 26.11 dB in the longer run.

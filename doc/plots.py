@@ -94,8 +94,61 @@ def mode_change():
     finish(figure, [axis], "mode_change.png")
 
 
+def filter_response():
+    rows = [row for row in table("filter_response.csv") if row["status"] == "ok"]
+    figure, axis = plt.subplots(figsize=(6.0, 3.4))
+    styles = {"tt": "-", "slow": "--", "fast": ":"}
+    for corner, style in styles.items():
+        for curve, colour in (("trimmed", "C0"), ("untrimmed", "C1"), ("image", "C2")):
+            points = sorted((float(row["frequency_mhz"]), float(row["gain_db"])) for row in rows
+                            if row["corner"] == corner and row["curve"] == curve)
+            if not points:
+                continue
+            code = next(row["code"] for row in rows if row["corner"] == corner and row["curve"] == curve)
+            label = {"trimmed": f"{corner}, code {code}", "untrimmed": f"{corner}, untrimmed (code {code})",
+                     "image": f"{corner}, image sense"}[curve]
+            axis.plot([point[0] for point in points], [point[1] for point in points], style, color=colour,
+                      label=label, linewidth=1)
+    axis.axhline(-3, color="gray", linestyle=":", linewidth=1)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("IF frequency (MHz), negative: the image's sense")
+    axis.set_ylabel("filter gain (dB)")
+    figure.subplots_adjust(right=0.62)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    figure.savefig(DOC / "filter_response.png", dpi=100, bbox_inches="tight")
+    plt.close(figure)
+
+
+def image_rejection_seeds():
+    rows = [row for row in table("image_rejection_seeds.csv") if row["status"] == "ok"]
+    figure, axis = plt.subplots(figsize=SIZE)
+    samples = [int(row["sample"]) for row in rows]
+    axis.plot(samples, [float(row["image_rejection_db"]) for row in rows], "o", label="receiver, composed")
+    axis.plot(samples, [float(row["front_image_rejection_db"]) for row in rows], "x", label="front end alone")
+    axis.axhline(30, color="gray", linestyle=":", linewidth=1)
+    axis.set_xticks(samples)
+    axis.tick_params(axis="x", labelsize=6)
+    axis.set_xlabel("mismatch sample, tt")
+    axis.set_ylabel("image rejection (dB)")
+    finish(figure, [axis], "image_rejection_seeds.png")
+
+
+def chain_noise_if():
+    rows = table("chain_noise_if.csv")
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(*series(rows, "if_mhz", "nf_dsb_db", "model"), "-", label="chain with the filter, DSB, model")
+    axis.axvspan(1.35, 1.65, color="gray", alpha=0.15)
+    axis.set_xlabel("IF frequency (MHz), tt, code found at tt")
+    axis.set_ylabel("noise figure (dB)")
+    finish(figure, [axis], "chain_noise_if.png")
+
+
 if __name__ == "__main__":
     band()
     noise()
     compression()
     mode_change()
+    filter_response()
+    image_rejection_seeds()
+    chain_noise_if()

@@ -5,29 +5,32 @@ project's root. The decks in bench/model run in $SIGNOFF_DIR, where signoff
 has written header.spice and cells.spice; prints `name = value` lines.
 """
 
+import dataclasses
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from enstak import MeasurementError
-from enstak import model
-from enstak.measure import available_voltage, conversion_gain_db
+from enstak import model, trim
+from enstak.decks import prepare, run, write_parameters
+from enstak.measure import available_voltage
 from enstak.noise import device_totals, left_out_device, parse_netlist, read_netlist
 from enstak.post import DESIGN_STACK, IF_FREQUENCY as IF_HZ, LO_FREQUENCY as LO_HZ, SMALL_DBM, TONES as BAND, WINDOW
 from enstak.readers import read_columns, read_values
-from enstak.spectrum import phasor
-from enstak.twotone import TWO_TONE_WINDOW as TONE_WINDOW
-from enstak.twotone import TWO_TONES as TONES
+from enstak.spectrum import fitted_phasor, phasor
 from enstak.twotone import if_frequencies
 
 DECKS = Path("bench/model")
-# the two-tone records (front.sp, held.sp) open their 2 us window at 0.3 us, which moved the model's figures
-# at tt by at most 0.03 dB against 0.5 us; the whole-circuit run keeps its window at 0.5 us
+
+# the two-tone records (front.sp, held.sp): tones at 404 and 405 MHz reach the if at 2 and 3 MHz and their
+# third-order products at 1 and 4 MHz, all above the lo, so a 1 us window from 0.3 us holds whole periods
+# of each; the whole-circuit run reads half an if period from 0.5 us, as the mismatch bench does
+TONES = (404e6, 405e6)
+TONE_WINDOW = 1e-6
 TONE_START = 0.3e-6
 WHOLE_START = 0.5e-6
 RF_HZ = 403.5e6
@@ -60,31 +63,6 @@ FIXTURES = {
     "sink": "xsink follower_s sink_g 0 0",
     "load": "xload load_top 0",
 }
-
-
-def run(deck, folder, operating_point=False):
-    """Run one deck in the bench's folder; a failed or erroring run raises.
-
-    Set operating_point for decks whose .op, .ac or .noise must converge,
-    because ngspice falls back to a transient operating point without failing.
-    """
-    log = folder / f"{deck.stem}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice ended with {result.returncode} on {deck.name}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "simulation(s) aborted" in lowered:
-            raise MeasurementError(f"{deck.name}: {line.strip()}; see {log}")
-    if operating_point and "transient op started" in text.lower():
-        raise MeasurementError(f"{deck.name}: the operating point did not converge; see {log}")
-
-
-def write_parameters(path, values, keyword=".param"):
-    path.write_text("".join(f"{keyword} {name}={value:.12g}\n" for name, value in values.items()))
 
 
 def write_states(path, levels):
@@ -136,14 +114,15 @@ def difference(data, positive, negative, frequency, window=TONE_WINDOW):
 def intermodulation(data, positive, negative, inputs):
     """3/4 c3/c1 of each side and the linear if phasor of the first tone.
 
-    inputs holds the two tones' input phasors. The low product lies below the
-    lo, so its if phasor is the conjugate of the one taken at its positive
+    inputs holds the two tones' input phasors. A product below the lo
+    reaches the if as the conjugate of the phasor taken at its positive
     frequency. The linear part is taken with the worse side's term.
     """
     first, second, low, high = (difference(data, positive, negative, frequency, TONE_WINDOW)
                                 for frequency in if_frequencies(*TONES, LO_HZ))
     tones = (first, second)
-    low = np.conj(low)
+    if 2 * TONES[0] - TONES[1] < LO_HZ:
+        low = np.conj(low)
     sides = (model.third_order(tones[0], low, inputs[0], inputs[1]),
              model.third_order(tones[1], high, inputs[1], inputs[0]))
     return sides, model.linear_part(tones[0], max(sides, key=abs), inputs[0], inputs[1])
@@ -388,30 +367,42 @@ def if_noise_parts(folder, netlist, weights):
     return parts
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-        raise MeasurementError("SIGNOFF_DIR is not a folder")
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        given = os.environ.get(variable)
-        if not given or not Path(given).is_file():
-            raise MeasurementError(f"{variable} does not name a file")
-        if Path(given).resolve() != (folder / name).resolve():
-            (folder / name).write_text(Path(given).read_text())
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        raise MeasurementError("SPICE_USERINIT_DIR is not set, so the decks cannot find the project's files")
-    if "SIGNOFF_TEMP" not in os.environ:
-        raise MeasurementError("SIGNOFF_TEMP is not set")
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    cells = (folder / "cells.spice").read_text()
+def finger_table(path):
+    """One quad finger's drain current over gate and source voltage: gate grid, source grid, current [source, gate]."""
+    try:
+        with open(path) as table:
+            header = table.readline().split()
+            values = np.loadtxt(table, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    if header != ["v-sweep", "i(vquad_d)", "v(quad_s)"] or values.shape[1] != 3 or not np.isfinite(values).all():
+        raise MeasurementError(f"{path}: not a gate and source sweep of the quad finger")
+    gate_grid = np.unique(values[:, 0])
+    sources = values.shape[0] // gate_grid.size
+    if sources < 2 or sources * gate_grid.size != values.shape[0]:
+        raise MeasurementError(f"{path}: the sweep does not fill a grid")
+    current = -values[:, 1].reshape(sources, gate_grid.size)
+    source_grid = values[::gate_grid.size, 2]
+    if not (np.diff(source_grid) > 0).all() or not np.allclose(values[:gate_grid.size, 0], gate_grid):
+        raise MeasurementError(f"{path}: the sweep does not fill a grid")
+    return gate_grid, source_grid, current
 
-    # operating point
-    if "SIGNOFF_VDD" not in os.environ:
-        raise MeasurementError("SIGNOFF_VDD is not set")
-    write_nodeset(folder / "model_nodeset.spice", DIVIDER_NODESET, float(os.environ["SIGNOFF_VDD"]))
+
+def environment():
+    """The bench's folder and corner from signoff, with its netlists copied in."""
+    folder = prepare()
+    for variable in ("SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        if variable not in os.environ:
+            raise MeasurementError(f"{variable} is not set")
+    return folder, float(os.environ["SIGNOFF_TEMP"]) + 273.15, float(os.environ["SIGNOFF_VDD"])
+
+
+def operating_point(folder, supply):
+    """Bias of the whole circuit with the lo and rf quiet, written out for the block decks."""
+    write_nodeset(folder / "model_nodeset.spice", DIVIDER_NODESET, supply)
     run(DECKS / "bias.sp", folder, operating_point=True)
     bias = read_values(folder / "bias.txt")
-    follower_op = read_values(folder / "follower.txt")
+    follower = read_values(folder / "follower.txt")
     stack = bias["stack_p"] + bias["stack_n"]
     design = DESIGN_STACK["full"]
     if not 0.5 < stack / design < 2:
@@ -426,98 +417,211 @@ def main():
 
     # each of the four loads carries half a tail
     load_ohm = (bias["v(vdd)"] - (bias["v(xdut.yip)"] + bias["v(xdut.yin)"]) / 2) / (stack / 4)
+    return {"bias": bias, "load_ohm": load_ohm,
+            "follower_gm": follower["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm]"],
+            "follower_gds": follower["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]"],
+            "sink_gds": follower["@m.xdut.xbufi.xmsp.msky130_fd_pr__nfet_01v8[gds]"]}
 
-    # core input admittance and boost
+
+def core_input(folder):
+    """Admittance into the rf pins and the boost, from an ac run of the core."""
     run(DECKS / "core_ac.sp", folder, operating_point=True)
     ac = read_columns(folder / "core_ac.txt", ["frequency", "i(vrfp)", "v(xdut.gp)", "v(xdut.gn)"])
-    rf_hz = ac["frequency"].real
-    admittance = -ac["i(vrfp)"] / 0.5
-    boost = float(np.mean(np.abs(ac["v(xdut.gp)"] - ac["v(xdut.gn)"])))
+    return {"rf_hz": ac["frequency"].real, "admittance": -ac["i(vrfp)"] / 0.5,
+            "boost": float(np.mean(np.abs(ac["v(xdut.gp)"] - ac["v(xdut.gn)"])))}
 
-    # one finger of each device
+
+def device_fingers(folder, cells):
+    """One finger of the lna, the quad, the follower with its sink and the if capacitor, at their operating point."""
     found = devices(cells)
     (folder / "model_devices.spice").write_text(fixtures(found))
     run(DECKS / "devices.sp", folder, operating_point=True)
     lna_count = found["lna"][1]
-    quad_count = found["quad"][1]
-    lna_op = read_values(folder / "lna_op.txt")
-    finger = {key.split("[")[-1].rstrip("]"): value for key, value in lna_op.items()}
-    noise_table = read_values(folder / "lna_noise.txt")
-    totals = device_totals(noise_table)
+    finger = {key.split("[")[-1].rstrip("]"): value for key, value in read_values(folder / "lna_op.txt").items()}
+    totals = device_totals(read_values(folder / "lna_noise.txt"))
     drain = [value for name, value in totals.items() if name.startswith("onoise.m.xlna")]
     if len(drain) != 1:
         raise MeasurementError("the lna finger's noise is missing from its table")
 
     quad_iv = read_columns(folder / "quad_iv.txt", ["v-sweep", "i(vquad_d)"])
     load_ac = read_columns(folder / "load_ac.txt", ["frequency", "i(vload)"])
-    load_f = abs(load_ac["i(vload)"][0]) / (2 * math.pi * load_ac["frequency"][0].real)
     follower_dc = read_columns(folder / "follower_dc.txt", ["v-sweep", "v(follower_s)"])
     first, third = model.odd_cubic(2 * follower_dc["v-sweep"], 2 * follower_dc["v(follower_s)"], 0.2)
-    follower_third = 0.75 * third / first
 
-    # the core from rf current through its board parts: transfer, third-order term, lo states
+    # the quad finger over gate and source, for the x node's swing under the lo
+    element = found["quad"][0]
+    parameters = " ".join(f"{key}={value}" for key, value in element.parameters.items())
+    (folder / "model_quad.spice").write_text(f"{FIXTURES['quad']} {element.cell} {parameters}\n")
+    run(DECKS / "quad_finger.sp", folder, operating_point=True)
+    return {
+        "gm": finger["gm"] * lna_count, "gmb": finger["gmbs"] * lna_count, "gds": finger["gds"] * lna_count,
+        "drain_noise": drain[0] ** 2 * lna_count, "quad_count": found["quad"][1],
+        "quad_iv": (quad_iv["v-sweep"].real, -quad_iv["i(vquad_d)"].real),
+        "quad_table": finger_table(folder / "quad_finger.txt"),
+        "load_f": abs(load_ac["i(vload)"][0]) / (2 * math.pi * load_ac["frequency"][0].real),
+        "follower_third": 0.75 * third / first,
+    }
+
+
+def front_end(folder):
+    """The core from rf current through its board parts: its transfer, third-order term and the lo at its gates."""
     run(DECKS / "front.sp", folder)
     front = read_columns(folder / "front.txt", ["time", "v(xdut.yip)", "v(xdut.yin)", "v(rfp)", "v(rfn)",
                                                 *(f"v(xdut.{gate})" for gate in LO_GATES)])
     weights, levels, lo_gate = lo_states(front)
+    _, gates = lo_period(front)
     pins = [difference(front, "v(rfp)", "v(rfn)", frequency, TONE_WINDOW) / 2 for frequency in TONES]
-    front_sides, load_voltage = intermodulation(front, "v(xdut.yip)", "v(xdut.yin)", pins)
-    if_hz = TONES[0] - LO_HZ
-    load_impedance = abs(load_ohm / (1 + 2j * math.pi * if_hz * load_ohm * load_f))
-    core_transfer = abs(load_voltage) / load_impedance / abs(2 * pins[0])
-    static = model.square_conversion(quad_iv["v-sweep"], -quad_iv["i(vquad_d)"],
-                                     bias["stack_p"] / quad_count, levels, weights)
+    sides, load_voltage = intermodulation(front, "v(xdut.yip)", "v(xdut.yin)", pins)
+    return {"record": front, "weights": weights, "levels": levels, "lo_gate": lo_gate, "gates": gates,
+            "pins": pins, "sides": sides, "load_voltage": load_voltage}
 
-    # the core with its pins held
+
+def x_node(folder, levels, table, quad_count):
+    """Capacitance and conductance at the x node, from an ac run with the quad gates held in each lo state.
+
+    The conductance that the quad's sources give is taken out with the finger
+    table at each state's x level, which leaves the lna's and the rest.
+    """
+    write_states(folder / "model_lo_states.spice", levels)
+    run(DECKS / "xnode.sp", folder, operating_point=True)
+    law = model.finger_law(model.Quad(gates={}, gate_grid=table[0], source_grid=table[1], finger_current=table[2],
+                                      fingers=quad_count, tail=0.0))
+    admittance, quad = [], []
+    for state in range(len(model.LO_STATES)):
+        values = read_values(folder / f"xnode_{state}.txt")
+        admittance.append(1 / complex(values["x_real"], values["x_imag"]))
+        level = read_values(folder / f"xnode_op_{state}.txt")["v(xcore.xp)"]
+        quad.append(quad_count * sum(law(levels[gate][state], level)[1] for gate in LO_GATES))
+    admittance = np.array(admittance)
+    quad = np.array(quad, dtype=float)
+    capacitance = float(np.mean(admittance.imag)) / (2 * math.pi * RF_HZ)
+    rest = float(np.mean(admittance.real - quad))
+    if capacitance <= 0 or rest < 0:
+        raise MeasurementError(f"the x node reads {capacitance:.4g} F and {rest:.4g} S besides the quad")
+    return {"x_f": capacitance, "x_siemens": rest, "quad_siemens": float(np.mean(quad))}
+
+
+def held_pins(folder):
+    """The core's third-order term with its rf pins held by voltage sources."""
     run(DECKS / "held.sp", folder)
     held = read_columns(folder / "held.txt", ["time", "v(xdut.yip)", "v(xdut.yin)"])
-    held_sides, _ = intermodulation(held, "v(xdut.yip)", "v(xdut.yin)", (LNA_TONE_V, LNA_TONE_V))
+    sides, _ = intermodulation(held, "v(xdut.yip)", "v(xdut.yin)", (LNA_TONE_V, LNA_TONE_V))
+    return sides
 
-    # if noise in each lo state, plateaus and edges
+
+def quad_noise(folder, front):
+    """If noise of the quad, loads, followers and sinks in each lo state, plateaus and edges."""
     state_weights, state_levels = noise_states(front)
     write_states(folder / "model_states.spice", state_levels)
     run(DECKS / "quad_noise.sp", folder, operating_point=True)
     netlist = read_netlist(DECKS / "quad_noise.sp", folder / "cells.spice")
-    parts = if_noise_parts(folder, netlist, state_weights)
+    return state_weights, if_noise_parts(folder, netlist, state_weights)
 
-    blocks = model.Blocks(
-        kelvin=kelvin, rf_hz=rf_hz, core_admittance=admittance, boost=boost,
-        gm=finger["gm"] * lna_count, gmb=finger["gmbs"] * lna_count, gds=finger["gds"] * lna_count,
-        drain_noise=drain[0] ** 2 * lna_count, core_transfer=core_transfer,
-        load_ohm=load_ohm, load_f=load_f,
-        follower_gm=follower_op["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm]"],
-        follower_gds=follower_op["@m.xdut.xbufi.xmfp.msky130_fd_pr__nfet_01v8_lvt[gds]"],
-        sink_gds=follower_op["@m.xdut.xbufi.xmsp.msky130_fd_pr__nfet_01v8[gds]"],
-        if_noise=sum(parts.values()), transfer_third=0j, input_third=0j, follower_third=follower_third,
-    )
-    board = model.Board()
 
-    # the pin current's term from the two drives, each tone's side at its own frequency;
-    # the worse side as the board drives it is kept
+def whole_circuit(folder):
+    """Conversion gain of the whole circuit at -50 dBm, the figure that the model is held to."""
+    run(DECKS / "conversion.sp", folder)
+    whole = read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"])
+    tone = fitted_phasor(whole["time"], whole["v(ifip)"] - whole["v(ifin)"], WHOLE_START, WINDOW / 2, IF_HZ)
+    return 20 * math.log10(abs(tone) / available_voltage(SMALL_DBM))
+
+
+def channel_filter(folder, point):
+    """The channel filter at the code that centres it: its response at the IF and its own noise."""
+    code, centres = trim.search(folder)
+    figures, matrix = trim.measure_code(folder, code)
+    write_parameters(folder / "model_filter.spice", {"v_if": point["bias"]["v(ifip)"]})
+    run(DECKS / "filter_noise.sp", folder, operating_point=True)
+    spectrum = read_columns(folder / "filter_noise.txt", ["frequency", "onoise_spectrum"])
+    frequency = spectrum["frequency"].real
+    passband = read_columns(folder / "filter_pass.txt", trim.FILTER_VECTORS)
+    gain = np.interp(frequency, passband["frequency"].real, trim.passband_gain(passband))
+    noise = spectrum["onoise_spectrum"].real ** 2 / gain**2
+    return {"code": code, "centres": centres, "figures": figures, "matrix": matrix,
+            "noise": float(np.interp(IF_HZ, frequency, noise)), "noise_hz": frequency, "noise_v2_hz": noise}
+
+
+def third_order_terms(blocks, board, held_sides, front_sides):
+    """The pin current's term from the two drives, each tone's side at its own frequency.
+
+    The worse side as the board drives it is kept.
+    """
     sides = []
     for frequency, held_third, front_third in zip(TONES, held_sides, front_sides):
         core = model.core_admittance(blocks, frequency)
         inward = model.inward_cubic(held_third, front_third, core, model.pin_admittance(board, frequency, 0))
         driven = model.driven_cubic(held_third, inward, core, model.board_admittance(board, frequency))
         sides.append((abs(driven), held_third, inward))
-    _, blocks.transfer_third, blocks.input_third = max(sides, key=lambda side: side[0])
+    _, transfer, inward = max(sides, key=lambda side: side[0])
+    return transfer, inward
 
-    # whole circuit
-    run(DECKS / "conversion.sp", folder)
-    whole = read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"])
-    transistors = conversion_gain_db(whole["time"], whole["v(ifip)"], whole["v(ifin)"], WHOLE_START, WINDOW, IF_HZ,
-                                     available_voltage(SMALL_DBM))
 
-    # figures; the shares of F - 1 are taken where the chain is noisiest
+def main():
+    folder, kelvin, supply = environment()
+    cells = (folder / "cells.spice").read_text()
+
+    # block runs in signal order, but the x node's run waits for the lo levels of the front end
+    point = operating_point(folder, supply)
+    bias = point["bias"]
+    core = core_input(folder)
+    fingers = device_fingers(folder, cells)
+    front = front_end(folder)
+    x = x_node(folder, front["levels"], fingers["quad_table"], fingers["quad_count"])
+    held_sides = held_pins(folder)
+    state_weights, parts = quad_noise(folder, front["record"])
+    transistors = whole_circuit(folder)
+    channel = channel_filter(folder, point)
+
+    # the quad under its measured lo, with the x node and without
+    quad = model.Quad(gates=front["gates"], gate_grid=fingers["quad_table"][0],
+                      source_grid=fingers["quad_table"][1], finger_current=fingers["quad_table"][2],
+                      fingers=fingers["quad_count"], tail=bias["stack_p"], x_f=x["x_f"], x_siemens=x["x_siemens"],
+                      lo_hz=LO_HZ)
+    quad_i = model.switched_conversion(quad, RF_HZ)
+    quad_q = model.switched_conversion(quad, RF_HZ, ("lqp", "lqn"))
+    edges = abs(model.switched_conversion(dataclasses.replace(quad, x_f=0.0, x_siemens=0.0), RF_HZ))
+    static = model.square_conversion(*fingers["quad_iv"], bias["stack_p"] / fingers["quad_count"],
+                                     front["levels"], front["weights"])
+
+    # the core's transient, a check beside the model
+    if_hz = TONES[0] - LO_HZ
+    load_ohm = point["load_ohm"]
+    load_impedance = abs(load_ohm / (1 + 2j * math.pi * if_hz * load_ohm * fingers["load_f"]))
+    core_transfer = abs(front["load_voltage"]) / load_impedance / abs(2 * front["pins"][0])
+
+    blocks = model.Blocks(
+        kelvin=kelvin, rf_hz=core["rf_hz"], core_admittance=core["admittance"], boost=core["boost"],
+        gm=fingers["gm"], gmb=fingers["gmb"], gds=fingers["gds"], drain_noise=fingers["drain_noise"],
+        core_transfer=core_transfer, load_ohm=load_ohm, load_f=fingers["load_f"],
+        follower_gm=point["follower_gm"], follower_gds=point["follower_gds"], sink_gds=point["sink_gds"],
+        if_noise=sum(parts.values()), transfer_third=0j, input_third=0j,
+        follower_third=fingers["follower_third"], quad_i=quad_i, quad_q=quad_q,
+    )
+    board = model.Board()
+    blocks.transfer_third, blocks.input_third = third_order_terms(blocks, board, held_sides, front["sides"])
+    report(folder, blocks, board, parts, front, state_weights, transistors,
+           {"static": static, "edges": edges, **x}, channel)
+
+
+def report(folder, blocks, board, parts, front, state_weights, transistors, quad, channel):
+    """Print the figures and write model.json. The shares of F - 1 are taken where the chain is noisiest."""
     gain = model.conversion_gain_db(blocks, board, RF_HZ)
+    transient = dataclasses.replace(blocks, quad_i=model.quad_transient_factor(blocks))
     worst_hz = max(BAND, key=lambda frequency: model.noise_factor(blocks, board, frequency))
     worst_gain = model.conversion_gain(blocks, board, worst_hz)
     shares = {"lna": model.lna_noise_factor(blocks, board, worst_hz) - 1,
               **{name: model.if_noise_factor(power, worst_gain, board.port_ohm) for name, power in parts.items()}}
+    iq_gain, iq_phase = model.iq_error(blocks)
+    noise_factor = model.noise_factor(blocks, board, worst_hz)
+    filter_share = model.if_noise_factor(channel["noise"], worst_gain, board.port_ohm)
     figures = {
         "cg_model_db": gain,
         "cg_transistor_db": transistors,
         "cg_error_db": abs(gain - transistors),
+        "cg_q_model_db": model.conversion_gain_db(blocks, board, RF_HZ, "q"),
+        "iq_gain_model_db": iq_gain,
+        "iq_phase_model_deg": iq_phase,
+        "cg_core_transient_db": model.conversion_gain_db(transient, board, RF_HZ),
         "iip3_dbm": model.iip3_dbm(blocks, board, RF_HZ),
         **{f"iip3_{name}_dbm": value for name, value in model.stage_iip3_dbm(blocks, board, RF_HZ).items()},
         "s11_max_db": max(model.s11_db(blocks, board, frequency) for frequency in BAND),
@@ -525,17 +629,34 @@ def main():
         "nf_dsb_db": 10 * math.log10(model.noise_factor(blocks, board, worst_hz)),
         "nf_ssb_db": 10 * math.log10(model.noise_factor_ssb(blocks, board, worst_hz)),
         **{f"share_{name}": value for name, value in shares.items()},
-        **{f"lo_weight_{state}": weight for state, weight in enumerate(weights)},
+        "filter_code": channel["code"],
+        "filter_gain_db": channel["figures"]["gain_db"],
+        "filter_centre_error_pct": channel["figures"]["centre_error_pct"],
+        "image_rejection_db": trim.receiver_image_rejection(channel["matrix"], model.front_phasors(blocks)),
+        "filter_noise_nv": math.sqrt(channel["noise"]) * 1e9,
+        "share_filter": filter_share,
+        "nf_dsb_filter_db": 10 * math.log10(noise_factor + filter_share),
+        "filter_noise_db": 10 * math.log10(1 + filter_share / noise_factor),
+        **{f"lo_weight_{state}": weight for state, weight in enumerate(front["weights"])},
         "lo_edge_weight": float(state_weights[4:].sum()),
         "noise_states": state_weights.size,
         "compression_26_db": model.compression_db(blocks, board, RF_HZ, -26.0),
-        "boost": boost,
+        "lna_gm_ms": blocks.gm * 1e3,
+        "boost": blocks.boost,
         "gin_model_ms": model.input_conductance(blocks) * 1e3,
-        "gin_ac_ms": float(np.interp(RF_HZ, rf_hz, admittance.real)) * 1e3,
+        "gin_ac_ms": float(np.interp(RF_HZ, blocks.rf_hz, blocks.core_admittance.real)) * 1e3,
+        "channel_ms": model.channel_current(blocks, board, RF_HZ) * 1e3,
+        "x_node_pf": quad["x_f"] * 1e12,
+        "x_quad_ms": quad["quad_siemens"] * 1e3,
+        "x_rest_ms": quad["x_siemens"] * 1e3,
+        "x_loss_db": 20 * math.log10(model.quad_factor(blocks) / quad["edges"]),
+        "quad_static": quad["static"] * math.pi,
+        "quad_edges": quad["edges"] * math.pi,
         "quad_factor": model.quad_factor(blocks) * math.pi,
-        "quad_static": static * math.pi,
-        "lo_gate_v": lo_gate,
-        "load_ohm": load_ohm,
+        "quad_transient": model.quad_transient_factor(blocks) * math.pi,
+        "lo_gate_v": front["lo_gate"],
+        "load_ohm": blocks.load_ohm,
+        "load_if_ohm": abs(model.load_impedance(blocks)),
         "follower_db": 20 * math.log10(abs(model.follower_gain(blocks, board))),
     }
     for name, value in figures.items():
@@ -555,6 +676,11 @@ def main():
         "nf_lna_db": [10 * math.log10(model.lna_noise_factor(blocks, board, frequency)) for frequency in band],
     }
     record["if_noise_v2_hz"] = parts
+    record["filter"] = {"code": channel["code"], "frequency_hz": channel["noise_hz"].tolist(),
+                        "noise_v2_hz": channel["noise_v2_hz"].tolist(),
+                        "nf_dsb_db": [10 * math.log10(noise_factor + model.if_noise_factor(value, worst_gain,
+                                                                                           board.port_ohm))
+                                      for value in channel["noise_v2_hz"]]}
     powers = np.arange(-50.0, -9.0, 2.0)
     record["compression"] = {"power_dbm": powers.tolist(),
                              "loss_db": [model.compression_db(blocks, board, RF_HZ, power) for power in powers]}

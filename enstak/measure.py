@@ -132,14 +132,48 @@ def unity_crossing(frequency, loop_gain):
             f"phase of T is {phase[0]:.1f} degrees at {frequency[0]:.6g} Hz, not near 0 (sign of T reversed?)"
         )
 
-    # crossing
-    upper = below[0]
+    return first_crossing(frequency, magnitude, phase, below[0])
+
+
+def first_crossing(frequency, magnitude, phase, upper):
+    """Frequency and 180 + phase at the |T| = 1 crossing just below index upper, interpolated in log frequency."""
     lower = upper - 1
     level = np.log(magnitude[[lower, upper]])
     fraction = level[0] / (level[0] - level[1])
     crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
     crossing_frequency = frequency[lower] * (frequency[upper] / frequency[lower]) ** fraction
     return crossing_frequency, 180.0 + crossing_phase
+
+
+def held_crossing(frequency, loop_gain, tolerance=5.0):
+    """Unity-gain frequency and phase margin of a loop whose break also opens an inner positive loop.
+
+    The common-mode loop of a fully differential amplifier holds its first
+    stage's own common-mode path, which is positive: opened at the sense,
+    T = -v(return)/v(inject) starts near -180 degrees with |T| > 1, an open
+    loop with one right-half-plane pole. The closed loop is stable when T
+    passes below -1, its phase rising from -180 degrees to the crossing,
+    and the margin is that phase's distance above -180 degrees. A phase that
+    falls under -180 degrees (by more than tolerance) first is an error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or loop_gain.shape != frequency.shape or frequency.size < 2:
+        raise MeasurementError("frequency and loop gain must be matching 1-D arrays of two or more points")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"|T| = {magnitude[0]:.4g} at {frequency[0]:.6g} Hz, the sweep starts below unity")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
+    if abs(phase[0] + 180.0) > 30:
+        raise MeasurementError(f"phase of T is {phase[0]:.1f} degrees at {frequency[0]:.6g} Hz, not near -180, "
+                               "so no inner loop is held")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError(f"|T| never falls to 1 below {frequency[-1]:.6g} Hz")
+    if phase[:below[0]].min() < -180.0 - tolerance:
+        raise MeasurementError("the phase of T falls under -180 degrees before |T| reaches 1, so T passes above -1")
+    return first_crossing(frequency, magnitude, phase, below[0])
 
 
 def phase_margin_deg(frequency, loop_gain):
@@ -196,3 +230,13 @@ def worst(pairs, larger_is_worse=True):
             raise MeasurementError(f"{label}: {value!r} is not finite")
     pick = max if larger_is_worse else min
     return pick(pairs, key=lambda pair: pair[0])
+
+
+def positive(i, q):
+    """Share of an I/Q pair of phasors in the passband's sense, Q leading I by 90 degrees."""
+    return (i - 1j * q) / 2
+
+
+def negative(i, q):
+    """Share in the image's sense, Q lagging I by 90 degrees."""
+    return (i + 1j * q) / 2

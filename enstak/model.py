@@ -3,11 +3,14 @@
 Every parameter comes from block simulations at one corner (enstak.blocks).
 """
 
+import functools
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
+from scipy.signal import resample
 
 from enstak import MeasurementError
 
@@ -17,6 +20,12 @@ T0 = 290.0
 # states of a 25 % quadrature lo, by the one gate that is high, q lagging i
 LO_STATES = ("lip", "lqp", "lin", "lqn")
 WEIGHT_TOLERANCE = 1e-6
+
+# a hard-switched 25 % lo: each tail flows through the i quad for half of the period
+HARD_QUARTER = 2 / math.pi * math.sin(math.pi / 4)
+
+# phases of the lo period in the x node's solution, 9.7 ps apart at 402 MHz
+LO_SAMPLES = 256
 
 
 @dataclass(frozen=True)
@@ -33,6 +42,7 @@ class Board:
     inductor_series_ohm: float = 1.0
     pad_f: float = 0.5e-12
     next_stage_f: float = 2e-12
+    filter_input_ohm: float = 98e3   # each IF pin into the channel filter's virtual ground (trim bench, tt)
 
     @property
     def inductor_loss_ohm(self):
@@ -51,7 +61,7 @@ class Blocks:
     gmb: float
     gds: float
     drain_noise: float          # lna channel noise, one side (A2/Hz)
-    core_transfer: float        # |if current / rf pin voltage|, differential (S)
+    core_transfer: float        # |if current / rf pin voltage|, differential (S), from the core's transient, a check only
     load_ohm: float             # R_L
     load_f: float               # C_L
     follower_gm: float
@@ -61,6 +71,8 @@ class Blocks:
     transfer_third: complex     # 3/4 c3/c1 of the if against one pin's voltage, pins held (1/V2)
     input_third: complex        # 3/4 c3/c1 of the current into one pin against its voltage (1/V2)
     follower_third: float       # 3/4 c3/c1 of the follower pair against the differential load voltage (1/V2)
+    quad_i: complex = HARD_QUARTER          # differential if current of the i channel over one tail's rf current
+    quad_q: complex = 1j * HARD_QUARTER     # the same for the q channel, ideally j times quad_i
     if_hz: float = 1.5e6
 
 
@@ -127,12 +139,12 @@ def pin_voltage(board, frequency, pin):
 # gain
 
 def quad_factor(blocks):
-    """Differential if current of the i channel over the channel's differential rf current, G times the pin voltage.
+    """Differential if current of the i channel over the channel's differential rf current."""
+    return abs(blocks.quad_i)
 
-    A hard-switched quadrature pair of quads under a 25 % lo gives
-    (2/pi) sin(pi/4) on each channel, since each tail flows through the i quad
-    for half of the period.
-    """
+
+def quad_transient_factor(blocks):
+    """The same factor as the core's transient gives it, with the lna's G taken out."""
     return blocks.core_transfer / input_conductance(blocks)
 
 
@@ -141,24 +153,53 @@ def load_impedance(blocks):
 
 
 def follower_gain(blocks, board):
-    conductance = blocks.follower_gm + blocks.follower_gds + blocks.sink_gds
+    conductance = blocks.follower_gm + blocks.follower_gds + blocks.sink_gds + 1 / board.filter_input_ohm
     return blocks.follower_gm / (conductance + 2j * math.pi * blocks.if_hz * board.next_stage_f)
 
 
-def conversion_gain(blocks, board, frequency):
-    """Differential if amplitude over available port voltage, as a ratio."""
+def channel_current(blocks, board, frequency):
+    """Differential rf current that the lna delivers to the x nodes for 1 V of available port voltage."""
     pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
-    channel = input_conductance(blocks) * abs(pin_voltage(board, frequency, pin))
-    return channel * quad_factor(blocks) * abs(load_impedance(blocks)) * abs(follower_gain(blocks, board))
+    return input_conductance(blocks) * abs(pin_voltage(board, frequency, pin))
 
 
-def conversion_gain_db(blocks, board, frequency):
-    return 20 * math.log10(conversion_gain(blocks, board, frequency))
+def conversion_gain(blocks, board, frequency, channel="i"):
+    """Differential if amplitude over available port voltage, as a ratio.
+
+    The quad's factor holds the x nodes' loss and the switching law. The q
+    channel is taken through the i channel's load and follower.
+    """
+    quad = {"i": blocks.quad_i, "q": blocks.quad_q}[channel]
+    return (channel_current(blocks, board, frequency) * abs(quad) * abs(load_impedance(blocks))
+            * abs(follower_gain(blocks, board)))
+
+
+def conversion_gain_db(blocks, board, frequency, channel="i"):
+    return 20 * math.log10(conversion_gain(blocks, board, frequency, channel))
+
+
+def iq_error(blocks):
+    """Gain (dB) and phase (deg) of the q channel against the i channel, the phase from its ideal 90 deg."""
+    ratio = blocks.quad_q / blocks.quad_i
+    return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio / 1j))
 
 
 def s11_db(blocks, board, frequency):
     pin = pin_admittance(board, frequency, core_admittance(blocks, frequency))
     return 20 * math.log10(abs(reflection(board, frequency, pin)))
+
+
+
+# channel filter
+
+def front_phasors(blocks):
+    """The I and Q at the IF of a tone in the passband and of one in the image, I at one.
+
+    The image's Q against its I is the conjugate of the signal's, as an LO
+    whose I and Q differ only in their pulses' shape and timing gives it.
+    """
+    ratio = blocks.quad_q / blocks.quad_i
+    return {"signal": (1.0, ratio), "image": (1.0, np.conj(ratio))}
 
 
 # noise
@@ -426,3 +467,130 @@ def odd_cubic(x, y, span):
     odd = (y[inside] - np.interp(-x[inside], x, y)) / 2
     coefficients = np.polynomial.polynomial.polyfit(x[inside], odd, 5)
     return coefficients[1], coefficients[3]
+
+
+# x node and switching under the measured lo
+
+@dataclass
+class Quad:
+    """One tail's quad under its own lo, for the time-varying law."""
+
+    gates: dict                  # lip, lin, lqp and lqn over one lo period, at phases (k + 0.5) / N (V)
+    gate_grid: np.ndarray        # gate voltages of the finger table (V)
+    source_grid: np.ndarray      # source voltages of the finger table (V)
+    finger_current: np.ndarray   # drain current of one finger, [source, gate] (A)
+    fingers: int                 # fingers of each quad device
+    tail: float                  # the tail's dc current (A)
+    x_f: float = 0.0             # capacitance at the x node, the quad's own included (F)
+    x_siemens: float = 0.0       # conductance at the x node besides the quad's sources (S)
+    lo_hz: float = 402e6
+
+
+def finger_law(quad):
+    """Current and source conductance of one finger at gate and source voltages, interpolated in log current."""
+    log_current = np.log(np.maximum(np.asarray(quad.finger_current, dtype=float), 1e-30))
+    slope = -np.gradient(log_current, quad.source_grid, axis=0)
+    grid = (np.asarray(quad.source_grid, dtype=float), np.asarray(quad.gate_grid, dtype=float))
+    logarithm = RegularGridInterpolator(grid, log_current)
+    steepness = RegularGridInterpolator(grid, slope)
+
+    def law(gate, source):
+        points = np.stack(np.broadcast_arrays(source, gate), axis=-1)
+        try:
+            current = np.exp(logarithm(points))
+            return current, current * steepness(points)
+        except ValueError:
+            raise MeasurementError("the quad's gates or x node leave the finger table") from None
+
+    return law
+
+
+@functools.lru_cache(maxsize=8)
+def spectral_derivative(samples, period):
+    """d/dt of a periodic record of equally spaced samples, as a matrix."""
+    harmonics = np.fft.fftfreq(samples, 1 / samples)
+    if samples % 2 == 0:
+        harmonics[samples // 2] = 0
+    omega = 2 * math.pi * harmonics / period
+    return np.fft.ifft(1j * omega[:, None] * np.fft.fft(np.eye(samples), axis=0), axis=0).real
+
+
+def lo_record(quad, samples):
+    """The four gates over one lo period, resampled to samples equally spaced phases by their harmonics."""
+    gates = np.array([quad.gates[gate] for gate in ("lip", "lin", "lqp", "lqn")], dtype=float)
+    if gates.shape[1] == samples:
+        return gates
+    return resample(gates, samples, axis=1)
+
+
+def x_levels(quad, samples=LO_SAMPLES, iterations=60):
+    """The x node's voltage over one lo period, its capacitance charged by the tail's share that the quad does not carry.
+
+    The lna is taken as a constant tail current, and the charge that the gate
+    edges push through the quad's gate-source capacitance is left out, since
+    the rising and the falling gate cancel for matched edges.
+    """
+    law = finger_law(quad)
+    gates = lo_record(quad, samples)
+
+    # quasi-static level by bisection, then the capacitance by newton
+    low = np.full(samples, quad.source_grid[0])
+    high = np.full(samples, quad.source_grid[-1])
+    for end, sign in ((low, 1), (high, -1)):
+        excess = quad.fingers * law(gates, end[None, :])[0].sum(axis=0) - quad.tail
+        if (sign * excess <= 0).any():
+            raise MeasurementError(f"a tail of {quad.tail:.4g} A does not fit the finger table")
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        excess = quad.fingers * law(gates, middle[None, :])[0].sum(axis=0) - quad.tail
+        low = np.where(excess > 0, middle, low)
+        high = np.where(excess > 0, high, middle)
+    level = (low + high) / 2
+    if quad.x_f == 0:
+        return level
+
+    derivative = spectral_derivative(samples, 1 / quad.lo_hz)
+    for _ in range(iterations):
+        current, conductance = law(gates, level[None, :])
+        error = quad.x_f * derivative @ level - quad.fingers * current.sum(axis=0) + quad.tail
+        step = np.linalg.solve(quad.x_f * derivative + np.diag(quad.fingers * conductance.sum(axis=0)), error)
+        level = level - step
+        if np.abs(step).max() < 1e-9:
+            return level
+    raise MeasurementError("the x node's voltage under the lo does not converge")
+
+
+def switched_conversion(quad, rf_hz, pair=("lip", "lin"), samples=LO_SAMPLES):
+    """Differential if current of one channel over the tail's rf current, complex.
+
+    The rf current enters the x node, which holds x_f and x_siemens, and
+    divides among the quad's devices in the ratio of their source
+    conductances at each instant of the lo. The x voltage is solved as a
+    periodic function times the rf carrier, so the capacitance takes its
+    share at the rf and at every lo harmonic, and the current of the pair's
+    difference is taken at rf less lo. With x_f and x_siemens at zero this is
+    the quasi-static law of the measured gate waveform.
+
+    Left out are the lna's own gm and gds as the x node swings at four times
+    the lo, the voltage dependence of the x node's junctions (taken at the
+    held states), the channel charge of the quad devices, and their drains'
+    if swing. The lna's G is taken at the operating point with the lo quiet,
+    where the x node sits near 0.33 V against about 0.49 V with the lo running.
+    """
+    law = finger_law(quad)
+    level = x_levels(quad, samples)
+    gates = lo_record(quad, samples)
+    _, conductance = law(gates, level[None, :])
+    conductance = quad.fingers * conductance
+    total = conductance.sum(axis=0) + quad.x_siemens
+    names = ("lip", "lin", "lqp", "lqn")
+    difference = conductance[names.index(pair[0])] - conductance[names.index(pair[1])]
+
+    if quad.x_f == 0:
+        voltage = 1 / total
+    else:
+        derivative = spectral_derivative(samples, 1 / quad.lo_hz)
+        system = quad.x_f * (derivative + 2j * math.pi * rf_hz * np.eye(samples)) + np.diag(total)
+        voltage = np.linalg.solve(system, np.ones(samples, dtype=complex))
+    phases = (np.arange(samples) + 0.5) / samples
+    return complex(np.mean(difference * voltage * np.exp(2j * math.pi * phases)))

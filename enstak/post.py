@@ -10,33 +10,38 @@ from pathlib import Path
 import numpy as np
 
 from . import DeadStart, MeasurementError
-from .measure import (available_voltage, compression_db, conversion_gain_db, image_rejection_db, reflection, settle_time,
-                      unity_crossing, waves, worst, write_touchstone)
+from .measure import (available_voltage, compression_db, conversion_gain_db, image_rejection_db, negative, positive,
+                      reflection, settle_time, waves, worst, write_touchstone)
 from . import lo as lo_measure
 from .noise import nf_from_tables, read_netlist
 from .readers import read_columns, read_values
-from .spectrum import phasor
+from .spectrum import fitted_phasor, phasor
 from .twotone import TWO_TONE_WINDOW, TWO_TONES, run_parameter, single_tone, two_tone
 
 WINDOW = 2 / 3e6
 
 # where each bench's coherent window opens, after the LO has started at t = 0: the conversion's I/Q
 # figures moved 0.004 dB from 0.4 to 0.5 us at tt and the reflection and compression 0.006 dB from 0.3
-# to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes)
+# to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes), and
+# reads half an if period with a dc level and slope fitted beside the tone, which at tt gave the I/Q balance
+# of a whole period within 0.005 dB and 0.02 degrees
 CONVERSION_START = 0.4e-6
 S11_START = 0.3e-6
 COMPRESSION_START = 0.3e-6
 MISMATCH_START = 0.5e-6
+MISMATCH_WINDOW = WINDOW / 2
 IF_FREQUENCY = 1.5e6
 LO_FREQUENCY = 402e6
 TONES = (402e6, 403.5e6, 405e6)
 SMALL_DBM = -50.0
+SIGNAL_FREQUENCY = 403.5e6
 LARGE_DBM = -26.0
 DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.3e-3}
 Q_LEADS_I_DEG = 90.0
 SNIFF_START = 0.25e-6
 LO_START = 0.1e-6
 LO_PERIODS = 40
+RECEIVER_START = 6.0e-6
 LO_WINDOW_START = {"804": 0.55e-6, "1005": 0.3e-6}
 LO_ABSENT = (0.03e-6, 0.1e-6)
 DUTY_KICK = 0.66e-6
@@ -66,9 +71,9 @@ def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifip)", "v(ifin)")):
                               available_voltage(power_dbm))
 
 
-def window(data, start):
+def window(data, start, length=WINDOW):
     """The samples of the coherent window that opens at start."""
-    inside = (data["time"] >= start) & (data["time"] <= start + WINDOW)
+    inside = (data["time"] >= start) & (data["time"] <= start + length)
     if inside.sum() < 100:
         raise MeasurementError("the record holds too little of the window")
     return {name: values[inside] for name, values in data.items()}
@@ -84,6 +89,10 @@ def iq_errors(data, start):
     """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
     i = phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, WINDOW, IF_FREQUENCY)
     q = phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, WINDOW, IF_FREQUENCY)
+    return phasor_errors(i, q)
+
+
+def phasor_errors(i, q):
     if i == 0 or q == 0:
         raise MeasurementError("no I or no Q at the IF")
     ratio = q / i
@@ -199,29 +208,26 @@ def startup():
     show("divider_transitions", transitions)
 
 
-def stability():
-    margins = []
-    for loop in ("ota", "lobuf"):
-        for mode in ("full", "sniff"):
-            data = read_columns(folder() / f"stability_{loop}_{mode}.txt", ["frequency", "loop_re", "loop_im"])
-            crossing, margin = unity_crossing(data["frequency"], data["loop_re"] + 1j * data["loop_im"])
-            show(f"pm_{loop}_{mode}_deg", margin)
-            show(f"ugf_{loop}_{mode}_mhz", crossing / 1e6)
-            margins.append((margin, f"{loop} {mode}"))
-    show("pm_deg", worst(margins, larger_is_worse=False)[0])
-
-
 def chain():
     data = read_columns(folder() / "chain.txt", ["time", "v(ifip)", "v(ifin)"])
     show("cg_full_first_db", gain(data, 8.0e-6))
-    show("cg_sniff_db", gain(data, 11.0e-6))
-    show("cg_full_db", gain(data, 12.5e-6))
+    show("cg_sniff_db", gain(data, 10.0e-6))
+    show("cg_full_db", gain(data, 11.5e-6))
 
 
-def leakage_dbm(data, start, length, frequency):
-    """Power that the receiver sends back into the 50 ohm port at one frequency."""
-    incident, reflected = waves(phasor(data["time"], data["v(port)"], start, length, frequency),
-                                phasor(data["time"], data["i(vsense)"], start, length, frequency))
+def leakage_dbm(data, start, length, frequency, companions=()):
+    """Power that the receiver sends back into the 50 ohm port at one frequency.
+
+    Where the window holds a part period of a tone at the port, that tone is
+    named in companions and fitted beside the line.
+    """
+    if companions:
+        voltage, current = (fitted_phasor(data["time"], data[name], start, length, frequency, companions)
+                            for name in ("v(port)", "i(vsense)"))
+    else:
+        voltage, current = (phasor(data["time"], data[name], start, length, frequency)
+                            for name in ("v(port)", "i(vsense)"))
+    incident, reflected = waves(voltage, current)
     # the port drives nothing at this frequency, so a larger incident wave means a reversed current
     if not abs(reflected) > abs(incident):
         raise MeasurementError(f"at {frequency:.6g} Hz the port sees more incident than reflected wave "
@@ -233,14 +239,17 @@ def leakage_dbm(data, start, length, frequency):
 def mismatch():
     data = read_columns(folder() / "mismatch_full.txt",
                         ["time", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)", "v(port)", "i(vsense)"])
-    time, difference = data["time"], data["v(ifip)"] - data["v(ifin)"]
-    inside = window(data, MISMATCH_START)
+    time = data["time"]
+    i = data["v(ifip)"] - data["v(ifin)"]
+    q = data["v(ifqp)"] - data["v(ifqn)"]
+    inside = window(data, MISMATCH_START, MISMATCH_WINDOW)
     offset = inside["v(ifip)"] - inside["v(ifin)"]
     show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
-    feedthrough = abs(phasor(time, difference, MISMATCH_START, WINDOW, LO_FREQUENCY))
+    feedthrough = abs(phasor(time, i, MISMATCH_START, MISMATCH_WINDOW, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
-    show("cg_full_db", gain(data, MISMATCH_START))
-    gain_error, phase_error = iq_errors(data, MISMATCH_START)
+    tones = [fitted_phasor(time, values, MISMATCH_START, MISMATCH_WINDOW, IF_FREQUENCY) for values in (i, q)]
+    show("cg_full_db", 20 * np.log10(abs(tones[0]) / available_voltage(SMALL_DBM)))
+    gain_error, phase_error = phasor_errors(*tones)
     show("iq_gain_error_db", abs(gain_error))
     show("iq_phase_error_deg", abs(phase_error))
     show("iq_gain_signed_db", gain_error)
@@ -249,7 +258,7 @@ def mismatch():
     # lo power back at the rf port, each mode
     sniff = read_columns(folder() / "mismatch_sniff.txt", ["time", "v(port)", "i(vsense)"])
     for line, frequency in (("402", LO_FREQUENCY), ("804", 2 * LO_FREQUENCY)):
-        modes = [(leakage_dbm(data, MISMATCH_START, WINDOW, frequency), "full"),
+        modes = [(leakage_dbm(data, MISMATCH_START, MISMATCH_WINDOW, frequency, (SIGNAL_FREQUENCY,)), "full"),
                  (leakage_dbm(sniff, SNIFF_START, SNIFF_WINDOW, frequency), "sniff")]
         for value, mode in modes:
             show(f"lo_leak_{line}_{mode}_dbm", value)
@@ -356,9 +365,27 @@ def iip3():
         raise MeasurementError(f"tones = {tones:g}, where the bench runs 1 or 2")
 
 
+def receiver():
+    written = read_values(folder() / "receiver_params.txt")
+    tone, code = (run_parameter(name, written, os.environ) for name in ("tone", "code"))
+    data = read_columns(folder() / "receiver.txt", ["time", *(f"v({side}{pin})" for side in ("out", "if")
+                                                              for pin in ("ip", "in", "qp", "qn"))])
+    pairs = {}
+    for side in ("out", "if"):
+        pairs[side] = [phasor(data["time"], data[f"v({side}{channel}p)"] - data[f"v({side}{channel}n)"],
+                              RECEIVER_START, WINDOW, IF_FREQUENCY) for channel in ("i", "q")]
+    show("tone", tone)
+    show("code", code)
+    show("out_positive_mv", abs(positive(*pairs["out"])) * 1e3)
+    show("out_negative_mv", abs(negative(*pairs["out"])) * 1e3)
+    show("if_positive_mv", abs(positive(*pairs["if"])) * 1e3)
+    show("if_negative_mv", abs(negative(*pairs["if"])) * 1e3)
+    show("cg_receiver_db", 20 * np.log10(abs(positive(*pairs["out"])) / available_voltage(SMALL_DBM)))
+
+
 BENCHES = {function.__name__: function
-           for function in (conversion, conversion_full, s11, noise, compression, startup, stability, chain, mismatch,
-                            lo, lo_1005, iip3)}
+           for function in (conversion, conversion_full, s11, noise, compression, startup, chain, mismatch,
+                            lo, lo_1005, iip3, receiver)}
 
 
 def main(arguments):

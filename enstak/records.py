@@ -15,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from enstak import MeasurementError
+from enstak import MeasurementError, trim
+from enstak.measure import negative
 from enstak.readers import read_columns
 from enstak.spectrum import phasor
 
@@ -270,8 +271,113 @@ def mismatch_corners():
     write("mismatch_corners.csv", ["corner", "sample", *MISMATCH_FIGURES, "status"], rows, "make mismatch-corners")
 
 
+# channel filter: the trim table, its response, the seeds and the chain noise against the if
+
+TRIM_FIGURES = ("trim_code", "centre_mhz", "centre_error_pct", "gain_db", "acr_300_db", "acr_600_db",
+                "image_rejection_db", "front_image_rejection_db", "filter_image_rejection_db", "input_kohm",
+                "input_pf", "input_dc_ua", "filter_power_mw", "filter_power_sniff_uw", "centre_mid_code_mhz")
+UNTRIMMED_CODE = 16
+
+
+def response_rows(corner, run, code):
+    """The filter's passband-sense gain at the code found and at the middle code, and its image-sense leak."""
+    rows = []
+    curves = (("trimmed", run / "filter_pass.txt", code), ("untrimmed", run / f"filter_search_{UNTRIMMED_CODE}.txt",
+                                                            UNTRIMMED_CODE))
+    for name, path, used in curves:
+        data = read_columns(path, trim.FILTER_VECTORS)
+        for frequency, value in zip(data["frequency"].real, trim.passband_gain(data)):
+            rows.append({"corner": corner, "curve": name, "code": used, "frequency_mhz": frequency / 1e6,
+                         "gain_db": 20 * np.log10(value), "status": "ok"})
+    image = read_columns(run / "filter_image.txt", trim.FILTER_VECTORS)
+    leak = np.abs(np.stack(trim.channels(image, "out"))).max(axis=0) / np.abs(negative(*trim.channels(image, "if")))
+    for frequency, value in zip(image["frequency"].real, leak):
+        rows.append({"corner": corner, "curve": "image", "code": code, "frequency_mhz": -frequency / 1e6,
+                     "gain_db": 20 * np.log10(value), "status": "ok"})
+    return rows
+
+
+def channel_filter():
+    corners = simulate(CONFIG, "trim", ["slow", "fast"], OUT / "filter_corners", samples=0, cores=2)
+    typical = simulate(CONFIG, "trim", ["tt"], OUT / "filter_typical", samples=20, cores=6)
+    table, responses, seeds = [], [], []
+    for name, run in {**typical, **corners}.items():
+        values = figures(run)
+        corner, _, sample = name.partition("_sample_")
+        if sample:
+            seeds.append({"sample": int(sample), "status": status(values),
+                          **{figure: values.get(figure, "") for figure in TRIM_FIGURES}})
+            continue
+        table.append({"corner": corner, "status": status(values),
+                      **{figure: values.get(figure, "") for figure in TRIM_FIGURES}})
+        if "trim_code" in values:
+            try:
+                responses += response_rows(corner, run, int(values["trim_code"]))
+            except MeasurementError as error:
+                responses.append({"corner": corner, "status": str(error)})
+    order = {"tt": 0, "slow": 1, "fast": 2}
+    table.sort(key=lambda row: order.get(row["corner"], 3))
+    seeds.sort(key=lambda row: row["sample"])
+    write("trim.csv", ["corner", *TRIM_FIGURES, "status"], table, "make filter")
+    write("image_rejection_seeds.csv", ["sample", *TRIM_FIGURES, "status"], seeds, "make filter")
+    write("filter_response.csv", ["corner", "curve", "code", "frequency_mhz", "gain_db", "status"], responses,
+          "make filter")
+
+    # chain noise figure against the if, model at tt
+    model = simulate(CONFIG, "model", ["tt"], OUT / "filter_model", cores=1)
+    rows = []
+    for name, run in model.items():
+        try:
+            record = json.loads((run / "model.json").read_text())["filter"]
+        except (OSError, KeyError, ValueError) as error:
+            rows.append({"source": "model", "status": f"no model record: {error}"})
+            continue
+        for frequency, value in zip(record["frequency_hz"], record["nf_dsb_db"]):
+            rows.append({"source": "model", "if_mhz": frequency / 1e6, "nf_dsb_db": value, "code": record["code"],
+                         "status": "ok"})
+    write("chain_noise_if.csv", ["source", "if_mhz", "nf_dsb_db", "code", "status"], rows, "make filter")
+
+
+# whole receiver through the channel filter at tt
+
+def receiver():
+    runs = simulate(CONFIG, "trim", ["tt"], OUT / "receiver_trim", samples=0, cores=1)
+    composed = figures(runs["tt"]) if "tt" in runs else {"error": "the trim bench left no tt run"}
+    if "trim_code" not in composed:
+        write("receiver.csv", ["source", "status"], [{"source": "trim", "status": status(composed)}], "make receiver")
+        return
+    code = int(composed["trim_code"])
+    Path("build").mkdir(exist_ok=True)
+    Path("build/receiver_nodeset.spice").write_text(trim.filter_nodeset("xdut.xfilter", 1.8, 1.8 - 0.96))
+    runs = simulate(LONG_CONFIG, "receiver", ["tt"], OUT / "receiver", at=["tone=1,-1", f"code={code}"], cores=2)
+    tones = {}
+    for name, run in runs.items():
+        values = figures(run)
+        _, settings = condition(name)
+        tones["signal" if settings.get("tone", 0) > 0 else "image"] = values
+    rows = [{"source": "composition (trim bench)", "code": code,
+             "image_rejection_db": composed.get("image_rejection_db", ""),
+             "front_image_rejection_db": composed.get("front_image_rejection_db", ""),
+             "filter_gain_db": composed.get("gain_db", ""), "status": status(composed)}]
+    signal, image = tones.get("signal", {"error": "no run"}), tones.get("image", {"error": "no run"})
+    row = {"source": "transient (receiver bench)", "code": code, "status": status(signal) if "error" in signal
+           else status(image)}
+    if "error" not in signal and "error" not in image:
+        row.update({
+            "image_rejection_db": 20 * np.log10(signal["out_positive_mv"] / image["out_positive_mv"]),
+            "front_image_rejection_db": 20 * np.log10(signal["if_positive_mv"] / image["if_positive_mv"]),
+            "filter_gain_db": 20 * np.log10(signal["out_positive_mv"] / signal["if_positive_mv"]),
+            "cg_receiver_db": signal["cg_receiver_db"],
+        })
+    rows.append(row)
+    header = ["source", "code", "image_rejection_db", "front_image_rejection_db", "filter_gain_db", "cg_receiver_db",
+              "status"]
+    write("receiver.csv", header, rows, "make receiver")
+
+
 if __name__ == "__main__":
-    targets = {"iip3": iip3, "sweeps": sweeps, "mismatch-corners": mismatch_corners}
+    targets = {"iip3": iip3, "sweeps": sweeps, "mismatch-corners": mismatch_corners, "filter": channel_filter,
+               "receiver": receiver}
     if len(sys.argv) != 2 or sys.argv[1] not in targets:
         print(f"usage: python -m enstak.records {{{','.join(targets)}}}", file=sys.stderr)
         sys.exit(2)

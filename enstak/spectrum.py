@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from enstak import MeasurementError
@@ -5,6 +7,7 @@ from enstak import MeasurementError
 RESAMPLED_POINTS = 2**14
 COHERENCE_TOLERANCE = 1e-6
 SAMPLES_PER_PERIOD = 8
+FIT_POINTS = 4096
 
 
 def phasor(t, x, start, window, frequency):
@@ -56,3 +59,23 @@ def phasor(t, x, start, window, frequency):
     if np.ndim(frequency) == 0:
         return complex(amplitudes[0])
     return amplitudes
+
+
+def fitted_phasor(time, values, start, length, frequency, companions=()):
+    """Complex amplitude A of values ~ c0 + c1 (t - mid) + Re(A exp(j 2 pi f t)) + tones at companions.
+
+    The window [start, start + length) may be shorter than a period of f or
+    hold a part period of a companion: the dc level, its slope and each
+    companion tone are fitted with the tone, so they stay out of A.
+    """
+    slack = 1e-9 * length
+    if start < time[0] - slack or start + length > time[-1] + slack:
+        raise MeasurementError(f"window {start:.4g} to {start + length:.4g} s is not inside the record")
+    grid = start + length * (np.arange(FIT_POINTS) + 0.5) / FIT_POINTS
+    samples = np.interp(grid, time, values)
+    columns = [np.ones_like(grid), (grid - grid.mean()) / length]
+    for tone in (frequency, *companions):
+        omega = 2 * math.pi * tone
+        columns += [np.cos(omega * grid), np.sin(omega * grid)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return complex(coefficients[2], -coefficients[3])

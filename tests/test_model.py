@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from enstak import MeasurementError, model
-from enstak.blocks import LO_HZ, TONES, devices, intermodulation
+from enstak.blocks import LO_HZ, TONES, devices, finger_table, intermodulation
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -18,14 +18,14 @@ SOURCE_OHM = 100.0
 # a balun close to ideal, nothing on the pins but the core
 IDEAL_BOARD = model.Board(balun_primary_h=1e-3, balun_secondary_h=4e-3, balun_coupling=1 - 1e-9,
                           inductor_h=1.0, inductor_q=math.inf, inductor_series_ohm=0.0, pad_f=0.0,
-                          next_stage_f=0.0)
+                          next_stage_f=0.0, filter_input_ohm=math.inf)
 
 
 def blocks(**changes):
-    """A matched chain: 10 mS a side, A = 1, hard switching, 1 kohm load and a unity follower."""
+    """A matched chain: 10 mS a side, A = 1, hard switching under a 25 % lo, 1 kohm load and a unity follower."""
     values = dict(
         kelvin=model.T0, rf_hz=np.array([402e6, 405e6]), core_admittance=np.array([0.01 + 0j, 0.01 + 0j]),
-        boost=1.0, gm=0.005, gmb=0.0, gds=0.0, drain_noise=0.0, core_transfer=2 / math.pi * 0.01,
+        boost=1.0, gm=0.005, gmb=0.0, gds=0.0, drain_noise=0.0, core_transfer=model.HARD_QUARTER * 0.01,
         load_ohm=1000.0, load_f=0.0, follower_gm=1.0, follower_gds=0.0, sink_gds=0.0, if_noise=0.0,
         transfer_third=0j, input_third=0j, follower_third=0.0,
     )
@@ -97,15 +97,59 @@ def test_matched_gain():
     """Catches a factor of 2 anywhere in the chain.
 
     Matched, 1 V available gives 1 V on each pin, 10 mA a side, 20 mA
-    differential, (2/pi) 20 mA at the if and 12.73 V across 1 kohm.
+    differential, (2/pi) sin(pi/4) 20 mA at the if and 9.00 V across 1 kohm.
     """
     gain = model.conversion_gain(blocks(), IDEAL_BOARD, RF)
-    assert gain == pytest.approx(2 / math.pi * 0.02 * 1000, rel=1e-4)
+    assert gain == pytest.approx(model.HARD_QUARTER * 0.02 * 1000, rel=1e-4)
 
 
-def test_quad_factor_from_core_transfer():
-    """Catches the core's transconductance taken as the quad's factor without the channel's G."""
-    assert model.quad_factor(blocks(core_transfer=0.005)) == pytest.approx(0.5)
+def test_core_transient_is_a_check():
+    """Catches the core's transient back in the gain: it moves its own factor, never the model's."""
+    chain = blocks(core_transfer=0.005)
+    assert model.quad_transient_factor(chain) == pytest.approx(0.5)
+    assert model.conversion_gain(chain, IDEAL_BOARD, RF) == pytest.approx(model.conversion_gain(blocks(), IDEAL_BOARD, RF))
+
+
+def gain_change_db(before, after):
+    return model.conversion_gain_db(after, IDEAL_BOARD, RF) - model.conversion_gain_db(before, IDEAL_BOARD, RF)
+
+
+def test_double_gm():
+    """Catches gm left out of the channel: 20 mS against 10 mS of source a side carries 20 (1/3) against 10 (1/2)."""
+    assert gain_change_db(blocks(), blocks(gm=0.01)) == pytest.approx(20 * math.log10(4 / 3), abs=1e-3)
+
+
+def test_half_boost():
+    """Catches the boost left out of the channel: A = 0.5 gives G = 7.5 mS, so 7.5 / 17.5 against 10 / 20."""
+    assert gain_change_db(blocks(), blocks(boost=0.5)) == pytest.approx(20 * math.log10(6 / 7), abs=1e-3)
+
+
+def test_load_resistor():
+    """Catches R_L left out: twice the load gives 6.02 dB."""
+    assert gain_change_db(blocks(), blocks(load_ohm=2000.0)) == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_follower_gm():
+    """Catches the follower's gm left out: gm against gm + gds goes from 1/2 to 2/3."""
+    before = blocks(follower_gm=1e-3, follower_gds=1e-3)
+    after = blocks(follower_gm=2e-3, follower_gds=1e-3)
+    assert gain_change_db(before, after) == pytest.approx(20 * math.log10(4 / 3), abs=1e-6)
+
+
+def test_quad_factor_in_the_gain():
+    """Catches the quad's factor left out: a third of it costs 9.54 dB, and the q channel takes its own."""
+    chain = blocks(quad_i=model.HARD_QUARTER / 3, quad_q=1j * model.HARD_QUARTER)
+    assert gain_change_db(blocks(), chain) == pytest.approx(-20 * math.log10(3), abs=1e-6)
+    assert model.conversion_gain(chain, IDEAL_BOARD, RF, "q") == pytest.approx(
+        model.conversion_gain(blocks(), IDEAL_BOARD, RF))
+
+
+def test_iq_error():
+    """Catches the q channel's phase taken from 0 or -90 deg: j times the i factor is no error, 1.1 j e^(j 2 deg) is 0.83 dB and 2 deg."""
+    assert model.iq_error(blocks()) == (pytest.approx(0.0, abs=1e-12), pytest.approx(0.0, abs=1e-9))
+    chain = blocks(quad_q=1.1j * model.HARD_QUARTER * complex(math.cos(math.radians(2)), math.sin(math.radians(2))))
+    gain, phase = model.iq_error(chain)
+    assert (gain, phase) == (pytest.approx(20 * math.log10(1.1)), pytest.approx(2.0))
 
 
 def test_load_and_follower():
@@ -146,6 +190,89 @@ def test_fundamental_sign():
     phases = (np.arange(16) + 0.5) * 2 * math.pi / 16
     assert model.fundamental(np.sin(phases)) == pytest.approx(1.0)
     assert model.fundamental(-np.sin(phases)) == pytest.approx(-1.0)
+
+
+# x node and switching under the measured lo
+
+SLOPE = 0.035
+TAIL = 20e-6
+EXPONENTIAL_GATES = np.arange(0.4, 1.8, 0.005)
+EXPONENTIAL_SOURCES = np.arange(-0.2, 1.4, 0.005)
+
+
+def exponential_quad(swing=0.3, widths=(0.25, 0.25, 0.25, 0.25), **changes):
+    """A weak-inversion finger, I = 1 nA exp((v_g - v_s) / 35 mV), under a square 25 % lo sampled at the model's phases.
+
+    The high gate sits at 1 + 1.5 swing and the others at 1 - 0.5 swing, as
+    an ac-coupled lo gives them, in turn lip, lqp, lin, lqn.
+    """
+    phases = (np.arange(model.LO_SAMPLES) + 0.5) / model.LO_SAMPLES
+    edges = np.cumsum([0.0, *widths])
+    gates = {}
+    for state, gate in enumerate(model.LO_STATES):
+        high = (phases >= edges[state]) & (phases < edges[state + 1])
+        gates[gate] = np.where(high, 1 + 1.5 * swing, 1 - 0.5 * swing)
+    current = 1e-9 * np.exp((EXPONENTIAL_GATES[None, :] - EXPONENTIAL_SOURCES[:, None]) / SLOPE)
+    values = dict(gates=gates, gate_grid=EXPONENTIAL_GATES, source_grid=EXPONENTIAL_SOURCES, finger_current=current,
+                  fingers=1, tail=TAIL)
+    values.update(changes)
+    return model.Quad(**values)
+
+
+def test_switched_hard():
+    """Catches the lo fundamental or the halving to the if lost: a hard 25 % lo converts at (2/pi) sin(pi/4)."""
+    assert abs(model.switched_conversion(exponential_quad(), RF)) == pytest.approx(model.HARD_QUARTER, rel=1e-3)
+
+
+def test_switched_smaller_swing():
+    """Catches the off devices' share ignored: at 2a = n VT ln 3 the on device takes 3/6 and each off device 1/6."""
+    quad = exponential_quad(swing=SLOPE * math.log(3) / 2)
+    assert abs(model.switched_conversion(quad, RF)) == pytest.approx(model.HARD_QUARTER / 3, rel=1e-3)
+
+
+def test_switched_q_channel():
+    """Catches the q pair taken as the i pair: its current lags a quarter lo period, so its factor is j times the i's."""
+    quad = exponential_quad()
+    ratio = model.switched_conversion(quad, RF, ("lqp", "lqn")) / model.switched_conversion(quad, RF)
+    assert ratio == pytest.approx(1j, abs=1e-3)
+
+
+def test_switched_unequal_states():
+    """Catches the measured durations ignored: i states of 0.3 and q states of 0.2 give (2/pi) sin(0.3 pi)."""
+    quad = exponential_quad(widths=(0.3, 0.2, 0.3, 0.2))
+    assert abs(model.switched_conversion(quad, RF)) == pytest.approx(2 / math.pi * math.sin(0.3 * math.pi), rel=2e-3)
+
+
+def test_x_node_capacitance():
+    """Catches the x node's capacitance left out or taken at the if.
+
+    The sources' conductance sums to I / n VT in every state, so the node is
+    one pole at the rf: wC = I / n VT keeps 1 / sqrt(2) of the factor.
+    """
+    capacitance = TAIL / SLOPE / (2 * math.pi * RF)
+    conversion = model.switched_conversion(exponential_quad(x_f=capacitance), RF)
+    assert abs(conversion) == pytest.approx(model.HARD_QUARTER / math.sqrt(2), rel=1e-3)
+    larger = model.switched_conversion(exponential_quad(x_f=3 * capacitance), RF)
+    assert abs(larger) == pytest.approx(model.HARD_QUARTER / math.sqrt(10), rel=1e-3)
+
+
+def test_x_node_conductance():
+    """Catches the lna's gds left out of the split: as much again as the sources' conductance takes half."""
+    quad = exponential_quad(x_siemens=TAIL / SLOPE)
+    assert abs(model.switched_conversion(quad, RF)) == pytest.approx(model.HARD_QUARTER / 2, rel=1e-3)
+
+
+def test_x_levels_follow_the_high_gate():
+    """Catches the tail's split solved the wrong way: the x node sits n VT ln(I / I0) below the high gate."""
+    level = model.x_levels(exponential_quad(x_f=1e-12))
+    high = 1 + 1.5 * 0.3
+    expected = high - SLOPE * math.log(TAIL / 1e-9 / (1 + 3 * math.exp(-2 * 0.3 / SLOPE)))
+    assert level == pytest.approx(np.full(model.LO_SAMPLES, expected), abs=1e-5)
+
+
+def test_x_levels_outside_table():
+    with pytest.raises(MeasurementError):
+        model.x_levels(exponential_quad(tail=1e-25))
 
 
 def test_tail_outside_sweep():
@@ -350,3 +477,30 @@ def test_devices_old_core():
     """Catches a bench that still reads the single quad's nets: the old core has no device on yip and lip."""
     with pytest.raises(MeasurementError):
         devices((CASES / "single_quad_core.spice").read_text() + (ROOT / "netlist" / "if_buffer.spice").read_text())
+
+
+# finger table
+
+def test_finger_table(tmp_path):
+    """Catches the gate and source axes swapped: ngspice sweeps the gate inside the source."""
+    path = tmp_path / "quad_finger.txt"
+    rows = [f"{gate:.3f} {-(gate + 10 * source):.6e} {source:.3f}" for source in (0.1, 0.2) for gate in (0.0, 0.5, 1.0)]
+    path.write_text(" v-sweep i(vquad_d) v(quad_s)\n" + "\n".join(rows) + "\n")
+    gates, sources, current = finger_table(path)
+    assert gates.tolist() == [0.0, 0.5, 1.0]
+    assert sources.tolist() == [0.1, 0.2]
+    assert current[1, 2] == pytest.approx(3.0)
+
+
+def test_finger_table_ragged(tmp_path):
+    path = tmp_path / "quad_finger.txt"
+    path.write_text(" v-sweep i(vquad_d) v(quad_s)\n0 -1 0.1\n0.5 -2 0.1\n0 -1 0.2\n")
+    with pytest.raises(MeasurementError):
+        finger_table(path)
+
+
+def test_filter_input_loads_the_follower():
+    """Catches the channel filter's input left off the follower: gm against gm + gds + 1/R."""
+    chain = blocks(follower_gm=1e-3, follower_gds=1e-3)
+    board = dataclasses.replace(IDEAL_BOARD, filter_input_ohm=1e3)
+    assert abs(model.follower_gain(chain, board)) == pytest.approx(1 / 3)

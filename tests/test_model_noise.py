@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from enstak import MeasurementError, model
-from enstak.blocks import TONE_START, if_noise_parts, lo_states, noise_states, write_states
+from enstak.blocks import TONE_START, TONE_WINDOW, if_noise_parts, lo_states, noise_states, write_states
 from enstak.noise import parse_netlist
 
 LO = 402e6
@@ -322,7 +322,7 @@ def test_noise_states_not_finite():
 
 def test_noise_states_short_record():
     record = ramp_record()
-    inside = record["time"] < TONE_START + 1.5e-6
+    inside = record["time"] < TONE_START + 0.75 * TONE_WINDOW
     with pytest.raises(MeasurementError):
         noise_states({name: values[inside] for name, values in record.items()})
 

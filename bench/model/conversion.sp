@@ -1,7 +1,7 @@
 enstak model, whole-circuit conversion gain, full mode
 
 * the transistor figure that the model is held to, as in the conversion bench
-* 1 mV available at 403.5 MHz (-50 dBm), window 0.5 us to 1.1667 us
+* 1 mV available at 403.5 MHz (-50 dBm), window 0.5 us to 0.8333 us, half a period of the if
 .include header.spice
 .include cells.spice
 .include model_nodeset.spice
@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin) v(port) i(vsense)
-tran 50p 1.1667u 0 50p
+tran 50p 0.8334u 0 50p
 wrdata conversion.txt v(ifip) v(ifin) v(port) i(vsense)
 .endc
 .end

@@ -3,19 +3,21 @@ enstak replica-bias loop gain, each mode
 * the ota loop is opened between xr and xfb, the lo bias buffer between lo_bias and lo_bias_fb:
 * 1 GH closes each at dc, 1 F injects at the amplifier's input
 * loop gain = -v(xr)/v(xfb) and -v(lo_bias)/v(lo_bias_fb); the cells are wired as in the top level otherwise
-.param vdd=1.8 vstart={vdd} tramp=1n
+.include header.spice
+.include cells.spice
+.param vstart={vdd} tramp=1n
 .param va1=0 f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0
 .param mode0=1 mode1=1 mode2=1 tsniff=10u tfull=20u
 
-.include parts/supply.spice
-.include parts/rf_port.spice
-.include parts/balun.spice
-.include parts/input_inductors.spice
-.include parts/pads.spice
-.include parts/lo.spice
-.include parts/mode.spice
-.include parts/if_load.spice
+.include bench/parts/supply.spice
+.include bench/parts/rf_port.spice
+.include bench/parts/balun.spice
+.include bench/parts/input_inductors.spice
+.include bench/parts/pads.spice
+.include bench/parts/lo.spice
+.include bench/parts/mode.spice
+.include bench/parts/if_load.spice
 
 xref vdd 0 mode xr ilob iota isf isfq ixt enstak_reference
 xrep vdd vddlo 0 ilob iota ixt xr xfb lo_bias lo_bias_fb gp gn enstak_replica_bias
@@ -58,6 +60,8 @@ vinject_buffer inject_buffer 0 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+print v(ifip) v(ifin) v(ifqp) v(ifqn) > stability_op.txt
 
 * open one loop at a time and short the other's break (1 pH, 1e-21 F). with the ota
 * loop left open the buffer reads about 5 degrees more margin than it has.
@@ -99,3 +103,4 @@ let loop_re = real(-v(lo_bias)/v(lo_bias_fb))
 let loop_im = imag(-v(lo_bias)/v(lo_bias_fb))
 wrdata stability_lobuf_sniff.txt loop_re loop_im
 .endc
+.end
