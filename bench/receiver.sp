@@ -1,7 +1,9 @@
 enstak whole receiver through the channel filter, one tone
 
 * tone=1: 403.5 MHz (signal), tone=-1: 400.5 MHz (image), 1 mV available (-50 dBm), lo at 402 MHz from t = 0
-* the filter's envelope settles in about 5 us; window 6.0 us to 6.6667 us, one period of the if
+* the tone rises over a 3 us raised cosine: a tone switched on at once rings the filter's passband
+* poles, which decay with about 2 us, and at 6 us left the image reading 49 dB where the composition
+* reads 61; window 6.0 us to 6.6667 us, one period of the if
 * build/receiver_nodeset.spice, which make receiver writes, starts the filter's operating point
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param tone=1 code=16
@@ -14,7 +16,6 @@ enstak whole receiver through the channel filter, one tone
 .include ../netlist/enstak.spice
 .include ../netlist/receiver.spice
 .include parts/supply.spice
-.include parts/rf_port.spice
 .include parts/balun.spice
 .include parts/input_inductors.spice
 .include parts/pads.spice
@@ -22,6 +23,13 @@ enstak whole receiver through the channel filter, one tone
 .include parts/mode.spice
 .include trim/code.spice
 .include ../build/receiver_nodeset.spice
+
+* rf port, the tone's emf twice the available voltage
+.param tramp_tone=3u
+brf port_e 0 v=2*({va1}*sin(6.283185307*{f1}*time) + {va2}*sin(6.283185307*{f2}*time))
++ * (time < {tramp_tone} ? 0.5*(1 - cos(3.141592654*time/{tramp_tone})) : 1)
+rport port_e port 50
+vsense port balun_p dc 0
 
 * the divider's latches start resolved, as in the other benches
 .ic v(xdut.xfront.xlo.master_p)={vdd} v(xdut.xfront.xlo.master_n)=0 v(xdut.xfront.xlo.slave_p)=0

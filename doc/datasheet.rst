@@ -11,9 +11,11 @@ divides it by two and gives four 25 % phases, so exactly one quad device of
 each LNA tail conducts at a time, and a duty-correction loop holds the I
 and Q pulse widths equal. The receiver converts 403.5 MHz to a 1.5 MHz IF
 on I and Q and drives a 2 pF next stage on each output through
-low-flicker source followers. MODE selects full receive or a sniff mode
-that runs the stack at 3/9 of its full current with only the I channel
-biased.
+low-flicker source followers. A complex channel filter, trimmed by a
+5-bit code, follows them in the receiver (``enstak_receiver``): it passes
+the 300 kHz channel at +1.5 MHz and rejects the image's sense. MODE selects
+full receive or a sniff mode that runs the stack at 3/9 of its full current
+with only the I channel biased and the filter off.
 
 Block diagram
 -------------
@@ -26,6 +28,7 @@ Block diagram
       [replica bias: M1r, M3r, OTA, X target, swing replica] -LO_BIAS-> [LO generator: squarer, divide-by-two, 25 % buffers] <- LO2P/LO2N, VDDLO
                                                                          [duty loop: taps, integrator, LO detector, actuator]
       MODE -> [reference: beta multiplier, start-up, mode legs] -> follower sinks ISF, ISFQ
+      IFIP/IFIN, IFQP/IFQN -> [channel filter: complex leapfrog at +1.5 MHz, six OTAs, TRIM[4:0]] -> OUTIP/OUTIN, OUTQP/OUTQN
 
 The replica bias copies one LNA finger (M1r) and sets the LNA gate bias with
 an OTA that holds the replica's drain at the X target (5/9 of a Vgs), so the
@@ -66,6 +69,13 @@ Pins
    * - IFQP, IFQN
      - IF output
      - Q channel, the same; the Q followers' sinks are off in sniff
+   * - TRIM4 to TRIM0
+     - CMOS input
+     - the channel filter's capacitor code, TRIM4 the MSB (``enstak_receiver``)
+   * - OUTIP, OUTIN, OUTQP, OUTQN
+     - filter output
+     - the channel filter's I and Q outputs, each loaded by 2 pF; held at
+       VSS in sniff (``enstak_receiver``)
 
 Operating conditions
 --------------------
@@ -117,8 +127,9 @@ ones, where S11 reaches -13.66 dB in full and -10.51 dB in sniff), and the
 LO generator's in the next section. The source column says
 where each figure comes from:
 
-- extracted: the clean-clone CI run of this state on 2026-12-23
-  (``signoff run signoff/enstak.toml``, named in the README), with the core
+- extracted: the clean-clone CI run of commit e9f26f1 on 2026-12-24
+  (``signoff run signoff/enstak.toml``, named in the README), with the
+  channel filter's input as the IF pins' equivalent load, and the core
   drawn and extracted (capacitance only) and the other cells from their
   netlists;
 - model: the model bench of the same run, its parameters from block
@@ -137,16 +148,16 @@ where each figure comes from:
      - source
    * - conversion gain, full, I channel
      - -50 dBm, 403.5 MHz
-     - 25.37
-     - 26.12
-     - 26.56
+     - 25.29
+     - 26.03
+     - 26.47
      - dB
      - extracted
    * - conversion gain, full, Q channel
      - -50 dBm, 403.5 MHz
-     - 25.39
-     - 26.15
-     - 26.59
+     - 25.32
+     - 26.07
+     - 26.49
      - dB
      - extracted
    * - conversion gain, sniff, I channel
@@ -167,7 +178,7 @@ where each figure comes from:
      - same coherent window, full
      -
      - 0.039
-     - 0.131
+     - 0.045
      - deg
      - extracted
    * - S11, full
@@ -200,22 +211,22 @@ where each figure comes from:
      - extracted
    * - chain noise figure, double sideband
      - estimate at the 1.5 MHz IF, full
-     - 3.95
-     - 4.67
-     - 5.58
+     - 3.96
+     - 4.65
+     - 5.50
      - dB
      - model (three corners)
    * - gain compression
      - -26 dBm, full
-     - 0.038
      - 0.039
-     - 0.041
+     - 0.039
+     - 0.046
      - dB
      - extracted
-   * - IIP3, two tones 403 and 404.5 MHz
+   * - IIP3, two tones 404 and 405 MHz
      - full
-     - -5.27
-     - -0.97
+     - -5.46
+     - -0.99
      -
      - dBm
      - model (three corners)
@@ -257,36 +268,36 @@ where each figure comes from:
    * - start-up to 2 % of the stack current
      - from the end of a 20 us supply ramp or VDD held, worse mode
      - 1.59
-     - 2.62
+     - 2.61
      - 5.39
      - us
      - extracted
-   * - phase margin, OTA and LO-bias buffer loops
-     - worst of the four loops
-     - 60.9
-     - 60.9
-     - 63.2
+   * - phase margin, every loop
+     - worst of the replica's four loops and the filter OTAs' twelve at codes 0, 16 and 31
+     - 50.6
+     - 51.8
+     - 51.8
      - deg
      - extracted
    * - IF DC offset, untrimmed
      - 20 seeds at tt, mean +- 3 sigma
-     - -7.6
+     - -14.3
      -
-     - 10.5
+     - 2.4
      - mV
      - extracted
    * - LO feedthrough at the IF outputs
      - 20 seeds at tt, worst seed
      -
      -
-     - -69.1
+     - -70.1
      - dBV
      - extracted
    * - LO power out of the RF port, 402 and 804 MHz
      - 20 seeds at tt, worse mode, worst seed
      -
      -
-     - -81.5, -79.0
+     - -81.6, -79.0
      - dBm
      - extracted
    * - core area
@@ -352,10 +363,18 @@ counted there.
      - 0.616
      - 0.612
      - 0.65
-   * - total, rows power_full and power_sniff (at most 4 and 1.6)
+   * - total of the front end, rows power_full and power_sniff (at most 4 and 1.6)
      - 2.757
      - 1.327
      - 3.2
+   * - channel filter (its own VDD pin in the trim bench, clean-clone CI run of commit e9f26f1, 2026-12-24); rows filter_power and filter_power_sniff (at most 0.4 mW and 5 uW)
+     - 0.366
+     - 0.000008
+     - 0.40
+   * - receiver, front end and filter
+     - 3.123
+     - 1.327
+     -
 
 The chain's noise figure is an estimate. ngspice has no periodic noise
 analysis, so the model bench weights the quad's noise over the square LO's
@@ -369,13 +388,14 @@ Over supply and temperature
 ---------------------------
 
 The table gives the model beside the transistors at the tt process, from
-``make sweeps`` of 2026-12-23 on this state (``results/conditions.csv``).
+``make sweeps`` of 2026-12-23 on the front end before the channel filter
+(commit 3bd5f6c, ``results/conditions.csv``).
 The transistors' gain comes from the whole-circuit run of the model bench,
 their S11 from the s11 bench and their noise figure from the noise bench,
 all with the core extracted. At 1.98 V the core's third-order term from
 the model's two-tone runs turns expansive (a 0.22 dB gain rise at
 -26 dBm) and the model's IIP3 falls to -10.7 dBm; the model bench with its
-two-tone windows from 0.5 us, as before this state, read -10.0 dBm there
+two-tone windows from 0.5 us, as before that state, read -10.0 dBm there
 (``signoff sim`` at tt and 1.98 V, 2026-12-23). The transistors were not
 run two-tone at 1.98 V; their check is the two-tone bench of ``make iip3``
 at the three corners.
@@ -925,12 +945,14 @@ in the bench as it now stands). Every crossing meets every lo row.
 I/Q balance over 20 mismatch seeds, extracted core: tt from the clean-clone
 CI run named in the README, slow and fast from ``make mismatch-corners`` of
 2026-12-23 on the same state (``results/mismatch_corners.csv``). Each
-figure is read in the mismatch bench's window, 0.5 to 1.17 us after the
-LO starts. The gain row ``iq_gain_mismatch`` (0.25 dB) stays open. Under
-mismatch the duty loop's integral path leaves a tail of about 0.43 us at
-tt and slower at the slow corner, so the window reads each seed before
-it has settled: seed 6 at tt reads 0.320 dB in the window and 0.276 dB
-from 2.5 us (a longer copy of the bench outside CI). Of the settled
+figure is read in the mismatch bench's window, which the tt row of the CI
+run took over half an IF period from 0.5 us after the LO starts and the
+slow and fast rows over a whole period from 0.5 us. The gain row
+``iq_gain_mismatch`` (0.25 dB) stays open. Under mismatch the duty loop's
+integral path leaves a tail of about 0.43 us at tt and slower at the slow
+corner, so the window reads each seed before it has settled: seed 6 at tt
+reads 0.332 dB in the half-period window, 0.320 dB over the whole period
+and 0.276 dB from 2.5 us (a longer copy of the bench outside CI). Of the settled
 figure, about 0.23 dB is the I/Q share of the quad's DC current, which
 the buffer taps do not see.
 
@@ -945,11 +967,11 @@ the buffer taps do not see.
      - worst LO leakage at the port, 402 and 804 MHz (dBm)
      - source
    * - tt
-     - 0.320 (sample 6)
-     - 0.435 (sample 6)
+     - 0.332 (sample 6)
+     - 0.667 (sample 6)
      - 1 of 20
-     - 34.5
-     - -81.5, -79.0
+     - 34.0
+     - -81.6, -79.0
      - clean-clone CI run
    * - slow
      - 0.736 (sample 6)
@@ -974,12 +996,135 @@ would take the variance to about half for about 0.04 mW more in full
 and 0.02 mW in sniff (replica current 23 and 11 uA, of 0.27 mW of margin
 on the sniff power row); it has not been tried.
 
+Channel filter
+--------------
+
+The channel filter (``enstak_channel_filter``) takes the I and Q followers'
+outputs and passes the 300 kHz channel at +1.5 MHz while it rejects the
+image's sense at -1.5 MHz. It simulates a doubly terminated third-order
+Butterworth LC ladder (g = 1, 2, 1) at a 150 kHz edge with three active-RC
+integrators a channel, and shifts every pole by +1.5 MHz with resistors
+between the I and Q integrators. Each integrator holds::
+
+   C dv_k/dt = sum_j v_j / R_jk -/+ v_k' / R_x,   R_x = 1 / (w0 C),   w0 = 2 pi 1.5 MHz
+
+where v_k' is the same integrator's output on the other channel, with the
+sign that passes the tone whose Q leads I by 90 degrees. With equal
+capacitors the ladder's resistors are R0 = 252.6 kohm for g = 1 and 2 R0
+for g = 2, R_x = R0/10 = 25.3 kohm, and the input resistor 0.955 R0/2 makes
+up the 0.4 dB that the OTAs' finite gain costs at the centre. A 0.155 pF
+capacitor across each R_x leads by about the OTAs' own lag at 1.5 MHz.
+
+Each OTA is a two-stage Miller amplifier (lvt PMOS input pair at 4 uA a
+side, 12 uA a side in its output stage, 0.12 pF Miller capacitors) with its
+own common-mode loop, which holds its outputs at the common mode of its
+channel's IF pins, taken through 500 kohm resistors, so the input
+resistors carry almost no DC. A constant-gm bias with a res_high_po
+resistor sets every OTA's gm, so each OTA's unit-gain frequency goes as
+1/(R Cc), the product that also sets the filter's time constants and the
+lead. In sniff (MODE low) the bias is cut, the input switches open, so the
+followers see only their off capacitance, and the outputs are held at VSS.
+
+Every integrating capacitor is a 5-bit binary bank, C = C_nom (0.74 + 0.69
+code/31) with C_nom = 4 pF, switched at the virtual ground, and TRIM[4:0]
+set the code (TRIM4 is the MSB). The centre goes as 1/(RC), and the kit's
+corners move RC from 0.73 to 1.33 of typical. The microcontroller sets the
+code from a calibration; the trim bench finds it at each corner and seed
+by searching the 32 codes with the filter's AC response and keeping the
+code whose -3 dB edges centre nearest 1.5 MHz.
+
+The receiver's image rejection is taken from real tones and composed: the
+front end's I and Q at 403.5 MHz and, in the same transient, at 400.5 MHz
+(each read over half an IF period with the generator running and the
+filter's input as the IF pins' load), then through the filter's 2 x 2
+response from its AC run at the code found. The worst of the passband
+sense of the outputs, the I output and the Q output is reported. The
+composition leaves out the filter's own distortion and noise, the
+follower's response to the filter's real input beyond its 1.5 MHz
+impedance, and any time variation of the front end at the filter's input.
+The whole receiver runs through the real filter in ``make receiver``.
+
+.. list-table:: Channel filter at the three corners (trim bench of the clean-clone CI run of commit e9f26f1, 2026-12-24, schematic of the filter and the followers; the receiver's image rejection composed with the front end's transient, core extracted; noise from the model bench of that run)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - code found (TRIM[4:0])
+     - 13
+     - 4
+     - 26
+   * - centre at that code (MHz), error (%)
+     - 1.487, 0.85
+     - 1.488, 0.82
+     - 1.488, 0.79
+   * - centre at code 16, untrimmed (MHz)
+     - 1.398
+     - 1.131
+     - 1.784
+   * - gain at 1.5 MHz, IF pins to outputs (dB), rows at -1 and 1
+     - -0.18
+     - 0.51
+     - -0.27
+   * - rejection at 300 kHz, worse side (dB), row at least 15
+     - 16.1
+     - 15.9
+     - 16.4
+   * - rejection at 600 kHz, worse side (dB), row at least 25
+     - 34.9
+     - 35.1
+     - 35.1
+   * - receiver image rejection, composed (dB), row at least 35
+     - 60.9
+     - 65.7
+     - 56.4
+   * - front end's image rejection alone, same tones (dB)
+     - 61.8
+     - 67.3
+     - 57.2
+   * - input resistance (kohm), capacitance (pF), each pin at 1.5 MHz
+     - 98, 0.010
+     - 106, 0.004
+     - 88, 0.013
+   * - DC current into each IF pin (uA)
+     - 0.19
+     - 0.02
+     - 0.42
+   * - supply power, full and sniff (mW, uW); rows at tt, 0.4 mW and 5 uW
+     - 0.366, 0.008
+     - 0.241, 0.0002
+     - 0.528, 2.5
+   * - worst phase margin, differential and common-mode loops (deg)
+     - 55.7, 51.8
+     - 59.6, 51.3
+     - 52.5, 50.6
+   * - input-referred noise at 1.5 MHz, differential (nV/rtHz), model
+     - 637
+     - 602
+     - 652
+   * - rise of the chain's DSB noise figure (dB), row at most 0.5, model
+     - 29.1
+     - 28.9
+     - 29.1
+
+At 20 seeds at tt each seed's own search finds code 13, and the receiver's
+image rejection is at least 36.0 dB (sample 6, where the front end alone
+gives 35.1 dB); the filter's own leak from the image's sense into the
+passband's is 50.4 dB or more below the signal at every seed. Each search
+sweeps the 32 codes' AC response from 0.6 to 3.2 MHz in one ngspice run.
+The whole receiver through the real filter (``make receiver``) is in
+``results/receiver.csv``: @RECEIVER@
+
 Typical curves
 --------------
 
 Each curve below is drawn by ``doc/plots.py`` from ``results/``, with the
 model as a line and transistor runs as points, all from ``make sweeps`` of
-2026-12-23 on this state with the core extracted. The conditions are tt,
+2026-12-23 on the front end before the channel filter (commit 3bd5f6c)
+with the core extracted, except the filter's curves, which name their own
+runs. The conditions are tt,
 full mode, I channel, unless a curve says otherwise.
 
 .. figure:: band.png
@@ -1006,7 +1151,8 @@ full mode, I channel, unless a curve says otherwise.
 
    IF amplitude of a -50 dBm tone, in windows of one IF period, through a
    2 us supply ramp from 0 V in full receive, sniff from 8.67 us and full
-   receive again from 11.67 us (``make sweeps``, the chain bench at tt).
+   receive again from 11.67 us (``make sweeps``, the chain bench at tt as it
+   was then; it now returns to full receive at 10.67 us).
 
 .. figure:: core_layout.png
 
@@ -1032,16 +1178,33 @@ The conversion gain is::
    CG = |V_pins / V_avail| G c_q |Z_L(f_IF)| A_f
 
 where V_pins is the differential pin voltage that the input network gives,
-c_q the quad's conversion factor on one channel ((2/pi) sin(pi/4) for hard
-switching under the 25 % LO, since each tail flows through the I quad for
-half of the period), Z_L the load
-resistor against the IF capacitor and A_f = gm / (gm + gds + gds_sink + jwC_next)
-the follower. The product G c_q is the core's transconductance from pin
-voltage to IF current, measured on a two-tone transient of the core driven
-with RF current through its pads and input inductors. The quasi-static
-switching law of a quad finger leaves out the X nodes' capacitance and reads
-0.9 dB high (design review, row M2), so it is printed beside the measured
-factor and not used.
+c_q the quad's conversion factor on one channel, Z_L the load resistor
+against the IF capacitor and A_f = gm / (gm + gds + gds_sink + 1/R_filter +
+jwC_next) the follower, with R_filter the channel filter's input at each
+pin. Every factor comes from a block run. c_q is solved from the quad's
+switching law under the generator's measured gate waveform: one quad
+finger's current over gate and source (.dc), the four gates folded over one
+LO period from a transient of the core, and the X node's capacitance and
+conductance (.ac of the core with the gates held at each LO state). At each
+instant of the period the RF current divides among the four devices of a
+tail by their source conductances, and the X node's admittance takes its
+share at the RF and at every LO harmonic. Hard switching under the 25 % LO
+gives (2/pi) sin(pi/4); the measured edges cost 0.06 to 0.10 dB of that
+and the X node (0.50 to 0.56 pF, 0.16 to 0.26 mS besides the quad) 0.33 to
+0.39 dB. The Q channel takes the Q devices and gates. The core's own
+transient conversion is printed beside the model as ``quad_transient`` and
+does not enter it. The model leaves out the LNA's gm and gds as the X node
+swings at four times the LO (G is taken with the LO quiet), the X
+junctions' voltage dependence, the charge that the gate edges push through
+the quad's gate capacitance, the quad's drain swing, and differences
+between the two tails.
+
+The channel filter enters as its 2 x 2 response at 1.5 MHz from an AC run
+at the code that the model's own search finds, and its noise as the output
+noise of a .noise run referred to its input by the passband gain. The
+image rejection that the model prints is the model's I/Q error (the image's
+Q against its I taken as the conjugate of the signal's) through that
+response.
 
 The noise factor is 1 + F_L + F_M1 + F_IF. The inductor's loss, the LNA's
 channel noise S_id and the IF side give::
@@ -1054,7 +1217,8 @@ where Y_node is every linear admittance at the pin, and F_IF counts the
 port's noise in both sidebands.
 
 Each stage y = c1 x + c3 x^3 keeps 1 + k X^2 of its gain, with k = (3/4)(c3/c1).
-The core is run with two tones twice. With its pins held by voltage
+The core is run with two tones twice, at 404 and 405 MHz (IF 2 and 3 MHz,
+products at 1 and 4 MHz, a 1 us window). With its pins held by voltage
 sources, the IF holds k_t against a clean pin voltage. Driven with RF
 current through its pads and inductors (admittance Y_a a pin), the IF holds
 k_t - k_i Y_core / (Y_a + Y_core), where k_i is the third-order term of the
@@ -1064,7 +1228,7 @@ core's term is k_t - k_i Y_core / (Y_s + Y_core). The follower's term comes
 from a DC sweep. Both terms are referred to the available port voltage and
 added with their signs, and IIP3 lies where their sum reaches 1.
 
-.. list-table:: Model figures at the three corners (model bench of the clean-clone CI run named in the README; the transistors' IIP3 from ``make iip3``, 2026-12-23)
+.. list-table:: Model figures at the three corners (model bench of the clean-clone CI run of commit e9f26f1, 2026-12-24; the transistors' IIP3 from ``make iip3`` of 2026-12-23 on the state before the channel filter)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1073,17 +1237,21 @@ added with their signs, and IIP3 lies where their sum reaches 1.
      - slow
      - fast
    * - conversion gain, model (dB)
-     - 26.25
-     - 26.73
-     - 25.48
+     - 26.32
+     - 26.68
+     - 25.64
    * - conversion gain, whole circuit (dB)
-     - 26.13
-     - 26.57
-     - 25.38
+     - 26.04
+     - 26.47
+     - 25.30
    * - model error (dB), row model_agreement, at most 1
-     - 0.128
-     - 0.162
-     - 0.106
+     - 0.280
+     - 0.210
+     - 0.343
+   * - Q channel, model (dB); I/Q gain and phase error, model (dB, deg)
+     - 26.34; 0.020, 0.016
+     - 26.71; 0.021, 0.006
+     - 25.66; 0.020, 0.042
    * - S11, worst of the band, model (dB)
      - -16.4
      - -20.6
@@ -1092,10 +1260,18 @@ added with their signs, and IIP3 lies where their sum reaches 1.
      - 2.60
      - 2.19
      - 2.84
-   * - chain noise figure, DSB and SSB (dB)
-     - 4.67, 7.68
-     - 3.95, 6.96
-     - 5.58, 8.59
+   * - chain noise figure at the IF pins, DSB and SSB (dB)
+     - 4.65, 7.66
+     - 3.96, 6.97
+     - 5.50, 8.51
+   * - chain noise figure with the channel filter, DSB (dB)
+     - 33.7
+     - 32.9
+     - 34.6
+   * - image rejection, model's I/Q error through the filter (dB)
+     - 58.3
+     - 58.1
+     - 57.8
    * - boost A
      - 0.851
      - 0.865
@@ -1104,10 +1280,14 @@ added with their signs, and IIP3 lies where their sum reaches 1.
      - 13.31, 13.03
      - 11.82, 11.62
      - 14.92, 14.54
-   * - quad factor times pi, measured and quasi-static (hard switching 1.414)
-     - 1.323, 1.413
-     - 1.338, 1.416
-     - 1.305, 1.409
+   * - X node: capacitance (pF), conductance besides the quad (mS), loss (dB)
+     - 0.535, 0.200, -0.36
+     - 0.561, 0.155, -0.39
+     - 0.504, 0.258, -0.33
+   * - quad factor times pi: plateau law, measured edges, model, core transient (hard switching 1.414)
+     - 1.413, 1.403, 1.346, 1.321
+     - 1.415, 1.406, 1.345, 1.334
+     - 1.409, 1.392, 1.341, 1.303
    * - LO swing a at the quad gates (V peak)
      - 0.179
      - 0.170
@@ -1117,24 +1297,23 @@ added with their signs, and IIP3 lies where their sum reaches 1.
      - 2414
      - 1932
    * - IIP3 of the core as the board drives it, of the follower (dBm)
-     - -1.5, 7.4
-     - -5.3, 19.8
-     - -1.9, 6.7
+     - -1.5, 7.3
+     - -5.5, 19.8
+     - -1.8, 6.5
    * - IIP3 of the chain (dBm), row iip3_model, at least -12
-     - -0.97
-     - -5.27
-     - -2.38
+     - -0.99
+     - -5.46
+     - -2.33
    * - IIP3 on the transistors (dBm)
      - -3.8
      - -7.0
      - -2.9
 
-Note that the gain agreement checks the input network, the boost, the load
-and the follower, because the core's transconductance is measured on the
-core. The transistors' IIP3 is taken at -35 dBm a tone; from -40 to
+The gain agreement now checks every block, since no factor is taken from
+the core's transient. The transistors' IIP3 is taken at -35 dBm a tone; from -40 to
 -30 dBm it reads -3.7 to -3.8, -6.9 to -7.2 and -2.8 to -3.0 dBm at tt,
 slow and fast, and their IM3 grows at 3.0 dB per dB (``results/iip3.csv``).
-The model's IIP3 lies 2.8, 1.7 and 0.5 dB above the transistors'. The
+The model's IIP3 lies 2.8, 1.5 and 0.6 dB above the transistors'. The
 model holds the source's admittance at the tones only, and the source's
 impedance at twice the RF frequency also moves the product (design notes,
 section Model).

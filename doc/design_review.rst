@@ -9,6 +9,8 @@ rows M1 and M2. The drawn core, the benches and model, and the plan of the
 quadrature receiver were reviewed next (rows L1 to L4, B2 to B5 and P1 to
 P4), and building the receiver added rows Q1 to Q4. A review of that
 receiver and of the duty-correction plan added rows H1, H2 and D1 to D4.
+Building the channel filter and the whole receiver's model closed rows B1,
+B4 and P5 of the plan's review and added rows F1 to F3.
 Each finding below has
 its failing case, its severity, the fix and the test or run that now covers
 it. No limit of the specification was changed.
@@ -456,3 +458,80 @@ it. No limit of the specification was changed.
      - User plus system time of the clean-clone CI run, in the README's
        cost table.
 
+   * - B1
+     - Model agreement: the model took the quad's conversion from a
+       transistor transient of the core and applied the same load and
+       follower, so a fault in gm, the boost, the quad, the LO swing or R_L
+       moved both sides alike, and model_agreement could not fail.
+     - major
+     - The model's gain is built from block runs only: the LNA's
+       conductance, the X node's admittance with the quad gates held at
+       each LO state, one quad finger's I-V, the gate waveform folded over
+       one LO period, the load and the follower with the filter's input.
+       The core's transient is printed beside it (``quad_transient``).
+       model_agreement reads 0.28, 0.21 and 0.34 dB at tt, slow and fast
+       (clean-clone CI run of commit e9f26f1), against 0.13, 0.16 and
+       0.11 dB with the transient-built factor.
+     - model_agreement at every corner, and ``tests/test_model.py``, whose
+       known-answer tests move the figure through each term (gm, the
+       boost, R_L, the follower's gm, the filter's input, the gate swing
+       and the X node's capacitance and conductance).
+   * - B4
+     - Receiver: the image at 400.5 MHz converts at the full gain and the
+       IF is open to 24 MHz.
+     - major
+     - The complex channel filter after the I and Q followers: a
+       third-order Butterworth leapfrog shifted to +1.5 MHz, trimmed.
+     - The trim bench's image_rejection (every corner) and
+       image_rejection_mismatch (20 seeds, each with its own search), the
+       adjacent-channel rows acr_300 and acr_600, passband_gain_low and
+       passband_gain_high, and the planted fault
+       ``filter_shift_sign.patch``, which must fail passband_gain_low.
+   * - P5
+     - Filter trim at the passive corners: RC of 0.7 to 1.3 needs C from
+       0.77 to 1.43 of nominal, which a 0.7 to 1.3 bank cannot reach, and a
+       4-bit step leaves the centre 2.6 % off.
+     - critical
+     - A 5-bit binary bank on every integrating capacitor over 0.74 to 1.43
+       of nominal. The kit moves RC from 0.729 to 1.326 over the crossings,
+       and the trim search puts the centre within 1.39 % at every one of
+       them with codes 1 to 30.
+     - trim_range (the code found is never at either end of the bank, at
+       every corner and seed), centre_error at every corner, and the
+       filter's part of the trim bench at the 32 crossings (design notes).
+   * - F1
+     - Filter noise: the front end's IF noise is about 22 nV/rtHz, so the
+       filter's 0.5 dB row allows 7.6 nV/rtHz; a 20 kohm input resistor
+       alone gives 26 nV/rtHz and each OTA's noise reaches the input with a
+       gain of about 8. The built filter reads 637 nV/rtHz at tt, 29 dB on
+       the chain.
+     - critical
+     - None within this architecture at 0.4 mW: three designs read 772,
+       637 and 549 nV/rtHz. The receiver needs IF gain ahead of the filter,
+       a change to the architecture that needs its own review. The row
+       stays open.
+     - filter_noise (model) at every corner, in signoff/pending with its
+       figures.
+   * - F2
+     - Filter bias under the kit's finger binning: the OTA tails and
+       output sources copied an 8 um bias finger with 4 um fingers. Under
+       signoff the filter drew 0.512 mW against 0.4 and its outputs sat
+       160 mV below their common-mode reference.
+     - major
+     - Every mirrored device keeps the finger width of the device it
+       copies; 0.366 mW at tt.
+     - filter_power at tt and the trim bench's gain rows at every corner.
+   * - F3
+     - CI time: with the filter in place every whole-circuit bench would
+       simulate 466 more devices than the front end's 354, and the trim
+       search adds a front-end transient at 3 corners and 20 seeds.
+     - major
+     - The locked benches load the IF pins with the filter's input as its
+       equivalent (196 kohm across each pair in full mode, open in sniff),
+       which the trim bench checks against the real input. The trim bench
+       reads the signal and the image over half an IF period each, the
+       mismatch bench and the model's whole-circuit run read half an IF
+       period with a fitted drift, the model's two-tone runs a 1 us window,
+       and the chain's sniff window opens 1 us earlier.
+     - User plus system time of the clean-clone CI run, in the README's
+       cost table.

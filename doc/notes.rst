@@ -600,7 +600,8 @@ Model gain from block figures
    from X to the IF nodes, the quad's junctions and overlaps and the LNA's
    drain. The model now reads 0.28, 0.21 and 0.34 dB above the whole
    circuit at tt, slow and fast (0.13, 0.16 and 0.11 dB with the
-   transient-built factor); the quasi-static law alone read 0.7 to 0.77 dB
+   transient-built factor; the clean-clone CI run of commit e9f26f1, with
+   the filter's input in both); the quasi-static law alone read 0.7 to 0.77 dB
    high, the finite edges take 0.06 to 0.10 dB of that and the X node 0.33
    to 0.39 dB. The core's transient factor is printed beside it as
    ``quad_transient``. The X node's run must hold the IF loads at their
@@ -640,3 +641,112 @@ Chain windows
    MODE falls and the full IF 0.1 us after it rises (``make sweeps``,
    ``results/mode_change.csv``), so both windows keep 0.8 us or more. The
    row's figure read 26.09 dB at tt against 26.11 dB in the longer run.
+
+Filter peaking at the slow corner
+   The first filter biased its OTAs from a resistor-set mirror and put a
+   0.28 pF lead capacitor across each cross-coupling resistor Rx to cancel
+   the OTAs' lag at 1.5 MHz. At tt it met its rows, but at ss, -40 C,
+   1.62 V the OTAs lagged more than the lead corrected and the passband
+   peaked by 8 dB (62 kHz wide, 7.8 dB of rejection at 300 kHz), while at
+   fast it was over-corrected (-1.2 dB). A lead that suited each corner
+   ran from 0.2 to over 0.3 pF (filter alone, ngspice). The bias is now a
+   constant-gm cell in the input pairs' own device type with a res_high_po
+   resistor, so each OTA's unit-gain frequency goes as 1/(R Cc), the same
+   poly-by-MIM product as the filter's time constants and the lead, and one
+   0.155 pF lead holds at every corner and crossing.
+
+Filter start-up devices and supply
+   The start-up's kick loads at l = 20 um fail the kit's model check at
+   ss, -40 C, so the slow corner would not run at all; they are 8 um long.
+   With a 2 um NMOS mirror in the bias cell the filter's gain moved by
+   about 1 dB between 1.62 and 1.98 V, because the mirror's output sits
+   near VDD - 0.5 V and its diode near 0.8 V; the mirror is 8 um long.
+
+Filter common-mode loop
+   The OTAs' common-mode loops first crossed with less than 45 degrees.
+   The sense pair now has a split tail with 150 kohm between its halves,
+   which degenerates it to about a third of its gm. With every output at
+   VDD the virtual grounds followed, the input pairs cut off and the
+   common-mode loops lost control, a second DC state at power-up. 0.1 uA
+   into each first-stage node from the bias turns the drive devices on
+   from that state.
+
+Mirror ratios and the kit's finger binning
+   The filter was first sized in runs of the cell alone with ngspice's
+   default compatibility mode, where its power read 0.356 mW at tt. Under
+   signoff, which runs ngspice in its HSPICE-compatible mode, the same
+   netlist read 0.512 mW, its outputs sat 160 mV under their common-mode
+   reference and the in-band gain was -2.3 dB, and a power-up transient
+   ended in the same state (trim bench at tt, and runs of its decks with
+   and without ``ngbehavior=hsa``). The kit's models are binned by finger
+   width in that mode: the OTA tails and output sources had 4 um fingers
+   and copied an 8 um bias device, and ran about 45 % more current than
+   their ratio. Every mirrored device now keeps the finger width of the
+   device it copies (8 um for the PMOS sources, 0.42 um for the loads
+   against their common-mode diode), which gives 0.366 mW, outputs within
+   28 mV of the reference and -0.18 dB at tt. Every later figure of the
+   filter comes from runs through signoff.
+
+Trim range at the crossings
+   The kit's resistor and capacitor corners move RC from 0.729 to 1.326 of
+   typical over the crossings (filter alone), and the OTAs' lag adds to
+   it. The centring code runs from 1 (85 C with high passives) to 30
+   (-40 C with low passives) over the 32 crossings, so the bank has no
+   code to spare there, while the three corners take 13, 4 and 26. At each
+   crossing the centre error is at most 1.39 %, the gain -0.76 to +0.55 dB
+   and the rejection at least 15.2 and 34.2 dB at 300 and 600 kHz (the
+   trim bench's filter part at each crossing, outside the repository). The
+   bank's law is part of the specification, so a wider spread needs a
+   larger nominal step of the bank, which then costs centring accuracy.
+
+Filter noise
+   The chain's own noise at the IF pins is about 22 nV/rtHz differential
+   (26 dB of conversion gain and 4.6 dB DSB noise figure), so a 0.5 dB
+   penalty allows 7.6 nV/rtHz from the filter. A 20 kohm input resistor,
+   the least the followers may see, gives 26 nV/rtHz differential by
+   itself, and every OTA's input noise reaches the filter's input through
+   its virtual ground's noise gain, about 8 with Rx at a tenth of the
+   integrating resistor, which a 1.5 MHz centre on a 300 kHz channel
+   forces. Three designs were simulated at tt (model bench, or its filter
+   noise deck through signoff): the first cut read 772 nV/rtHz (chain
+   penalty 30.7 dB); the second, with strong-inversion first-stage loads,
+   larger input pairs and the bias above, 637 nV/rtHz (29.0 dB); and the
+   second with its resistors halved and its capacitors doubled (0.07 mm2 of
+   MIM) 549 nV/rtHz, whose OTAs would need about 0.6 mW to carry the
+   larger currents. The OTAs' first stages dominate. Meeting 0.5 dB would
+   need input pairs of about 2 mS each and resistors near 1 kohm, several
+   milliwatts, so the row stays open: the receiver needs IF gain ahead of
+   the filter, which the architecture does not have (design review, F1).
+
+Loop gain with an inner common-mode loop
+   Opened at its sense, a filter OTA's common-mode loop also cuts the
+   first stage's own common-mode path through the input pair's tail,
+   which is positive. Where that path gains more than one, T starts near
+   -180 degrees and the open loop has a pole in the right half plane; the
+   closed loop is stable when T's phase rises from -180 degrees and passes
+   below -1. The stability bench reads the sign at the sweep's lowest
+   frequency and takes the margin above -180 degrees for such a loop. With
+   the first stage's ratios wrong (above) every corner read that way; with
+   them right only the slow corner does.
+
+Front end's image response in one run
+   One window cannot hold both tones: the signal at 403.5 MHz and the
+   image at 400.5 MHz both land at 1.5 MHz on I and on Q, and the two
+   channels' phasors give only two complex numbers for four unknowns. The
+   trim bench therefore cancels the signal and starts the image at 0.7333
+   us, 50 ns before the second window, and reads each tone over half an IF
+   period with a fitted DC level and slope. At tt the half period read the
+   I/Q balance of a whole period within 0.005 dB and 0.02 degrees.
+
+Filter in the locked benches
+   The filter holds 466 devices (each integrator's bank counted), more
+   than the front end's 354, so every whole-circuit bench would take about
+   twice as long with it in place.
+   The locked benches load each IF pair with the filter's input as its
+   equivalent: 196 kohm across the pair in full mode (twice the 98 kohm
+   that the trim bench reads from each pin at tt) and nothing in sniff,
+   where the filter's input switches are open, beside the 2 pF next stage.
+   The trim bench reads the real filter's input (98, 106 and 88 kohm and
+   at most 0.02 pF a pin at tt, slow and fast). With the equivalent in
+   place the I channel's gain fell by 0.08 dB at tt (model bench). The
+   whole receiver runs through the real filter in ``make receiver``.

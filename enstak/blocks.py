@@ -9,14 +9,13 @@ import dataclasses
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from enstak import MeasurementError
 from enstak import model, trim
-from enstak.decks import prepare, run, write_parameters
+from enstak.decks import command, prepare, run, show, write_parameters
 from enstak.measure import available_voltage
 from enstak.noise import device_totals, left_out_device, parse_netlist, read_netlist
 from enstak.post import DESIGN_STACK, IF_FREQUENCY as IF_HZ, LO_FREQUENCY as LO_HZ, SMALL_DBM, TONES as BAND, WINDOW
@@ -659,10 +658,7 @@ def report(folder, blocks, board, parts, front, state_weights, transistors, quad
         "load_if_ohm": abs(model.load_impedance(blocks)),
         "follower_db": 20 * math.log10(abs(model.follower_gain(blocks, board))),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    show(figures)
 
     record = {"figures": figures, "corner": {key: os.environ.get(f"SIGNOFF_{key.upper()}")
                                              for key in ("corner", "process", "vdd", "temp")}}
@@ -688,8 +684,4 @@ def report(folder, blocks, board, parts, front, state_weights, transistors, quad
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -1,7 +1,9 @@
 """Running the command benches' own decks in the folder that signoff gives each run."""
 
+import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from enstak import MeasurementError
@@ -46,3 +48,20 @@ def run(deck, folder, operating_point=False):
 
 def write_parameters(path, values, keyword=".param"):
     path.write_text("".join(f"{keyword} {name}={value:.12g}\n" for name, value in values.items()))
+
+
+def show(figures):
+    """Print each figure as signoff reads it; a figure that is not finite stops the run."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+def command(main):
+    """Run a command bench's main, ending it non-zero on a measurement error."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

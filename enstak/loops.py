@@ -4,7 +4,6 @@ Run by signoff as a command bench (`python3 -m enstak.loops`) from the
 project's root; prints `name = value` lines, pm_deg the worst loop of all.
 """
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from enstak import MeasurementError
-from enstak.decks import prepare, run, write_parameters
+from enstak.decks import command, prepare, run, show, write_parameters
 from enstak.measure import held_crossing, unity_crossing, worst
 from enstak.readers import read_columns, read_values
 from enstak.trim import write_nodeset
@@ -148,15 +147,8 @@ def report(folder):
 def main():
     folder = prepare()
     simulate(folder)
-    for name, value in report(folder).items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    show(report(folder))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

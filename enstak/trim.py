@@ -7,13 +7,12 @@ project's root, like the model bench; prints `name = value` lines.
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from enstak import MeasurementError
-from enstak.decks import prepare, run, write_parameters
+from enstak.decks import command, prepare, run, show, write_parameters
 from enstak.measure import positive
 from enstak.post import IF_FREQUENCY
 from enstak.readers import read_columns, read_values
@@ -225,18 +224,11 @@ def main():
         "centre_mid_code_mhz": centres[CODES // 2] / 1e6,
         "centre_high_code_mhz": centres[-1] / 1e6,
     })
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    show(figures)
     record = {"figures": figures, "centres_hz": centres,
               "corner": {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("corner", "process", "vdd", "temp", "seed")}}
     (folder / "trim.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

@@ -10,8 +10,12 @@ device of each LNA tail conducts at a time. A duty-correction loop in the
 generator compares the mean of the I phases with the mean of the Q phases
 and moves the squarer's two input biases apart until they match.
 Low-flicker source followers (low-threshold 100/0.5 um) drive IFIP/IFIN and
-IFQP/IFQN. MODE selects full receive (1) or sniff (0), where the stack runs
-at 3/9 of its full current and only the I channel is biased.
+IFQP/IFQN. A complex channel filter follows them in the receiver
+(`enstak_receiver`), a third-order Butterworth band-pass shifted to
++1.5 MHz that passes the 300 kHz channel, rejects the image's sense and is
+trimmed by a 5-bit code (TRIM[4:0]). MODE selects full receive (1) or sniff
+(0), where the stack runs at 3/9 of its full current, only the I channel is
+biased and the filter is off.
 
 ```
  port -> balun 1:4 -> RFP/RFN -> [LNA M1 M2, Cc] -XP/XN-+-> [I quad M3..M6] -> [R_L I] -> [followers I] -> IFIP/IFIN
@@ -20,41 +24,42 @@ at 3/9 of its full current and only the I channel is biased.
    [replica bias: M1r, M3r, OTA, X target, swing replica] -LO_BIAS-> [LO generator: squarer, divide-by-two, 25 % buffers] <- LO2P/LO2N, VDDLO
                                                                       [duty loop: taps, integrator, LO detector, actuator]
    MODE -> [reference: beta multiplier, start-up, mode legs] -> follower sinks ISF, ISFQ
+   IFIP/IFIN, IFQP/IFQN -> [channel filter: complex leapfrog at +1.5 MHz, six OTAs, TRIM[4:0]] -> OUTIP/OUTIN, OUTQP/OUTQN
 ```
 
 ## Quadrature receiver figures
 
-These figures come from one `.ci/run` in a clean clone of this state on
-2026-12-23 (`signoff run signoff/enstak.toml`, 18 min 55 s on 8 cores;
-two later clean-clone runs gave identical figures),
+These figures come from one `.ci/run` in a clean clone of commit e9f26f1 on
+2026-12-24 (`signoff run signoff/enstak.toml`, 24 min 28 s on 8 cores),
 with the core drawn and extracted (capacitance only) and the other cells
 from their netlists. The rows marked model come from that run's model
-bench; every other figure is the extracted core's.
-`signoff/enstak.toml` ends SIGNOFF OPEN with only `iq_gain_mismatch`
-failing and its four planted faults caught, and `signoff/core.toml` ends
+bench, the filter rows from its trim bench; every other figure is the
+extracted core's. `signoff/enstak.toml` ends SIGNOFF OPEN with only
+`iq_gain_mismatch` and `filter_noise` failing, both in `signoff/pending`,
+and its five planted faults caught, and `signoff/core.toml` ends
 SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 
 | row | limit | tt / slow / fast |
 |---|---|---|
-| cg_full (I) | at least 16 dB | 26.12 / 26.56 / 25.37 |
-| cg_q_full | at least 16 dB | 26.15 / 26.59 / 25.39 |
+| cg_full (I) | at least 16 dB | 26.03 / 26.47 / 25.29 |
+| cg_q_full | at least 16 dB | 26.07 / 26.49 / 25.32 |
 | cg_sniff | at least 9 dB | 22.11 / 21.95 / 21.91 |
-| s11_full | at most -9 dB | -16.07 / -19.68 / -13.66 |
-| s11_sniff | at most -7 dB | -12.60 / -10.51 / -15.17 |
+| s11_full | at most -9 dB | -16.07 / -19.68 / -13.65 |
+| s11_sniff | at most -7 dB | -12.60 / -10.51 / -15.18 |
 | nf_full (.noise estimate) | at most 4 dB | 2.64 / 2.22 / 2.89 |
-| compression_full | at most 1 dB | 0.039 / 0.041 / 0.038 |
-| power_full, power_sniff, at tt | at most 4 and 1.6 mW | 2.76, 1.33 |
+| compression_full | at most 1 dB | 0.039 / 0.041 / 0.046 |
+| power_full, power_sniff, at tt | at most 4 and 1.6 mW | 2.76, 1.33 (front end; the filter below) |
 | lo_power (VDDLO), at tt | at most 0.65 mW | 0.623 |
-| function_corners (chain) | at least 16 dB | 26.11 / 26.50 / 25.33 |
-| startup | at most 20 us | 2.62 / 5.39 / 1.59 |
-| stability | at least 45 deg | 60.9 / 63.2 / 62.1 |
-| model_agreement (model against the extracted core) | at most 1 dB | 0.13 / 0.16 / 0.11 |
-| iip3_model (model, stretch) | at least -12 dBm | -0.97 / -5.27 / -2.38 |
-| stack_tracking_full, stack_tracking_sniff | at most 3 % | 1.26 / 0.77 / 2.00, 0.31 / 0.51 / 0.49 |
-| the same at -40 and 85 C, worse | at most 3 % | 1.69 / 1.68 / 2.05 (85 C), 0.74 / 0.55 / 0.51 |
+| function_corners (chain) | at least 16 dB | 25.99 / 26.45 / 25.27 |
+| startup | at most 20 us | 2.61 / 5.39 / 1.59 |
+| stability (worst loop, now with the filter's OTAs) | at least 45 deg | 51.8 / 51.3 / 50.6 |
+| model_agreement (model against the extracted core) | at most 1 dB | 0.28 / 0.21 / 0.34 |
+| iip3_model (model, stretch) | at least -12 dBm | -0.99 / -5.46 / -2.33 |
+| stack_tracking_full, stack_tracking_sniff | at most 3 % | 1.26 / 0.77 / 2.01, 0.31 / 0.51 / 0.49 |
+| the same at -40 and 85 C, worse | at most 3 % | 1.69 / 1.68 / 2.05 (85 C), 0.73 / 0.55 / 0.51 |
 | nf_full_range, worse of -40 and 85 C | at most 4 dB | 3.10 / 3.29 / 2.89 (85 C) |
-| x_target, x_operation, x_midpoint | at least 0.4, 0.4, 0.2 V | 0.487 / 0.479 / 0.503, 0.474 / 0.478 / 0.467, 0.331 / 0.331 / 0.335 |
-| iq_gain_error, iq_phase_error | at most 0.15 dB, 1 deg | 0.034 / 0.026 / 0.029, 0.039 / 0.025 / 0.131 |
+| x_target, x_operation, x_midpoint | at least 0.4, 0.4, 0.2 V | 0.487 / 0.479 / 0.503, 0.474 / 0.478 / 0.467, 0.332 / 0.331 / 0.335 |
+| iq_gain_error, iq_phase_error | at most 0.15 dB, 1 deg | 0.034 / 0.026 / 0.024, 0.039 / 0.025 / 0.045 |
 | lo_duty | at most 0.5 % | 0.000 / 0.024 / 0.000 |
 | lo_gate_duty | at most 2 % | 0.15 / 0.68 / 0.49 |
 | lo_loop_settle | at most 0.25 us | 0.027 / 0.035 / 0.022 |
@@ -64,12 +69,22 @@ SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 | lo_lock | at most 20 periods | 0.84 / 0.94 / 0.79 |
 | lo_absent_power (over running) | at most 1 | 0.20 / 0.14 / 0.18 |
 | lo_absent_transitions, startup_divider | none | 0 at every corner |
-| nf_chain (model, DSB) | at most 8 dB | 4.67 / 3.95 / 5.58 |
-| mismatch_gain, 20 seeds at tt | at least 16 dB | 25.66 least |
-| iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.320 worst (sample 6), 1 of 20 over |
-| iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.43 worst (sample 6) |
-| lo_leak_402, lo_leak_804, 20 seeds, worse mode | at most -57 dBm | -81.5, -79.0 worst |
-| lo_feedthrough_worst (stretch), 20 seeds | at most -40 dBV | -69.1 worst |
+| nf_chain (model, DSB, at the IF pins) | at most 8 dB | 4.65 / 3.96 / 5.50 |
+| mismatch_gain, 20 seeds at tt | at least 16 dB | 25.58 least |
+| iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.332 worst (sample 6), 1 of 20 over |
+| iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.67 worst (sample 6) |
+| lo_leak_402, lo_leak_804, 20 seeds, worse mode | at most -57 dBm | -81.6, -79.0 worst |
+| lo_feedthrough_worst (stretch), 20 seeds | at most -40 dBV | -70.1 worst |
+| image_rejection (receiver, composed) | at least 35 dB | 60.9 / 65.7 / 56.4 |
+| image_rejection_mismatch, 20 seeds at tt | at least 30 dB | 36.0 worst (sample 6; front end alone 35.1) |
+| trim_range (codes to the nearer end), code found | at least 1 | 13 / 4 / 5, codes 13 / 4 / 26 |
+| trim_range_mismatch, 20 seeds | at least 1 | 13, code 13 at every seed |
+| centre_error | at most 1.5 % | 0.85 / 0.82 / 0.79 |
+| passband_gain_low, passband_gain_high | -1 to 1 dB | -0.18 / 0.51 / -0.27 |
+| acr_300, acr_600 | at least 15 and 25 dB | 16.1 / 15.9 / 16.4, 34.9 / 35.1 / 35.1 |
+| filter_input_resistance, filter_input_capacitance | at least 20 kohm, at most 1 pF | 98 / 106 / 88, 0.010 / 0.004 / 0.013 |
+| filter_power, filter_power_sniff, at tt | at most 0.4 mW, 5 uW | 0.366, 0.008 |
+| filter_noise (model) | at most 0.5 dB | 29.1 / 28.9 / 29.1, open |
 
 The full table of every row, with the corner of its
 worst figure, is `build/signoff/enstak/spec/table.md` after a run.
@@ -81,16 +96,31 @@ it, so the divider never moves (rows `lo_absent_transitions` and
 `startup_divider`). Its margin shows in a 15 fC charge step on its
 integrator with the LO running, after the lo bench's window. The I/Q gain
 error under mismatch fell from 0.70 dB (5 of 20 seeds over 0.25 dB) to
-0.32 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays
+0.33 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays
 open. Two things are left (design notes). Without mismatch the loop
 settles in 22 to 35 ns, but a seed's error leaves a tail of about 0.43 us
-in its integral path, so the mismatch bench's window, 0.5 us after the
-LO's arrival, reads seed 6 at 0.32 dB where it settles to 0.28 dB; and of
+in its integral path, so the mismatch bench's window, from 0.5 us after
+the LO's arrival, reads seed 6 at 0.33 dB (0.32 dB over the whole IF
+period that the bench read before) where it settles to 0.28 dB; and of
 that, about 0.23 dB is the quad's I/Q share of the tail current, which the
 buffer taps do not see.
 
+The channel filter follows the followers in the receiver. Its trim bench
+finds the code at each corner and seed and composes the front end's I and
+Q at the signal and the image with the filter's response (datasheet,
+section Channel filter). The receiver rejects the image by 56 dB or more
+at the corners and 36.0 dB at the worst seed, where the front end's own
+I/Q error sets it. `make receiver` runs the whole receiver through the real
+filter at tt and writes `results/receiver.csv` beside the composed figure.
+The filter's own noise, 637 nV/rtHz at its input, raises the chain's noise
+figure by 29 dB, against the 0.5 dB of row `filter_noise`: a
+resistor-input complex filter at 0.4 mW behind 26 dB of front-end gain
+cannot reach it, and the row stays open with its analysis and three
+attempts (design notes; design review, F1).
+
 `make mismatch-corners` writes the slow and fast corners' 20 seeds to
-`results/mismatch_corners.csv`. Its run of 2026-12-23 on this state reads
+`results/mismatch_corners.csv`. Its run of 2026-12-23 on the state before
+the channel filter (commit 3bd5f6c, a whole IF period's window) reads
 a worst I/Q gain error of 0.74 dB at the slow corner (seed 6, 10 of 20
 over 0.25 dB) and 0.17 dB at the fast corner (seed 6, none over), worst
 phase errors of 0.70 and 0.46 degrees, and LO leakage at the port of
@@ -162,33 +192,43 @@ model's equations and the typical curves.
 ## Model
 
 `enstak/model.py` is a behavioural model of match, conversion gain, noise
-cascade and third-order term, written in the order the signal meets them.
-Its parameters come from block simulations at the same corner, which the
-command bench `model` (`python3 -m enstak.blocks`, decks in `bench/model/`)
-runs through signoff's header and cell netlists. The bench finds the LNA,
-quad, follower and load devices in the simulated cells by their nets, runs
-their operating point and noise, an AC run of the core's input admittance,
-two-tone transients of the core driven with RF current and with RF voltage
-(the generator running, so the quad sees its own gate waveform), and .noise
-of the IF side with the gates held at 36 states of the LO period, which
-weight the quad's flicker noise through the square of each switch's
-phase-averaged gain and its white noise through the mean of its squared
-gain. It then runs the whole circuit at -50 dBm and prints the model's
-conversion gain, the transistors' and their difference (`cg_error_db`, row
-`model_agreement`), the chain noise figure (`nf_dsb_db`, row `nf_chain`,
-and `nf_ssb_db`) and the model's IIP3 (`iip3_dbm`, stretch row
+cascade, third-order term and channel filter, written in the order the
+signal meets them. Its parameters come from block simulations at the same
+corner, which the command bench `model` (`python3 -m enstak.blocks`, decks
+in `bench/model/`) runs through signoff's header and cell netlists. The
+conversion gain is built from block figures only: the LNA's conductance
+and boost, the X node's admittance with the quad gates held at each LO
+state, one quad finger's I-V over gate and source, the generator's gate
+waveform folded over one LO period from a two-tone transient of the core,
+the load and the follower with the filter's input. The core's own
+transient factor is printed beside it (`quad_transient`) and does not
+enter it. The bench also runs the core with its pins held for the
+third-order term, .noise of the IF side with the gates held at 36 states
+of the LO period (flicker weighted through the square of each switch's
+phase-averaged gain, white noise through the mean of its squared gain),
+the filter's code search, its response at the code found and its .noise.
+It then runs the whole circuit at -50 dBm and prints the model's conversion
+gain, the transistors' and their difference (`cg_error_db`, row
+`model_agreement`), the Q channel (`cg_q_model_db`), the chain noise
+figure at the IF pins (`nf_dsb_db`, row `nf_chain`) and with the filter
+(`nf_dsb_filter_db`, and `filter_noise_db`, row `filter_noise`), the
+image rejection that the model's I/Q error gives through the filter
+(`image_rejection_db`) and the model's IIP3 (`iip3_dbm`, stretch row
 `iip3_model`).
 
 | make target | what it runs | results |
 |---|---|---|
 | `make iip3` | the model bench at tt, slow and fast, and the two-tone bench `bench/iip3.sp` on the transistors at the same corners at -40, -35 and -30 dBm a tone | `results/iip3.csv` |
 | `make sweeps` | the model bench over supply and temperature at tt, with the noise, s11, single-tone and chain benches beside it on the transistors | `results/band.csv`, `conditions.csv`, `compression.csv`, `mode_change.csv` |
+| `make filter` | the trim bench at tt, slow and fast and at 20 seeds at tt, and the model bench at tt | `results/trim.csv`, `filter_response.csv`, `image_rejection_seeds.csv`, `chain_noise_if.csv` |
+| `make receiver` | the trim bench at tt for its code, then `bench/receiver.sp` (the front end through the channel filter, 6.67 us) with the signal and with the image | `results/receiver.csv` |
 
 Both targets run through `signoff sim` with the core extracted, the two-tone
 bench from `bench/long.toml`, a configuration that CI never runs, and write
 the command and date at the top of each CSV file. `python doc/plots.py` then
 redraws the datasheet's curves from `results/`. The last `make iip3` and
-`make sweeps` ran on this state on 2026-12-23. `make iip3` gave a model IIP3
+`make sweeps` ran on the state before the channel filter (commit 3bd5f6c)
+on 2026-12-23. `make iip3` gave a model IIP3
 of -0.97, -5.27 and -2.38 dBm at tt, slow and fast, and -3.8, -7.0 and
 -2.9 dBm on the transistors at -35 dBm a tone.
 
@@ -242,6 +282,7 @@ and only `SIGNOFF PASS` is signed off. While any row or part stands in
 | `make bench B=NAME CORNER=tt` | one bench at one corner |
 | `make layout` | the core's GDS under `build/layout/` |
 | `make iip3`, `make sweeps` | the long runs of the model and the transistors, outside CI, written to `results/` |
+| `make filter`, `make receiver` | the trim bench at three corners and 20 seeds and the model at tt; the whole receiver through the filter at tt, outside CI |
 
 Both `sim` and `test` draw the layout first and fill a virtual environment
 in `.venv` from PyPI with the versions that `pyproject.toml` pins (numpy,
@@ -271,6 +312,11 @@ duty loop's I taps on its Q sense node and the reverse, a sign slip that
 runs the loop to one end of its range, and must fail lo_width_error (0.39
 and 0.91 % at tt and fast against 0.1 %; at the slow corner the loop
 pinned at its range end happens to leave 0.003 %).
+`filter_shift_sign.patch` lands the first I-to-Q shift resistors of the
+channel filter on the wrong virtual grounds, so the first integrator pair's
+poles leave +1.5 MHz for the real axis, and must fail passband_gain_low
+(-20.3, -19.5 and -20.4 dB at tt, slow and fast, the filter's part of the
+trim bench on the patched netlist, 2026-12-24).
 
 ## Cells
 
@@ -281,7 +327,9 @@ pinned at its range end happens to leave 0.003 %).
 | enstak_lo_generator | `netlist/lo_generator.spice` | on VDDLO: AC-coupled squarer of LO2P/LO2N, divide-by-two of two static latches, four NAND phase buffers for 25 % pulses, coupling capacitors and LO_BIAS feeds onto the quad gates, and the duty-correction loop (RC taps, integrator, LO-present detector, actuator on the squarer's input biases) |
 | enstak_core | `netlist/core.spice` | LNA pair (18 fingers of 4/0.25 um a side), cross-coupling capacitors (1.8 pF), I quad and Q quad (9 single fingers of 10/0.15 um a device) on the same X nodes, four 2.2 kohm loads of two res_high_po segments each; drawn in `layout/core.tcl` |
 | enstak_if_buffer | `netlist/if_buffer.spice` | load capacitors, lvt source followers of 100/0.5 um in isolated p-wells with their bodies on their sources, mode-scaled sinks; instanced for I and for Q |
-| enstak | `netlist/enstak.spice` | top level, with the estimated wire loads between the cells |
+| enstak_channel_filter | `netlist/channel_filter.spice` | complex band-pass at +1.5 MHz: a third-order Butterworth leapfrog of six fully differential two-stage OTAs with their common-mode loops, I-to-Q shift resistors with lead capacitors, a 5-bit capacitor bank on every integrator (TRIM[4:0]), a constant-gm bias, input switches and output clamps for sniff |
+| enstak | `netlist/enstak.spice` | the front end, with the estimated wire loads between the cells |
+| enstak_receiver | `netlist/receiver.spice` | the receiver: the front end and the channel filter |
 
 | port | direction | description |
 |---|---|---|
@@ -292,6 +340,8 @@ pinned at its range end happens to leave 0.003 %).
 | MODE | input | CMOS level, 1 for full receive, 0 for sniff |
 | IFIP, IFIN | output | I channel, source-follower outputs, each loaded by a 2 pF next stage |
 | IFQP, IFQN | output | Q channel, the same; its followers' sinks are off in sniff |
+| TRIM4 to TRIM0 | input | CMOS levels, the channel filter's capacitor code, TRIM4 the MSB (enstak_receiver) |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | the channel filter's I and Q outputs, each loaded by 2 pF (enstak_receiver); held at VSS in sniff |
 
 ## Testbenches
 
@@ -300,68 +350,59 @@ parts they share: the 50 ohm port, a 1:4 balun (coupled inductors, k = 0.999),
 the input inductors (L with a parallel resistor for Q = 10 at 403.5 MHz and
 1 ohm of series resistance), 0.5 pF pads, the LO (804 MHz, 0.3 V peak a
 side from 50 ohm), MODE through 1 kohm with 1 ns edges, 2 pF on each IF
-output, VDD and VDDLO each through its own 1 ohm, and the divider's latches
+output with the channel filter's input as its equivalent (196 kohm across
+each pair in full mode, which the trim bench checks against the real
+filter; design notes), VDD and VDDLO each through its own 1 ohm, and the divider's latches
 started resolved (`divider_state.spice`) in every transient that starts
 from an operating point. Each deck writes its waveforms, and `python -m enstak.post
 BENCH` prints the figures. The `enstak` package holds that measurement code
 and is tested in `tests/` on inputs made by `tests/cases/make_cases.py`.
+The model, trim and stability benches are command benches
+(`enstak.blocks`, `enstak.trim`, `enstak.loops`) that run their own decks
+in `bench/model/`, `bench/trim/` and `bench/stability/` through signoff's
+header and cell netlists; the stability bench writes the filter's loop
+breaks into a copy of the simulated filter netlist at run time, so no
+hand-kept copy of the filter exists.
 Both configurations run ngspice with the KLU solver (`[spice] options`),
 which moved no figure at tt further than a 5 to 10 % change of the time step
 does, in about a tenth less CPU time than the default sparse solver. The decks
 that run .noise (`noise.sp`, `model/devices.sp` and `model/quad_noise.sp`)
 set the sparse solver again, because KLU has no noise analysis.
 
-| bench | what it runs | step limit | steps a run | seconds a run | runs in CI | CPU-minutes |
-|---|---|---|---|---|---|---|
-| conversion | 1.07 us transients, full then sniff, -50 dBm, window from 0.4 us | 60 ps | 36,060 | 127 | 3 | 6.4 |
-| conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 18,035 | 62 | 3 + 3 fault | 6.2 |
-| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | not written | 49 | 6 | 4.9 |
-| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 46,282 | 156 | 3 | 7.8 |
-| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 3 points of 4,208 | 3.0 | 9 + 3 fault | 0.6 |
-| compression | 0.97 us at -50 and -26 dBm, window from 0.3 us | 60 ps | 32,698 | 109 | 3 | 5.5 |
-| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 36,324 | 47 | 3 + 3 fault | 4.7 |
-| stability | .ac loop breaks of two loops, each mode |  | 564 | 2.4 | 3 | 0.1 |
-| chain | 13.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 65,738 | 330 | 3 | 16.5 |
-| mismatch | 1.17 us full (window from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 30,354 | 91 | 20 | 30.3 |
-| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 25,024 | 59 | 3 + 3 fault | 5.9 |
-| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 12,669 | 34 | 3 + 3 fault | 3.4 |
-| model | command bench: block runs, two 2.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 1.17 us whole circuit | 50 ps | 115,370 in its three transients | 412 | 3 | 20.6 |
+| bench | what it runs | step limit | seconds a run | runs in CI | minutes |
+|---|---|---|---|---|---|
+| conversion | 1.07 us transients, full then sniff, -50 dBm, window from 0.4 us | 60 ps | 145 | 3 | 7.3 |
+| conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 60 | 3 + 3 fault | 6.0 |
+| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | 57 | 6 | 5.7 |
+| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 175 | 3 | 8.8 |
+| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 4.3 | 9 + 3 fault | 0.9 |
+| compression | 0.97 us at -50 and -26 dBm, window from 0.3 us | 60 ps | 126 | 3 | 6.3 |
+| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 69 | 3 + 3 fault | 6.9 |
+| stability | command bench: .ac loop breaks of the replica's two loops in each mode, and of each filter OTA's two loops at codes 0, 16 and 31 |  | 23 | 3 | 1.1 |
+| chain | 12.2 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full | 2 ns | 342 | 3 | 17.1 |
+| mismatch | 0.83 us full (half an IF period from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 82 | 20 | 27.4 |
+| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 67 | 3 + 3 fault | 6.7 |
+| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 40 | 3 + 3 fault | 4.0 |
+| trim | command bench: the filter's .ac at 32 codes, its measurement at the code found, and a 1.12 us front-end transient with the signal and then the image, half an IF period each; 3 corners and 20 seeds | 50 ps | 91 | 23 + 3 fault | 39.5 |
+| model | command bench: block runs, two 1.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 0.83 us whole circuit, the filter's search, response and .noise | 50 ps | 388 | 3 | 19.4 |
 
-The seconds are read from the run folders of the last clean-clone
-`.ci/run` of this state (from the start of each deck's command to the end
-of its log), with one thread per ngspice run on 8 cores, so each run
-takes somewhat longer than alone; a fault's reruns are taken at the same
-cost as the bench's own runs. The steps are the data rows that each run's
-ngspice wrote (the tracking bench writes no waveform). That run took
-17 min 48 s on 8 cores and 114.6 CPU-minutes (user 113 min 39 s, system
-59 s) against the budget of 130: the spec check of `signoff/enstak.toml`
-took 764 s and its four planted faults 123 s, and `signoff/core.toml`
-74 s and its layout fault 67 s. The benches above add up to 112.9
-CPU-minutes; the rest is the layout, the Python tests and the virtual
-environment. Two earlier clean-clone runs of the same benches and cells
-gave identical figures: the one named under the figures above took
-122.1 CPU-minutes and 18 min 55 s, and one with other simulations
-running beside it on the machine 134.6 CPU-minutes and 20 min 52 s.
-A later run, after only comments and documents had changed, took 117.0
-CPU-minutes (user 116 min 0 s, system 59 s) and 18 min 5 s, again with
-identical figures. The state before took 136.1 CPU-minutes. The whole-circuit transients are held mostly by their truncation error: at tt
-s11 and compression at 80 ps in place of 60 ps saved 5 and 2 %, and the
-model's two-tone runs at 60 ps 7 %, so the cut came from simulated time
-(design notes). The 1005 MHz run left the lo bench for `lo_1005`, so that
-each planted LO fault reruns only the run its row needs, and the coherent
-windows keep their lengths but open earlier where a run at tt read the
-same figure: at 60 ps in place of 40 ps, conversion gain moved by 0.012 dB
-and the I/Q gain error by 0.01 dB, S11 by 0.004 dB and compression by
-0.0003 dB; opening the windows earlier moved the conversion's I/Q gain
-error by 0.004 dB, S11 by 0.006 dB, compression by 0.0006 dB and the
-model's gain by 0.0003 dB. The mismatch bench stays at 50 ps, because at
-60 ps its seeds' I/Q gain errors moved by up to 0.04 dB (at 50 ps by
-0.003 dB), and keeps its window at 0.5 us for the duty loop's tail under
-mismatch; so does the model bench's whole-circuit run. The lo bench at
-30 ps moved the width error by 0.003 % and the gate duty by 0.05 points,
-and the startup bench at 4 ns moved the slow corner's settle time by
-0.2 ns. The same deck's run times varied by up to 15 % between two
-clean-clone runs.
+The seconds are read from the run folders of the clean-clone `.ci/run`
+named above (from the start of each run's command to the last file it
+wrote), with one thread per ngspice run on 8 cores, and two runs of `make
+receiver` on the same machine beside it, so each run takes somewhat
+longer than alone; a fault's reruns are taken at the same cost as the
+bench's own runs, and the minutes are these wall times summed. That run
+took 24 min 28 s and 128.3 CPU-minutes (user 126 min 51 s, system 1 min
+30 s) against the budget of 130: the spec check of `signoff/enstak.toml`
+took 1053 s and its five planted faults 254 s, and `signoff/core.toml`
+60 s and its layout fault 62 s. The state before the channel filter took
+114.6 to 122.1 CPU-minutes on an idle machine. The filter's trim bench
+costs about 35 CPU-minutes and its fault about 5, and four cuts of
+simulated time make room for it without a row, corner, seed or settled
+window lost (design notes, section Channel filter, trim and the receiver's
+model): the model's two-tone runs at 404 and 405 MHz over a 1 us window,
+half-period windows with a fitted drift in the mismatch bench and the
+model's whole-circuit run, and the chain's sniff window 1 us earlier.
 
 ## Crossings of the single-channel front end
 
@@ -426,7 +467,8 @@ project's rows `nf_full_range`, `stack_tracking_full_range` and
 ## Crossings of the quadrature receiver
 
 The noise, stability, startup and conversion benches ran at the 32
-crossings below on 2026-12-23 with this state and the core extracted, as
+crossings below on 2026-12-23 with the state before the channel filter
+(commit 3bd5f6c) and the core extracted, as
 `signoff sim CONFIG noise stability startup conversion --corner CROSSINGS
 -j 4`, where CONFIG is a scratch configuration outside the repository with
 the project's cells and benches and the crossings as corners. That run's
@@ -495,7 +537,8 @@ against -9 and -7 dB. Three figures miss, and stand in `signoff/pending`:
 
 ## Crossings of the LO generator
 
-The lo bench ran at the 32 crossings below on 2026-12-23 with this state of
+The lo bench ran at the 32 crossings below on 2026-12-23 with the state before
+the channel filter (commit 3bd5f6c) of
 the generator and the core extracted, as `signoff sim CONFIG lo --corner
 CROSSINGS -j 4`, where CONFIG is a scratch configuration outside the
 repository with the project's cells and benches and the crossings as
@@ -507,7 +550,7 @@ integrator the duty step rang at ss and sf with 85 C and 1.98 V (design
 notes). The crossing runs had the lo bench's LO arriving at 0.2 us, its window at
 0.65 us and its charge step at 0.76 us; the bench now runs each 0.1 us
 earlier, which changes none of its figures' meaning, and the figures below
-come from the post script of this state run on those run folders. The model bench ran at
+come from the post script of that state run on those run folders. The model bench ran at
 the crossing with the widest gate pulses, ss, -40 C, 1.98 V with high
 passives (same day, 50 ps whole-circuit step): chain noise figure 3.61 dB
 double sideband and 6.62 dB single sideband, model against transistors
@@ -547,6 +590,54 @@ double sideband and 6.62 dB single sideband, model against transistors
 | ss | -40 | 1.62 | low | 0.42 | 0.061 | 0.027 | 0.0 | 0.33 | 0.132 | 0.448 | 0 |
 | ss | -40 | 1.98 | high | 1.03 | 0.019 | 0.078 | 0.0 | 0.26 | 0.222 | 0.779 | 0 |
 | ss | -40 | 1.98 | low | 0.84 | 0.008 | 0.077 | 0.0 | 0.25 | 0.175 | 0.706 | 0 |
+
+## Crossings of the channel filter
+
+The channel filter's part of the trim bench (the 32-code search and the
+measurement at the code found, driven through the I and Q followers) ran
+at the 32 crossings on 2026-12-24 through `signoff sim` of a scratch
+configuration outside the repository that lists the followers and the
+filter, on the netlist of commit e9f26f1. Every crossing meets the filter's
+rows: the centre within 1.39 % of 1.5 MHz, the gain within -0.76 and
++0.55 dB, and at least 15.2 and 34.2 dB of rejection at 300 and 600 kHz.
+The code runs from 1 to 30, so the bank has no code to spare at the
+crossings (design notes, section Trim range at the crossings). Power is
+budgeted at tt only.
+
+| crossing (process, temperature, supply, passives) | code | centre error (%) | gain (dB) | rejection at 300 kHz (dB) | at 600 kHz (dB) | power (mW) |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 1.62 V, high | 1 | 0.31 | -0.15 | 16.5 | 35.2 | 0.305 |
+| ff, 85 C, 1.62 V, low | 25 | 0.46 | -0.20 | 17.7 | 35.6 | 0.413 |
+| ff, 85 C, 1.98 V, high | 1 | 0.10 | -0.51 | 16.8 | 35.0 | 0.391 |
+| ff, 85 C, 1.98 V, low | 26 | 0.79 | -0.27 | 16.4 | 35.1 | 0.528 |
+| ff, -40 C, 1.62 V, high | 3 | 0.34 | -0.16 | 17.2 | 35.4 | 0.251 |
+| ff, -40 C, 1.62 V, low | 29 | 0.34 | 0.02 | 17.7 | 35.8 | 0.336 |
+| ff, -40 C, 1.98 V, high | 3 | 0.56 | -0.66 | 17.3 | 35.0 | 0.329 |
+| ff, -40 C, 1.98 V, low | 29 | 0.56 | -0.24 | 17.4 | 35.4 | 0.438 |
+| fs, 85 C, 1.62 V, high | 1 | 0.09 | -0.39 | 16.2 | 34.8 | 0.317 |
+| fs, 85 C, 1.62 V, low | 25 | 0.52 | -0.58 | 17.2 | 35.1 | 0.431 |
+| fs, 85 C, 1.98 V, high | 1 | 0.86 | -0.76 | 16.6 | 34.4 | 0.407 |
+| fs, 85 C, 1.98 V, low | 26 | 0.08 | -0.59 | 16.8 | 34.9 | 0.551 |
+| fs, -40 C, 1.62 V, high | 3 | 0.98 | -0.35 | 16.8 | 34.8 | 0.258 |
+| fs, -40 C, 1.62 V, low | 30 | 0.64 | -0.11 | 16.4 | 35.1 | 0.346 |
+| fs, -40 C, 1.98 V, high | 4 | 1.28 | -0.62 | 15.2 | 34.2 | 0.337 |
+| fs, -40 C, 1.98 V, low | 30 | 0.28 | -0.37 | 16.8 | 35.1 | 0.451 |
+| sf, 85 C, 1.62 V, high | 1 | 0.66 | 0.32 | 17.4 | 35.7 | 0.285 |
+| sf, 85 C, 1.62 V, low | 26 | 0.25 | 0.14 | 17.0 | 35.5 | 0.386 |
+| sf, 85 C, 1.98 V, high | 1 | 0.78 | -0.08 | 17.3 | 35.2 | 0.366 |
+| sf, 85 C, 1.98 V, low | 26 | 0.11 | -0.08 | 17.0 | 35.4 | 0.495 |
+| sf, -40 C, 1.62 V, high | 3 | 1.04 | 0.55 | 17.6 | 35.7 | 0.235 |
+| sf, -40 C, 1.62 V, low | 30 | 0.53 | 0.48 | 16.9 | 35.7 | 0.314 |
+| sf, -40 C, 1.98 V, high | 3 | 1.18 | -0.04 | 16.8 | 34.9 | 0.309 |
+| sf, -40 C, 1.98 V, low | 30 | 0.38 | 0.12 | 16.9 | 35.5 | 0.411 |
+| ss, 85 C, 1.62 V, high | 1 | 1.39 | 0.11 | 16.5 | 34.7 | 0.293 |
+| ss, 85 C, 1.62 V, low | 26 | 0.44 | -0.12 | 17.3 | 35.2 | 0.398 |
+| ss, 85 C, 1.98 V, high | 2 | 1.30 | -0.10 | 15.2 | 34.4 | 0.377 |
+| ss, 85 C, 1.98 V, low | 26 | 0.63 | -0.37 | 16.9 | 34.8 | 0.510 |
+| ss, -40 C, 1.62 V, high | 4 | 0.82 | 0.51 | 15.9 | 35.1 | 0.241 |
+| ss, -40 C, 1.62 V, low | 30 | 0.21 | 0.23 | 17.3 | 35.5 | 0.323 |
+| ss, -40 C, 1.98 V, high | 4 | 0.67 | -0.08 | 15.9 | 34.7 | 0.317 |
+| ss, -40 C, 1.98 V, low | 30 | 0.36 | -0.11 | 17.3 | 35.3 | 0.422 |
 
 ## Documents
 
