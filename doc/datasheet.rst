@@ -1154,6 +1154,30 @@ full mode, I channel, unless a curve says otherwise.
    receive again from 11.67 us (``make sweeps``, the chain bench at tt as it
    was then; it now returns to full receive at 10.67 us).
 
+.. figure:: filter_response.png
+
+   The channel filter's gain from the IF pins to its outputs at tt, slow
+   and fast: in the passband's sense at the code found (blue) and at the
+   middle code 16 (orange), and what passes of the image's sense
+   (green, plotted at negative frequency). Schematic, the trim bench of
+   ``make filter`` (2026-12-24, commit e9f26f1's netlists).
+
+.. figure:: image_rejection_seeds.png
+
+   Receiver image rejection over 20 mismatch seeds at tt, each seed with
+   its own code search, composed from the front end's transient and the
+   filter's AC response, beside the front end's own (``make filter``,
+   2026-12-24, core extracted). The dotted line marks the 30 dB of row
+   image_rejection_mismatch.
+
+.. figure:: chain_noise_if.png
+
+   The chain's DSB noise figure with the channel filter against the IF,
+   model at tt: the front end's IF noise at its 1.5 MHz value, and the
+   filter's own noise from its .noise sweep at the code found, referred
+   through its passband gain (``make filter``, 2026-12-24). The shaded
+   band is the channel.
+
 .. figure:: core_layout.png
 
    The drawn core, 6062 um2 (``make layout-png``).

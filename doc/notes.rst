@@ -750,3 +750,15 @@ Filter in the locked benches
    at most 0.02 pF a pin at tt, slow and fast). With the equivalent in
    place the I channel's gain fell by 0.08 dB at tt (model bench). The
    whole receiver runs through the real filter in ``make receiver``.
+
+Receiver transient switched on at once
+   The first ``make receiver`` switched each tone on at t = 0. At tt with
+   code 13 it read 49.1 dB of image rejection at the filter's outputs in
+   the window from 6.0 us, against 60.9 dB composed, while the front end
+   alone read 59.8 dB in the same run and the filter held the image's own
+   sense 77 dB down. A tone that starts at once spreads over the filter's
+   passband, and the passband's slowest poles decay with about 2.1 us (a
+   150 kHz Butterworth edge), so 6 us later about 6 % of that ringing is
+   left at +1.5 MHz, -49 dB against the signal. The bench now raises the
+   tone over a 3 us raised cosine, whose spectrum 3 MHz from the tone is
+   far below the image rejection read.
