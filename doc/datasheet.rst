@@ -1115,7 +1115,12 @@ gives 35.1 dB); the filter's own leak from the image's sense into the
 passband's is 50.4 dB or more below the signal at every seed. Each search
 sweeps the 32 codes' AC response from 0.6 to 3.2 MHz in one ngspice run.
 The whole receiver through the real filter (``make receiver``) is in
-``results/receiver.csv``: @RECEIVER@
+``results/receiver.csv``: at tt with code 13 the transient reads 58.0 dB of
+image rejection in the passband sense of the outputs (window 6.0 to 6.67
+us, each tone raised over 3 us), against 60.9 dB composed; the front end's
+own share in the same runs reads 59.8 dB against 61.8 dB composed, and the
+receiver's conversion gain to the filter's outputs is 26.2 dB (2026-12-24,
+core extracted, the filter from its netlist).
 
 Typical curves
 --------------

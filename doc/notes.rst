@@ -761,4 +761,6 @@ Receiver transient switched on at once
    150 kHz Butterworth edge), so 6 us later about 6 % of that ringing is
    left at +1.5 MHz, -49 dB against the signal. The bench now raises the
    tone over a 3 us raised cosine, whose spectrum 3 MHz from the tone is
-   far below the image rejection read.
+   far below the image rejection read, and reads 58.0 dB against 60.9 dB
+   composed (the front end's own share 59.8 against 61.8 dB, read over a
+   whole IF period at 6 us in place of half periods from 0.4 us).
