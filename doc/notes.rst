@@ -733,7 +733,7 @@ Front end's image response in one run
    One window cannot hold both tones: the signal at 403.5 MHz and the
    image at 400.5 MHz both land at 1.5 MHz on I and on Q, and the two
    channels' phasors give only two complex numbers for four unknowns. The
-   trim bench therefore cancels the signal and starts the image at 0.7333
+   trim bench therefore cancels the signal and starts the image at 0.6333
    us, 50 ns before the second window, and reads each tone over half an IF
    period with a fitted DC level and slope. At tt the half period read the
    I/Q balance of a whole period within 0.005 dB and 0.02 degrees.

@@ -22,8 +22,9 @@ DECKS = Path("bench/trim")
 
 # the front end's two windows: half an if period each is 134 lo periods, and a fit
 # with a dc level and a slope takes each tone's phasor; at tt it reads the I/Q balance
-# of a whole period within 0.005 dB and 0.02 degrees
-FRONT_START = 0.4e-6
+# of a whole period within 0.005 dB and 0.02 degrees. the signal's window opens at 0.3 us,
+# where the conversion bench's I/Q gain error read 0.011 dB from its value at 0.5 us
+FRONT_START = 0.3e-6
 FRONT_READ = 1 / (2 * IF_FREQUENCY)
 FRONT_SETTLE = 0.05e-6
 

@@ -2,7 +2,8 @@ enstak trim, front end's I and Q at the signal and at the image, one transient
 
 * lo running from t = 0; 403.5 MHz at -50 dBm until tswitch, then 400.5 MHz at -50 dBm
 * signal window from tstart, image window from tswitch + tsettle, each tread long
-* the signal is cancelled by its own negative from tswitch, so neither tone steps at a non-zero value
+* the signal is cancelled by its own negative from tswitch and the image starts there, both in the
+* phase of one time origin; the step that this leaves at the rf settles within tsettle
 .include header.spice
 .include cells.spice
 .include trim_timing.spice

@@ -383,7 +383,7 @@ set the sparse solver again, because KLU has no noise analysis.
 | mismatch | 0.83 us full (half an IF period from 0.5 us) and 0.35 us sniff, per seed, 20 seeds at tt | 50 ps | 82 | 20 | 27.4 |
 | lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 67 | 3 + 3 fault | 6.7 |
 | lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 40 | 3 + 3 fault | 4.0 |
-| trim | command bench: the filter's .ac at 32 codes, its measurement at the code found, and a 1.12 us front-end transient with the signal and then the image, half an IF period each; 3 corners and 20 seeds | 50 ps | 91 | 23 + 3 fault | 39.5 |
+| trim | command bench: the filter's .ac at 32 codes, its measurement at the code found, and a 1.02 us front-end transient with the signal and then the image, half an IF period each; 3 corners and 20 seeds | 50 ps | 91 | 23 + 3 fault | 39.5 |
 | model | command bench: block runs, two 1.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 0.83 us whole circuit, the filter's search, response and .noise | 50 ps | 388 | 3 | 19.4 |
 
 The seconds are read from the run folders of the clean-clone `.ci/run`
