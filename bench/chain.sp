@@ -2,7 +2,7 @@ enstak whole receiver from a supply ramp, full, sniff and full again
 
 * 2 us supply ramp; rf at -50 dBm and the lo arrive at 7.5 us, once the bias has settled
 * the first window opens at least 1 us after the startup bench's worst settle (6.0 us, slow, sniff, held)
-* windows of 666.67 ns: full from 8.0 us, sniff from 10.0 us, full from 11.5 us
+* windows of 333.33 ns, half an if period each: full from 8.0 us, sniff from 10.0 us, full from 11.5 us
 * mode falls at 8.6667 us and rises at 10.6667 us; at tt the sniff if settles within 0.1 % about
 * 0.6 us after the fall and the full if 0.1 us after the rise, so each window keeps 0.8 us or more
 * the step is limited to 2 ns only: while the lo and rf are absent the ramp needs no finer one, and
@@ -29,6 +29,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifip) v(ifin)
-tran 2n 12.1667u 0 2n uic
+tran 2n 11.8334u 0 2n uic
 wrdata chain.txt v(ifip) v(ifin)
 .endc

@@ -1,7 +1,7 @@
 enstak gain compression at -26 dBm, full
 
 * 403.5 MHz at -50 dBm (1 mV available), then at -26 dBm (15.85 mV available), lo running
-* window 0.3 us to 0.9667 us, one period of the 1.5 MHz IF
+* window 0.3 us to 0.6333 us, half a period of the 1.5 MHz IF, fitted with a dc level and slope
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0
@@ -26,12 +26,12 @@ set wr_singlescale
 set wr_vecnames
 
 save v(ifip) v(ifin)
-tran 60p 0.9667u 0 60p
+tran 60p 0.6334u 0 60p
 wrdata compression_small.txt v(ifip) v(ifin)
 
 alterparam va1=15.849m
 reset
 save v(ifip) v(ifin)
-tran 60p 0.9667u 0 60p
+tran 60p 0.6334u 0 60p
 wrdata compression_large.txt v(ifip) v(ifin)
 .endc

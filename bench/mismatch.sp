@@ -2,7 +2,7 @@ enstak untrimmed if offset, lo feedthrough, I/Q error and lo leakage, one mismat
 
 * full: lo running, 403.5 MHz at -50 dBm; window 0.5 us to 0.8333 us, half a period of the if
 * and 134 of the lo, fitted with a dc level and slope beside the if tone
-* sniff: rf off; window 0.25 us to 0.3495 us, 40 periods of 402 MHz
+* sniff: rf off; window 0.15 us to 0.2495 us, 40 periods of 402 MHz
 .param vdd=1.8 vstart={vdd} tramp=1n
 .param va1=1m f1=403.5e6 va2=0 f2=402e6 va3=0 f3=405e6
 .param vlo=0.3 flo=804e6 tlo=0
@@ -39,6 +39,6 @@ alterparam mode1=0
 alterparam mode2=0
 reset
 save v(port) i(vsense)
-tran 50p 0.3496u 0 50p
+tran 50p 0.2496u 0 50p
 wrdata mismatch_sniff.txt v(port) i(vsense)
 .endc

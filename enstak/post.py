@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import DeadStart, MeasurementError
-from .measure import (available_voltage, compression_db, conversion_gain_db, image_rejection_db, negative, positive,
+from .measure import (available_voltage, compression_db, image_rejection_db, negative, positive,
                       reflection, settle_time, waves, worst, write_touchstone)
 from . import lo as lo_measure
 from .noise import nf_from_tables, read_netlist
@@ -20,7 +20,8 @@ from .twotone import TWO_TONE_WINDOW, TWO_TONES, run_parameter, single_tone, two
 
 WINDOW = 2 / 3e6
 
-# where each bench's coherent window opens, after the LO has started at t = 0: the conversion's I/Q
+# where each bench's coherent window opens, after the LO has started at t = 0 (the IF windows read
+# half an IF period, READ, with a dc level and slope fitted beside the tone): the conversion's I/Q
 # figures moved 0.004 dB from 0.4 to 0.5 us at tt and the reflection and compression 0.006 dB from 0.3
 # to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes), and
 # reads half an if period with a dc level and slope fitted beside the tone, which at tt gave the I/Q balance
@@ -30,6 +31,7 @@ S11_START = 0.3e-6
 COMPRESSION_START = 0.3e-6
 MISMATCH_START = 0.5e-6
 MISMATCH_WINDOW = WINDOW / 2
+READ = WINDOW / 2
 IF_FREQUENCY = 1.5e6
 LO_FREQUENCY = 402e6
 TONES = (402e6, 403.5e6, 405e6)
@@ -38,7 +40,7 @@ SIGNAL_FREQUENCY = 403.5e6
 LARGE_DBM = -26.0
 DESIGN_STACK = {"full": 0.9e-3, "sniff": 0.3e-3}
 Q_LEADS_I_DEG = 90.0
-SNIFF_START = 0.25e-6
+SNIFF_START = 0.15e-6
 LO_START = 0.1e-6
 LO_PERIODS = 40
 RECEIVER_START = 6.0e-6
@@ -67,8 +69,8 @@ def show(name, value):
 
 
 def gain(data, start, power_dbm=SMALL_DBM, outputs=("v(ifip)", "v(ifin)")):
-    return conversion_gain_db(data["time"], data[outputs[0]], data[outputs[1]], start, WINDOW, IF_FREQUENCY,
-                              available_voltage(power_dbm))
+    tone = fitted_phasor(data["time"], data[outputs[0]] - data[outputs[1]], start, READ, IF_FREQUENCY)
+    return 20 * np.log10(abs(tone) / available_voltage(power_dbm))
 
 
 def window(data, start, length=WINDOW):
@@ -87,8 +89,8 @@ def squared_duty_pct(data, start, length):
 
 def iq_errors(data, start):
     """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
-    i = phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, WINDOW, IF_FREQUENCY)
-    q = phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, WINDOW, IF_FREQUENCY)
+    i = fitted_phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, READ, IF_FREQUENCY)
+    q = fitted_phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, READ, IF_FREQUENCY)
     return phasor_errors(i, q)
 
 
@@ -118,10 +120,10 @@ def conversion(modes=("full", "sniff")):
             show("iq_phase_signed_deg", phase_error)
             show("image_rejection_db", image_rejection_db(gain_error, phase_error))
             clock = read_columns(folder() / "conversion_clock.txt", ["time", *SQUARED_NODES])
-            show("lo_duty_pct", squared_duty_pct(clock, CONVERSION_START, WINDOW))
+            show("lo_duty_pct", squared_duty_pct(clock, CONVERSION_START, READ))
 
         # least drain-source voltage of the I quad, and of the x nodes
-        nodes = window(data, CONVERSION_START)
+        nodes = window(data, CONVERSION_START, READ)
         drains = np.minimum(nodes["v(xdut.yip)"], nodes["v(xdut.yin)"])
         sources = np.maximum(nodes["v(xdut.xcore.xp)"], nodes["v(xdut.xcore.xn)"])
         show(f"quad_vds_{mode}_v", np.min(drains - sources))
