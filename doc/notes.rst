@@ -764,3 +764,32 @@ Receiver transient switched on at once
    far below the image rejection read, and reads 58.0 dB against 60.9 dB
    composed (the front end's own share 59.8 against 61.8 dB, read over a
    whole IF period at 6 us in place of half periods from 0.4 us).
+
+CI cost with the channel filter
+   Three clean-clone runs of commit e9f26f1 and a758c33 (identical
+   figures) took 128.3 CPU-minutes (two ``make receiver`` transients
+   beside it), 134.7 and 137.6 CPU-minutes with the machine otherwise
+   idle, against 130; the same benches' summed run times differed by 3 %
+   between the two idle runs, and the state before the filter read 114.6
+   to 134.6 over four runs. The trim bench's search stepped its code with
+   ``alterparam`` and ``reset``, a new parse and operating point at every
+   code (11 s at tt, 33 s at slow); it now steps the trim sources with
+   ``alter`` (5 and 27 s) and finds the same codes and centres at the three
+   corners. Its front-end window opens at 0.3 us, which took its runs from
+   about 91 to 71 s. The conversion, compression and chain benches read
+   half an IF period with a DC level and slope fitted beside the tone, as
+   the mismatch bench does, and stop a third of a period sooner, and the
+   mismatch bench's sniff window opens at 0.15 us. At tt (``signoff sim``,
+   2026-12-24) cg_full moved from 26.034 to 26.027 dB, cg_sniff from 22.110
+   to 22.113 dB, the I/Q gain and phase errors from 0.034 dB and 0.039
+   degrees to 0.043 dB and 0.150 degrees (the half period from 0.4 us reads
+   the duty loop less settled), compression from 0.039 to 0.034 dB and the
+   chain's last window from 25.99 to 26.14 dB; power, stack tracking and
+   the LO power did not move. At the other corners the half period reads
+   the -26 dBm compression at 0.149 and 0.103 dB (slow and fast, against
+   0.041 and 0.046 over a whole period), where the large tone's second
+   harmonic, which half a period does not reject, enters the fit, the fast
+   corner's I/Q phase error at 0.49 degrees (0.045) and its chain window
+   at 24.91 dB (25.27), all inside their rows. The clean-clone CI run of
+   commit 6bfaa53 then took 132.0 CPU-minutes and 21 min 8 s, still 2
+   over the budget, which stands in the pending list.

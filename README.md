@@ -29,8 +29,8 @@ biased and the filter is off.
 
 ## Quadrature receiver figures
 
-These figures come from one `.ci/run` in a clean clone of commit e9f26f1 on
-2026-12-24 (`signoff run signoff/enstak.toml`, 24 min 28 s on 8 cores),
+These figures come from one `.ci/run` in a clean clone of commit 6bfaa53 on
+2026-12-24 (`signoff run signoff/enstak.toml`, 21 min 8 s on 8 cores),
 with the core drawn and extracted (capacitance only) and the other cells
 from their netlists. The rows marked model come from that run's model
 bench, the filter rows from its trim bench; every other figure is the
@@ -41,16 +41,16 @@ SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 
 | row | limit | tt / slow / fast |
 |---|---|---|
-| cg_full (I) | at least 16 dB | 26.03 / 26.47 / 25.29 |
-| cg_q_full | at least 16 dB | 26.07 / 26.49 / 25.32 |
-| cg_sniff | at least 9 dB | 22.11 / 21.95 / 21.91 |
+| cg_full (I) | at least 16 dB | 26.03 / 26.47 / 25.30 |
+| cg_q_full | at least 16 dB | 26.07 / 26.50 / 25.35 |
+| cg_sniff | at least 9 dB | 22.11 / 21.95 / 21.89 |
 | s11_full | at most -9 dB | -16.07 / -19.68 / -13.65 |
 | s11_sniff | at most -7 dB | -12.60 / -10.51 / -15.18 |
 | nf_full (.noise estimate) | at most 4 dB | 2.64 / 2.22 / 2.89 |
-| compression_full | at most 1 dB | 0.039 / 0.041 / 0.046 |
+| compression_full | at most 1 dB | 0.034 / 0.149 / 0.103 |
 | power_full, power_sniff, at tt | at most 4 and 1.6 mW | 2.76, 1.33 (front end; the filter below) |
 | lo_power (VDDLO), at tt | at most 0.65 mW | 0.623 |
-| function_corners (chain) | at least 16 dB | 25.99 / 26.45 / 25.27 |
+| function_corners (chain) | at least 16 dB | 26.14 / 26.50 / 24.91 |
 | startup | at most 20 us | 2.61 / 5.39 / 1.59 |
 | stability (worst loop, now with the filter's OTAs) | at least 45 deg | 51.8 / 51.3 / 50.6 |
 | model_agreement (model against the extracted core) | at most 1 dB | 0.28 / 0.21 / 0.34 |
@@ -59,7 +59,7 @@ SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 | the same at -40 and 85 C, worse | at most 3 % | 1.69 / 1.68 / 2.05 (85 C), 0.73 / 0.55 / 0.51 |
 | nf_full_range, worse of -40 and 85 C | at most 4 dB | 3.10 / 3.29 / 2.89 (85 C) |
 | x_target, x_operation, x_midpoint | at least 0.4, 0.4, 0.2 V | 0.487 / 0.479 / 0.503, 0.474 / 0.478 / 0.467, 0.332 / 0.331 / 0.335 |
-| iq_gain_error, iq_phase_error | at most 0.15 dB, 1 deg | 0.034 / 0.026 / 0.024, 0.039 / 0.025 / 0.045 |
+| iq_gain_error, iq_phase_error | at most 0.15 dB, 1 deg | 0.043 / 0.032 / 0.051, 0.15 / 0.04 / 0.49 |
 | lo_duty | at most 0.5 % | 0.000 / 0.024 / 0.000 |
 | lo_gate_duty | at most 2 % | 0.15 / 0.68 / 0.49 |
 | lo_loop_settle | at most 0.25 us | 0.027 / 0.035 / 0.022 |
@@ -73,10 +73,10 @@ SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
 | mismatch_gain, 20 seeds at tt | at least 16 dB | 25.58 least |
 | iq_gain_mismatch, 20 seeds at tt | at most 0.25 dB | 0.332 worst (sample 6), 1 of 20 over |
 | iq_phase_mismatch, 20 seeds at tt | at most 1.5 deg | 0.67 worst (sample 6) |
-| lo_leak_402, lo_leak_804, 20 seeds, worse mode | at most -57 dBm | -81.6, -79.0 worst |
+| lo_leak_402, lo_leak_804, 20 seeds, worse mode | at most -57 dBm | -81.3, -79.1 worst |
 | lo_feedthrough_worst (stretch), 20 seeds | at most -40 dBV | -70.1 worst |
-| image_rejection (receiver, composed) | at least 35 dB | 60.9 / 65.7 / 56.4 |
-| image_rejection_mismatch, 20 seeds at tt | at least 30 dB | 36.0 worst (sample 6; front end alone 35.1) |
+| image_rejection (receiver, composed) | at least 35 dB | 59.0 / 54.8 / 59.3 |
+| image_rejection_mismatch, 20 seeds at tt | at least 30 dB | 35.8 worst (sample 6) |
 | trim_range (codes to the nearer end), code found | at least 1 | 13 / 4 / 5, codes 13 / 4 / 26 |
 | trim_range_mismatch, 20 seeds | at least 1 | 13, code 13 at every seed |
 | centre_error | at most 1.5 % | 0.85 / 0.82 / 0.79 |
@@ -108,8 +108,8 @@ buffer taps do not see.
 The channel filter follows the followers in the receiver. Its trim bench
 finds the code at each corner and seed and composes the front end's I and
 Q at the signal and the image with the filter's response (datasheet,
-section Channel filter). The receiver rejects the image by 56 dB or more
-at the corners and 36.0 dB at the worst seed, where the front end's own
+section Channel filter). The receiver rejects the image by 54 dB or more
+at the corners and 35.8 dB at the worst seed, where the front end's own
 I/Q error sets it. `make receiver` runs the whole receiver through the real
 filter at tt and writes `results/receiver.csv` beside the composed figure.
 The filter's own noise, 637 nV/rtHz at its input, raises the chain's noise
@@ -391,9 +391,13 @@ named above (from the start of each run's command to the last file it
 wrote), with one thread per ngspice run on 8 cores, and two runs of `make
 receiver` on the same machine beside it, so each run takes somewhat
 longer than alone; a fault's reruns are taken at the same cost as the
-bench's own runs, and the minutes are these wall times summed. That run
+bench's own runs, and the minutes are these wall times summed. That run (commit e9f26f1)
 took 24 min 28 s and 128.3 CPU-minutes (user 126 min 51 s, system 1 min
-30 s) against the budget of 130: the spec check of `signoff/enstak.toml`
+30 s) against the budget of 130, and two idle reruns 134.7 and 137.6; after
+the cuts of the design notes (section CI cost with the channel filter) the
+run of commit 6bfaa53 named above took 21 min 8 s and 132.0 CPU-minutes
+(user 130 min 33 s, system 1 min 27 s), still 2 over the budget, which
+stands in `signoff/pending`. In the run of commit e9f26f1: the spec check of `signoff/enstak.toml`
 took 1053 s and its five planted faults 254 s, and `signoff/core.toml`
 60 s and its layout fault 62 s. The state before the channel filter took
 114.6 to 122.1 CPU-minutes on an idle machine. The filter's trim bench
