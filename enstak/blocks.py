@@ -16,11 +16,10 @@ import numpy as np
 from enstak import MeasurementError
 from enstak import model, trim
 from enstak.decks import command, prepare, run, show, write_parameters
-from enstak.measure import available_voltage
 from enstak.noise import device_totals, left_out_device, parse_netlist, read_netlist
-from enstak.post import DESIGN_STACK, IF_FREQUENCY as IF_HZ, LO_FREQUENCY as LO_HZ, SMALL_DBM, TONES as BAND, WINDOW
+from enstak.post import DESIGN_STACK, IF_FREQUENCY as IF_HZ, LO_FREQUENCY as LO_HZ, TONES as BAND, gain as if_gain_db
 from enstak.readers import read_columns, read_values
-from enstak.spectrum import fitted_phasor, phasor
+from enstak.spectrum import phasor
 from enstak.twotone import if_frequencies
 
 DECKS = Path("bench/model")
@@ -520,9 +519,7 @@ def quad_noise(folder, front):
 def whole_circuit(folder):
     """Conversion gain of the whole circuit at -50 dBm, the figure that the model is held to."""
     run(DECKS / "conversion.sp", folder)
-    whole = read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"])
-    tone = fitted_phasor(whole["time"], whole["v(ifip)"] - whole["v(ifin)"], WHOLE_START, WINDOW / 2, IF_HZ)
-    return 20 * math.log10(abs(tone) / available_voltage(SMALL_DBM))
+    return if_gain_db(read_columns(folder / "conversion.txt", ["time", "v(ifip)", "v(ifin)"]), WHOLE_START)
 
 
 def channel_filter(folder, point):

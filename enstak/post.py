@@ -20,17 +20,15 @@ from .twotone import TWO_TONE_WINDOW, TWO_TONES, run_parameter, single_tone, two
 
 WINDOW = 2 / 3e6
 
-# where each bench's coherent window opens, after the LO has started at t = 0 (the IF windows read
-# half an IF period, READ, with a dc level and slope fitted beside the tone): the conversion's I/Q
+# where each bench's coherent window opens, after the LO has started at t = 0: the conversion's I/Q
 # figures moved 0.004 dB from 0.4 to 0.5 us at tt and the reflection and compression 0.006 dB from 0.3
-# to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes), and
-# reads half an if period with a dc level and slope fitted beside the tone, which at tt gave the I/Q balance
-# of a whole period within 0.005 dB and 0.02 degrees
+# to 0.5 us; the mismatch bench keeps 0.5 us for the duty loop's tail under mismatch (design notes).
+# the IF is read over half an IF period, READ, with a dc level and slope fitted beside the tone, which
+# at tt gave the I/Q balance of a whole period within 0.005 dB and 0.02 degrees
 CONVERSION_START = 0.4e-6
 S11_START = 0.3e-6
 COMPRESSION_START = 0.3e-6
 MISMATCH_START = 0.5e-6
-MISMATCH_WINDOW = WINDOW / 2
 READ = WINDOW / 2
 IF_FREQUENCY = 1.5e6
 LO_FREQUENCY = 402e6
@@ -91,10 +89,6 @@ def iq_errors(data, start):
     """Gain (dB) and phase (degrees) of Q against I at the IF, less the design's +90 degrees."""
     i = fitted_phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], start, READ, IF_FREQUENCY)
     q = fitted_phasor(data["time"], data["v(ifqp)"] - data["v(ifqn)"], start, READ, IF_FREQUENCY)
-    return phasor_errors(i, q)
-
-
-def phasor_errors(i, q):
     if i == 0 or q == 0:
         raise MeasurementError("no I or no Q at the IF")
     ratio = q / i
@@ -241,17 +235,13 @@ def leakage_dbm(data, start, length, frequency, companions=()):
 def mismatch():
     data = read_columns(folder() / "mismatch_full.txt",
                         ["time", "v(ifip)", "v(ifin)", "v(ifqp)", "v(ifqn)", "v(port)", "i(vsense)"])
-    time = data["time"]
-    i = data["v(ifip)"] - data["v(ifin)"]
-    q = data["v(ifqp)"] - data["v(ifqn)"]
-    inside = window(data, MISMATCH_START, MISMATCH_WINDOW)
+    inside = window(data, MISMATCH_START, READ)
     offset = inside["v(ifip)"] - inside["v(ifin)"]
     show("if_offset_mv", np.trapezoid(offset, inside["time"]) / (inside["time"][-1] - inside["time"][0]) * 1e3)
-    feedthrough = abs(phasor(time, i, MISMATCH_START, MISMATCH_WINDOW, LO_FREQUENCY))
+    feedthrough = abs(phasor(data["time"], data["v(ifip)"] - data["v(ifin)"], MISMATCH_START, READ, LO_FREQUENCY))
     show("lo_feedthrough_dbv", 20 * np.log10(feedthrough))
-    tones = [fitted_phasor(time, values, MISMATCH_START, MISMATCH_WINDOW, IF_FREQUENCY) for values in (i, q)]
-    show("cg_full_db", 20 * np.log10(abs(tones[0]) / available_voltage(SMALL_DBM)))
-    gain_error, phase_error = phasor_errors(*tones)
+    show("cg_full_db", gain(data, MISMATCH_START))
+    gain_error, phase_error = iq_errors(data, MISMATCH_START)
     show("iq_gain_error_db", abs(gain_error))
     show("iq_phase_error_deg", abs(phase_error))
     show("iq_gain_signed_db", gain_error)
@@ -260,7 +250,7 @@ def mismatch():
     # lo power back at the rf port, each mode
     sniff = read_columns(folder() / "mismatch_sniff.txt", ["time", "v(port)", "i(vsense)"])
     for line, frequency in (("402", LO_FREQUENCY), ("804", 2 * LO_FREQUENCY)):
-        modes = [(leakage_dbm(data, MISMATCH_START, MISMATCH_WINDOW, frequency, (SIGNAL_FREQUENCY,)), "full"),
+        modes = [(leakage_dbm(data, MISMATCH_START, READ, frequency, (SIGNAL_FREQUENCY,)), "full"),
                  (leakage_dbm(sniff, SNIFF_START, SNIFF_WINDOW, frequency), "sniff")]
         for value, mode in modes:
             show(f"lo_leak_{line}_{mode}_dbm", value)
