@@ -266,7 +266,8 @@ where each figure comes from:
      - %
      - extracted
    * - start-up to 2 % of the stack current
-     - from the end of a 20 us supply ramp or VDD held, worse mode
+     - from the end of a 20 us supply ramp or VDD held, worse mode; stack
+       current only; see the LO generator section for the I/Q balance
      - 1.59
      - 2.61
      - 5.39
@@ -457,9 +458,13 @@ tail from each squarer side's gates through their 70 kohm feeds. The
 actuator's reference is the integrator's own diode node, which gives the
 loop a proportional path. While the LO is absent a switched-capacitor
 detector on the clocks shorts the taps and holds the integrator at its
-balanced output. The loop draws 39 uW from VDDLO at tt (the generator alone with
-capacitive gate loads, with and without the loop, 2026-12-23), most of it
-in the taps.
+balanced output. When the LO is already present as the supply ramps, the
+detector never holds the loop, so the integrator starts from 0 V and the
+I/Q balance settles well after the stack current. At the slow corner the
+I/Q gain row still fails when start-up is complete. The settle time in the
+table holds for an LO that arrives after the supply. The loop draws 39 uW
+from VDDLO at tt (the generator alone with capacitive gate loads, with and
+without the loop, 2026-12-23), most of it in the taps.
 
 The table gives the lo bench at the three corners (extracted core, the
 clean-clone CI run of 2026-12-23). The settle time runs from the LO's
@@ -1031,7 +1036,11 @@ set the code (TRIM4 is the MSB). The centre goes as 1/(RC), and the kit's
 corners move RC from 0.73 to 1.33 of typical. The microcontroller sets the
 code from a calibration; the trim bench finds it at each corner and seed
 by searching the 32 codes with the filter's AC response and keeping the
-code whose -3 dB edges centre nearest 1.5 MHz.
+code whose -3 dB edges centre nearest 1.5 MHz. These rows hold with the
+code found at the operating temperature. A code found at 27 C and held
+at -40 or 85 C fails the centre and 300 kHz rejection rows, so the
+microcontroller must search the code again after the temperature has
+moved.
 
 The receiver's image rejection is taken from real tones and composed: the
 front end's I and Q at 403.5 MHz and, in the same transient, at 400.5 MHz

@@ -10,7 +10,8 @@ quadrature receiver were reviewed next (rows L1 to L4, B2 to B5 and P1 to
 P4), and building the receiver added rows Q1 to Q4. A review of that
 receiver and of the duty-correction plan added rows H1, H2 and D1 to D4.
 Building the channel filter and the whole receiver's model closed rows B1,
-B4 and P5 of the plan's review and added rows F1 to F3.
+B4 and P5 of the plan's review and added rows F1 to F3. Row D5 is the
+duty loop's start with the LO present as the supply ramps.
 Each finding below has
 its failing case, its severity, the fix and the test or run that now covers
 it. No limit of the specification was changed.
@@ -417,8 +418,9 @@ it. No limit of the specification was changed.
        0.5 us, and an .ac loop break cannot show the margin of a loop whose
        forward gain exists only with the LO running.
      - major
-     - The loop starts from the integrator's own balanced output, and the
-       actuator's reference is that node, which adds a proportional path.
+     - The loop starts from the integrator's own balanced output when the
+       LO arrives after the supply (row D5), and the actuator's reference
+       is that node, which adds a proportional path.
        Its margin is shown by a charge step on the integrator with the LO
        running, after the bench's window. Without mismatch it settles in
        22 to 35 ns at the corners and at most 0.205 us at the crossings;
@@ -457,6 +459,13 @@ it. No limit of the specification was changed.
        20 min 52 s on 8 cores.
      - User plus system time of the clean-clone CI run, in the README's
        cost table.
+   * - D5
+     - LO present while VDD and VDDLO ramp: the detector never holds the
+       loop, the integrator starts from 0 V, and at slow the I/Q gain row
+       fails after start-up.
+     - major
+     - None yet; stated in the datasheet.
+     - No bench.
 
    * - B1
      - Model agreement: the model took the quad's conversion from a

@@ -506,6 +506,22 @@ Fifth attempt on the I/Q gain row: a faster integral path
    With the taps balanced exactly, seed 6 would still read about 0.23 dB: most of its error is the quad's I/Q
    share of the tail current, which the taps do not see.
 
+LO present as the supply ramps
+   Every bench brings the LO in after the supply is up: the lo bench with
+   the supply held, the chain bench with the LO at 7.5 us, the startup
+   bench with the LO off. When the LO already runs as VDD and VDDLO ramp
+   from 0 V, the LO-present detector never sees it absent, so the hold
+   never engages, and the 2.9 pF integrator starts from 0 V and slews to
+   its balance on its small tail current. Runs of the whole receiver and
+   of the generator alone outside the repository on 2026-12-24, not
+   repeated here, put the I/Q balance well after the stack current: at
+   slow the I/Q gain row still failed once the stack current had settled,
+   at tt it was met by then. The circuit is unchanged; the README and the
+   datasheet say that the loop's settle time holds for an LO that arrives
+   after the supply and that the start-up row counts the stack current
+   only. Holding the integrator from a power-on signal as well as from the
+   detector has not been tried.
+
 CI over its CPU budget with the loop
    The first clean-clone run with the loop took 169.5 CPU-minutes (27 min
    52 s on 8 cores) against 130. Each whole-circuit transient with the LO
@@ -698,6 +714,18 @@ Trim range at the crossings
    trim bench's filter part at each crossing, outside the repository). The
    bank's law is part of the specification, so a wider spread needs a
    larger nominal step of the bank, which then costs centring accuracy.
+
+Trim code held over temperature
+   The filter's centre goes as 1/(RC), the res_high_po resistors move with
+   temperature, and nothing on the chip tracks them, so a code found once
+   does not hold. The trim bench searches the code at the condition that
+   it then measures, so it cannot show this. Runs outside the repository
+   on 2026-12-24, not repeated here, held the code found at 27 C and read
+   the filter at 85 C and at -40 C (ff with low passives, tt, and ss with
+   high passives): the centre and 300 kHz rejection rows failed, and with
+   the code searched again at the new temperature both held. The circuit
+   is unchanged; the README and the datasheet say that the microcontroller
+   must search the code again after the temperature has moved.
 
 Filter noise
    The chain's own noise at the IF pins is about 22 nV/rtHz differential

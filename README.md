@@ -91,9 +91,14 @@ worst figure, is `build/signoff/enstak/spec/table.md` after a run.
 
 The duty-correction loop holds the I and Q pulse widths at the phase
 buffers. It starts from the integrator's balanced output when the LO
-arrives, and while the LO is absent a detector shorts its taps and holds
-it, so the divider never moves (rows `lo_absent_transitions` and
-`startup_divider`). Its margin shows in a 15 fC charge step on its
+arrives after the supply, and while the LO is absent a detector shorts its
+taps and holds it, so the divider never moves (rows
+`lo_absent_transitions` and `startup_divider`). When the LO is already
+present as the supply ramps, the detector never holds the loop, so the
+integrator starts from 0 V and the I/Q balance settles well after the
+stack current. At the slow corner the I/Q gain row still fails when
+start-up is complete. The settle time in the table holds for an LO that
+arrives after the supply. Its margin shows in a 15 fC charge step on its
 integrator with the LO running, after the lo bench's window. The I/Q gain
 error under mismatch fell from 0.70 dB (5 of 20 seeds over 0.25 dB) to
 0.33 dB at its worst seed (1 of 20 over), and `iq_gain_mismatch` stays
@@ -601,12 +606,15 @@ The channel filter's part of the trim bench (the 32-code search and the
 measurement at the code found, driven through the I and Q followers) ran
 at the 32 crossings on 2026-12-24 through `signoff sim` of a scratch
 configuration outside the repository that lists the followers and the
-filter, on the netlist of commit e9f26f1. Every crossing meets the filter's
-rows: the centre within 1.39 % of 1.5 MHz, the gain within -0.76 and
-+0.55 dB, and at least 15.2 and 34.2 dB of rejection at 300 and 600 kHz.
-The code runs from 1 to 30, so the bank has no code to spare at the
-crossings (design notes, section Trim range at the crossings). Power is
-budgeted at tt only.
+filter, on the netlist of commit e9f26f1. Every crossing meets the
+filter's rows: the centre within 1.39 % of 1.5 MHz, the gain within -0.76
+and +0.55 dB, and at least 15.2 and 34.2 dB of rejection at 300 and 600
+kHz. These rows hold with the code found at the operating temperature. A
+code found at 27 C and held at -40 or 85 C fails the centre and 300 kHz
+rejection rows, so the microcontroller must search the code again after
+the temperature has moved. The code runs from 1 to 30, so the bank has no
+code to spare at the crossings (design notes, section Trim range at the
+crossings). Power is budgeted at tt only.
 
 | crossing (process, temperature, supply, passives) | code | centre error (%) | gain (dB) | rejection at 300 kHz (dB) | at 600 kHz (dB) | power (mW) |
 |---|---|---|---|---|---|---|
