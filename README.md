@@ -31,11 +31,11 @@ biased and the filter is off.
 
 These figures come from one `.ci/run` in a clean clone of commit 6bfaa53
 on 2026-12-24 (`signoff run signoff/enstak.toml`, 21 min 8 s on 8 cores),
-and the clean-clone run of commit 5e6fe29 read the same figures, with the
-core drawn and extracted (capacitance only) and the other cells from their
-netlists. The rows marked model come from that run's model bench, the
-filter rows from its trim bench; every other figure is the extracted
-core's. `signoff/enstak.toml` ends SIGNOFF OPEN with only
+and the clean-clone runs of commits 5e6fe29 and 4232f5b read the same
+figures, with the core drawn and extracted (capacitance only) and the
+other cells from their netlists. The rows marked model come from that
+run's model bench, the filter rows from its trim bench; every other figure
+is the extracted core's. `signoff/enstak.toml` ends SIGNOFF OPEN with only
 `iq_gain_mismatch` and `filter_noise` failing, both in `signoff/pending`,
 and its five planted faults caught, and `signoff/core.toml` ends SIGNOFF
 PASS. Only `SIGNOFF PASS` is signed off.
@@ -377,42 +377,43 @@ set the sparse solver again, because KLU has no noise analysis.
 
 | bench | what it runs | step limit | seconds a run | runs in CI | minutes |
 |---|---|---|---|---|---|
-| conversion | 0.73 us transients, full then sniff, -50 dBm, half an IF period from 0.4 us | 60 ps | 81 | 3 | 4.0 |
-| conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 50 | 3 + 3 fault | 4.5 |
-| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | 46 | 6 | 4.6 |
-| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 142 | 3 | 7.1 |
-| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 3 | 9 + 3 fault | 0.8 |
-| compression | 0.63 us at -50 and -26 dBm, half an IF period from 0.3 us | 60 ps | 69 | 3 | 3.4 |
-| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 48 | 3 + 3 fault | 7.6 |
-| stability | command bench: .ac loop breaks of the replica's two loops in each mode, and of each filter OTA's two loops at codes 0, 16 and 31 |  | 17 | 3 | 0.9 |
-| chain | 11.8 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full, half an IF period each | 2 ns | 259 | 3 | 12.9 |
-| mismatch | 0.83 us full (half an IF period from 0.5 us) and 0.25 us sniff (from 0.15 us), per seed, 20 seeds at tt | 50 ps | 65 | 20 | 21.5 |
-| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 55 | 3 + 3 fault | 9.0 |
-| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 31 | 3 + 3 fault | 5.3 |
-| trim | command bench: the filter's .ac at 32 codes, its measurement at the code found, and a 1.02 us front-end transient with the signal and then the image, half an IF period each; 3 corners and 20 seeds | 50 ps | 67 | 23 + 3 fault | 33.5 |
-| model | command bench: block runs, two 1.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 0.83 us whole circuit, the filter's search, response and .noise | 50 ps | 298 | 3 | 14.9 |
+| conversion | 0.73 us transients, full then sniff, -50 dBm, half an IF period from 0.4 us | 60 ps | 103 | 3 | 5.2 |
+| conversion (core) | `conversion_full.sp`, the full-mode transient alone, for `signoff/core.toml` | 60 ps | 52 | 3 + 3 fault | 4.7 |
+| tracking | 0.5 us transients, full then sniff, at -40 and 85 C, average from 0.4 us | 80 ps | 59 | 6 | 5.9 |
+| s11 | 0.97 us with three tones and 0.4 us with the LO alone, each mode, window from 0.3 us | 60 ps | 186 | 3 | 9.3 |
+| noise | .noise at 402, 403.5 and 405 MHz, also at -40 and 85 C |  | 4 | 9 + 3 fault | 1.0 |
+| compression | 0.63 us at -50 and -26 dBm, half an IF period from 0.3 us | 60 ps | 93 | 3 | 4.6 |
+| startup | 45 us ramp and 25 us held runs, each mode, LO off | 4 ns | 59 | 3 + 3 fault | 8.0 |
+| stability | command bench: .ac loop breaks of the replica's two loops in each mode, and of each filter OTA's two loops at codes 0, 16 and 31 |  | 20 | 3 | 1.0 |
+| chain | 11.8 us from a 2 us supply ramp, LO and RF from 7.5 us, full, sniff, full, half an IF period each | 2 ns | 315 | 3 | 15.7 |
+| mismatch | 0.83 us full (half an IF period from 0.5 us) and 0.25 us sniff (from 0.15 us), per seed, 20 seeds at tt | 50 ps | 75 | 20 | 25.0 |
+| lo | 0.75 us at 804 MHz from an absent LO, with the duty step | 30 ps | 71 | 3 + 3 fault | 9.6 |
+| lo_1005 | 0.38 us at 1005 MHz, window from 0.3 us | 30 ps | 42 | 3 + 3 fault | 5.5 |
+| trim | command bench: the filter's .ac at 32 codes, its measurement at the code found, and a 1.02 us front-end transient with the signal and then the image, half an IF period each; 3 corners and 20 seeds | 50 ps | 82 | 23 + 3 fault | 38.9 |
+| model | command bench: block runs, two 1.3 us core two-tone runs (windows from 0.3 us), .noise at 36 LO states, 0.83 us whole circuit, the filter's search, response and .noise | 50 ps | 357 | 3 | 17.8 |
 
 The seconds are read from the run folders of the clean-clone `.ci/run` of
-commit 5e6fe29 on 2026-12-24 (from the start of each run's command to the
-last file it wrote), with one thread per ngspice run on 8 cores and
-no other simulation of this project beside it. The seconds a run are the mean of the bench's own
-runs; the minutes sum those runs and the planted faults' reruns, read from
-the faults' own folders. That run took 20 min 9 s and 121.9 CPU-minutes
-(user 120 min 20 s, system 1 min 32 s) against the budget of 130: the spec
-check of `signoff/enstak.toml` took 790 s and its five planted faults 280
-s, and `signoff/core.toml` 55 s and its layout fault 48 s. The filter's
-trim bench took 25.8 of the summed minutes and its fault 7.8. The
-clean-clone run of commit 6bfaa53, with the same circuits and benches,
-took 21 min 8 s and 132.0 CPU-minutes, and runs of commit e9f26f1 took
-128.3 (two `make receiver` transients beside it), 134.7 and 137.6, so the
-budget is not held in every run and stays in `signoff/pending`. The state
-before the channel filter took 114.6 to 122.1 CPU-minutes on an idle
-machine. Four cuts of simulated time make room for the trim bench without a row,
-corner, seed or settled window lost (design notes, section Channel filter,
-trim and the receiver's model): the model's two-tone runs at 404 and 405
-MHz over a 1 us window, half-period windows with a fitted drift in the
-mismatch bench and the model's whole-circuit run, and the chain's sniff
-window 1 us earlier.
+commit 4232f5b on 2026-12-24 (from the start of each run's command to the
+last file it wrote), with one thread per ngspice run on 8 cores and no
+other simulation of this project beside it. The seconds a run are the mean
+of the bench's own runs; the minutes sum those runs and the planted
+faults' reruns, read from the faults' own folders. That run took 23 min 20
+s and 144.6 CPU-minutes (user 143 min 0 s, system 1 min 36 s) against the
+budget of 130: the spec check of `signoff/enstak.toml` took 974 s and its
+five planted faults 269 s, and `signoff/core.toml` 58 s and its layout
+fault 52 s. The filter's trim bench took 31.4 of the summed minutes and
+its fault 7.5. Clean-clone runs of the same circuits and benches took
+132.0 CPU-minutes (commit 6bfaa53, 21 min 8 s) and 121.9 (commit 5e6fe29,
+20 min 9 s, its benches' summed minutes 130.0 against 152.3 in the run
+above), and runs of commit e9f26f1 took 128.3 (two `make receiver`
+transients beside it), 134.7 and 137.6, so the budget is not held in every
+run and stays in `signoff/pending`. The state before the channel filter
+took 114.6 to 122.1 CPU-minutes on an idle machine. Four cuts of simulated
+time make room for the trim bench without a row, corner, seed or settled
+window lost (design notes, section Channel filter, trim and the receiver's
+model): the model's two-tone runs at 404 and 405 MHz over a 1 us window,
+half-period windows with a fitted drift in the mismatch bench and the
+model's whole-circuit run, and the chain's sniff window 1 us earlier.
 
 ## Crossings of the single-channel front end
 
